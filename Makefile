@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := alc_bank
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl
+
+# Each stage prints its time, for the CI budget.
+stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all layout signoff check unit-tests run-tests pending mc tables clean
+
+all: layout
+	signoff run signoff/residue.toml
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl $(LEAVES)
+	@mkdir -p build/mag build/gds
+	cd build/mag && CELL=$* GDS_DIR=../gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/build.tcl </dev/null >$*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+
+check:
+	@$(call stage,unit tests,tclsh tests/all.tcl unit)
+	@$(call stage,layouts,$(MAKE) --no-print-directory layout)
+	@$(call stage,signoff,signoff run signoff/residue.toml)
+	@$(call stage,run tests,tclsh tests/all.tcl run)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+mc:
+	@echo "make mc: the coupling bench is not built yet (signoff/pending)"; exit 1
+
+tables:
+	@echo "make tables: bazis gmid is not built yet (signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

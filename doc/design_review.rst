@@ -1,0 +1,214 @@
+Design review table
+===================
+
+BAZIS sizes the residue stage of a 0-1 MASH converter on a pipelined SAR in
+sky130A at 1.4 V. The stage is a gain-boosted cascode amplifier with G = 4, its
+alternate loading capacitor (ALC) bank and a StrongARM comparator. So far we
+have built one cell, alc_bank, which sign-off runs through DRC, LVS and
+extraction. The bank bench measures the attenuation a and the ratio k_ratio on
+the extracted cell at all five corners, tests/run/bank_hand.test compares them
+with a hand calculation, and the fault drop_unit is caught by lvs. Every other
+part is a row of signoff/pending.
+
+The table lists the findings R1 to R12 of "Design review of the residue stage
+plan" and three further cases, S1 to S3, from a second review, which we give
+in our own words. The fixes of R1 to R12 are those now in "BAZIS residue stage
+architecture", and the severities are the review's. We rate S1 to S3 medium.
+The last column names the test, row or run that covers each case in this
+project, or the pending part that will.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - R1. The input common mode cannot bias the pair
+     - With vcm at 0.60 V and the tail at 0.15 V the lvt pair sees VGS = 0.45 V
+       and carries almost no current, so 135 uA needs millimetres of width and
+       no width works at ss_cold. A gm/ID of 12 to 15 needs the gate between
+       0.80 and 1.03 V over the corners with the source at 0.18 V.
+     - high
+     - A replica of the input device and tail makes vcm and the booster
+       references, so the stack tracks process and temperature. ``bazis size``
+       fails when a stacked VDS falls below VDSsat plus 50 mV at any corner.
+     - Not built yet: ``bazis size`` with its headroom test, and residue_amp
+       with the openloop and settle benches at five corners.
+
+   * - R2. Transmission gates have a dead band at ss_cold
+     - A gate of nfet 4/0.15 um and pfet 8/0.35 um at 0.70 V rises from 2.2 kΩ
+       at tt to 20 kΩ at ss_cold. Two of them in the feedback branch add a 1.9
+       to 3.9 ns pole to a loop with τ = 1.74 ns, and the load capacitor, charged through two
+       switches outside the loop, still holds 0.65 % error at 15 ns.
+     - high
+     - We size the switches at ss_cold and carry their R and C in the
+       settling, beta and attenuation budgets. S and P_s sit at vcm with
+       PMOS-only switches, and settling is read on the load capacitor when φ2
+       falls.
+     - Not built yet: the settle bench on the extracted residue_stage at
+       ss_cold, and the switch-resistance table of ``bazis size`` against one
+       .op point.
+
+   * - R3. The amplifier runs open loop through φ1 and rails
+     - With S at vcm and nothing on vout in φ1, each output sits at A0 times
+       the offset, and at 66 dB an offset of 0.25 mV already moves it by 0.5 V
+       against a pair sigma of about 2.4 mV. Real dice start φ2 from the rails
+       with saturated boosters, which a settle bench with zero offset never
+       shows.
+     - high
+     - voutp is shorted to voutn during φ1 and the booster outputs are
+       clamped. The settle bench runs a cycle with the opposite full-scale
+       output before the measured step.
+     - Not built yet: the settle bench, and its own run over Monte Carlo
+       seeds.
+
+   * - R4. The switched-capacitor CMFB leaves DC benches without an operating
+       point
+     - With φ2 held the CMFB is never refreshed, so in .op its control node is
+       set by leakage and gmin. A 1 % current mismatch then moves the output
+       common mode by volts, and gain and noise are measured on a railed
+       stage.
+     - high
+     - The control node is the port cmfb, held by an ideal servo in DC
+       benches, and transient benches start from a settled state. Every bench
+       prints the output common mode and fails its run when it is more than
+       10 mV from vocm.
+     - Not built yet: residue_amp with the openloop and noise benches, and the
+       bench test without the servo that must fail.
+
+   * - R5. Tied role clocks pass the coupling row
+     - When k was taken as the ratio of the X LSBs of two cycles, tied roles
+       made both LSBs come from one capacitor. The ratio was then 1, and
+       k = k_v = 0.997 passed.
+     - high
+     - k is measured end to end, from a DAC2 step in the conversion of cycle n
+       to the change on X after φ2 of cycle n+1, so tied roles give k near 0.
+       The fault drives both role selects from one net, which is a legal
+       circuit and no short between drivers.
+     - Not built yet: the coupling bench, and the alc_tied fault against
+       spec:coupling.
+
+   * - R6. The quarter-width booster fault may not fail the gain row
+     - Booster gain stays near the intrinsic gain of its devices, so a device
+       at a quarter of its width costs only 0.6 to 2.3 dB of stage gain. A
+       design with more margin than that passes with the patch in.
+     - medium
+     - The gain row takes the lowest gain at differential outputs of 0 and
+       ±0.6 V, and the patch hits the booster device that pulls an input drain
+       towards triode. ``bazis predict`` states the expected drop, and if the
+       patched block still clears 66 dB at every corner the fault stays a
+       listed miss.
+     - Not built yet: the booster_quarter fault, ``bazis predict`` and the
+       openloop bench.
+
+   * - R7. Neither first booster candidate drives the NMOS cascode
+     - A plain PMOS-input booster sensing 0.3 V tops out at 0.6 to 0.92 V,
+       while the cascode gate needs 0.83 to 1.06 V. The nfet_03v3_nvt models
+       load only up to L = 0.9 um, where gm/gds is about 20.
+     - medium
+     - A study with numbers chooses between a folded PMOS-input booster and an
+       nfet_03v3_nvt-input booster. Sweeps of nvt stay at L of 0.5 to 0.9 um.
+     - Not built yet: ``bazis gmid`` with its test that nvt at L = 0.95 um
+       fails, and the booster study.
+
+   * - R8. The noise budget used half the excess noise factor
+     - The first budget implied F = 1.27, while .noise gives 1.8 to 2.0 for
+       nfet_01v8_lvt and 0.75 for pfet_01v8_lvt. A closed-loop half circuit
+       then reaches 98 uV at tt and 121 uV at ss 125 °C before switches,
+       boosters and bias.
+     - high
+     - The tool reads F from .noise at each table point. The effective load
+       grows to about 760 fF and gm to about 2.2 mS each side, the φ1 output
+       short leaves room for τ ≤ 2.0 ns, and the hot corners move to 85 °C.
+     - Not built yet: the noise bench at ss_hot, and ``bazis compare`` of the
+       predicted noise within 20 %.
+
+   * - R9. The supply current does not close
+     - A PMOS-cascode booster needs about 31 uA to drive a 400 fF cascode gate
+       at the loop bandwidth, and the gating draws 15 to 25 uA. With the
+       changes of R8 the total came to about 425 uA against 400 uA.
+     - medium
+     - One differential booster per cascode type, sized from the gate
+       capacitance of its cascode, brings the budget to 290 + 40 + 20 + 15 =
+       365 uA with a margin of 9 %. ``bazis size`` checks noise, settling,
+       current and headroom together and fails when they can't all be met.
+     - Not built yet: the current bench at five corners, and the ``bazis
+       size`` test with an unreachable specification.
+
+   * - R10. Monte Carlo in CI was under-costed
+     - Each ngspice process spends 9 s loading the sky130A models, and a 400 ns
+       transient of 250 devices takes 16 s. Ninety coupling runs at three
+       corners then take about 19 minutes on two cores, and with the faults
+       CI overruns 60 minutes.
+     - medium
+     - CI runs 30 Monte Carlo samples at tt and make mc runs 300, while the
+       coupling row covers all five corners with a transient cut to the cycles
+       that k and k' need. CI regenerates one gm/ID table and prints stage
+       times measured on two cores.
+     - Not built yet: the Monte Carlo row and the coupling bench, whose stage
+       times the CI log will print.
+
+   * - R11. The bridge equation left out node Y and most of C_X,par
+     - The bottom plate of the load capacitor alone exceeds the 10 fF allowed
+       for C_X,par. With 30 fF on X and 8 fF on Y, the first C_b gives
+       a = 0.109 instead of 0.125, which is 13 % low.
+     - low
+     - We use a = C_d C_b / ((C_d + C_Y)(C_b + C_X) + C_b C_X) with extracted
+       parasitics, keep C_b in whole units and solve for C_d. This moves the
+       E_H leakage and not k.
+     - The bank rows a12_p, an1_p, a12_n and an1_n on the extracted alc_bank
+       at five corners, which tests/run/bank_hand.test compares with a hand
+       calculation from the drawn unit counts and the extracted parasitics.
+       Not built yet: the .ac run against the a of ``bazis budget``.
+
+   * - R12. Switch leakage moves X during the hold at the hot corner
+     - At ff 125 °C the off PMOS of an 8 um output switch leaks 87 to 277 nA
+       into X. Over the 33 ns conversion that moves X by 11 to 37 mV, up to one
+       second-stage LSB.
+     - medium
+     - The hot corner is 85 °C, and switch lengths and types are chosen with
+       the ff_hot leakage in the budget. The coupling bench holds X for the
+       whole conversion.
+     - Not built yet: the coupling bench at ff_hot.
+
+   * - S1. The settle bench cancels its own step
+     - Cycle n leaves -600 mV on the load capacitor, which becomes the feedback
+       capacitor of cycle n+1, so a 150 mV input step gives 0 V instead of
+       600 mV and the row can pass without any step. In the converter the
+       output swings to +600 mV while the idle capacitor rejoins at -600 mV,
+       and the settling budget, which starts from zero, also misses this 1.2 V
+       change.
+     - medium
+     - In the φ1 before the measured step the bench forces xp and xn to vocm
+       and releases them, and it requires a final output near 600 mV. The
+       settling budget counts slewing from the -600 mV of the idle capacitor.
+     - Not built yet: the settle bench, and the settling budget of ``bazis
+       budget``.
+
+   * - S2. S held at vcm through φ1
+     - If S stays at vcm through the whole of φ1, the reset wipes out the
+       residue that the first-stage DAC forms on S. That DAC has to convert
+       with S floating.
+     - medium
+     - alc_bank has its own S reset port pair, reset and reset_b, separate from
+       phi1, so the first-stage DAC can later convert with S floating.
+     - Not built yet: residue_stage, which checks the S switches and the
+       amplifier input over the conversion swing.
+
+   * - S3. The order of the hand-over was open
+     - The order in which the held capacitor is isolated, sel changes and DAC2
+       returns to its reset code was left open. A wrong order can disturb the
+       charge that carries E_L into the next cycle.
+     - medium
+     - The block isolates the held capacitor when φ1 falls. sel changes only
+       between then and the rise of φ2, and DAC2 resets only after φ2 rises.
+     - benches/bank.sp drives this order on the extracted alc_bank. Not built
+       yet: the phase gating of residue_stage that enforces it, and the
+       coupling bench, which must run with it.

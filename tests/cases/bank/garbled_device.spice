@@ -1,0 +1,9 @@
+* A device line cut short.
+.subckt alc_bank xp yp dacp vss
+X0 ps12p po12p sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85
+X1 psn1p pon1p sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85
+X2 yp xp
+X3 yp dacp sky130_fd_pr__cap_mim_m3_1 l=4.85 w=9.85
+Cw0 xp vss 30f
+Cw1 yp vss 8e-15
+.ends alc_bank

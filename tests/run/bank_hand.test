@@ -1,0 +1,33 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root bazis bank.tcl]
+set run [file join $root build signoff residue]
+set netlist_path [file join $run netlists alc_bank.spice]
+set values_path [file join $run spec values.csv]
+
+# The hand value stands within 0.35 % of the bench; 2 % still catches a lost
+# channel term of the hold switch (about 13 %). k_ratio agrees to 0.005 %,
+# and 0.03 % catches the two loads exchanged, which moves it by 0.04 %.
+set a_tolerance 0.02
+set k_tolerance 0.0003
+
+foreach side {p n} {
+    foreach load {c12 cn1} row [list bank_a12_$side bank_an1_$side] {
+        test bank-hand-$row "$row at tt against the hand calculation" -body {
+            set netlist [bazis::bank::read_netlist $netlist_path]
+            set hand [bazis::bank::attenuation $netlist $side $load nom]
+            set measured [bazis::bank::run_value $values_path $row tt]
+            expr {abs([bazis::bank::compare $row $measured $hand $a_tolerance]) <= $a_tolerance}
+        } -result 1
+    }
+    test bank-hand-k_ratio_$side "k_ratio_$side at tt against the hand calculation" -body {
+        set netlist [bazis::bank::read_netlist $netlist_path]
+        set hand [bazis::bank::k_ratio $netlist $side nom]
+        set measured [bazis::bank::run_value $values_path bank_k_ratio_$side tt]
+        expr {abs([bazis::bank::compare k_ratio_$side $measured $hand $k_tolerance]) <= $k_tolerance}
+    } -result 1
+}
+
+cleanupTests

@@ -1,0 +1,37 @@
+# BAZIS
+
+BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky130A at 1.4 V, and proves the numbers on transistor-level blocks. The stage is a gain-boosted cascode amplifier with a closed-loop gain G = 4 and an alternate-loading-capacitor (ALC) bank, followed by a StrongARM comparator. The tool is written in Tcl for tclsh and Magic.
+
+## What is built
+
+| part | state |
+|---|---|
+| alc_bank | capacitor array of both sides with its dummy ring, ALC and reset switches and the φ1 output short, drawn by `layout/alc_bank.tcl` from the leaves `unit_cap` and `switch` |
+| benches/bank.sp | attenuation `a` and `k_ratio` of the extracted bank at the five corners |
+| residue_amp, residue_stage, comparator and the `bazis` steps | not built yet |
+
+Everything that is not built or not met stands in `signoff/pending`, one row each.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job: builds every layout from its Magic Tcl source and runs `signoff run signoff/residue.toml` |
+| `make check` | the tests: unit tests, layouts, the whole sign-off run, the tests that read the run, and `signoff/pending` |
+| `make layout` | the layouts only, into `build/gds/` |
+| `make clean` | removes `build/` |
+
+`make mc` and `make tables` belong to parts that are not built yet and stop with that message.
+
+## Tools
+
+We use the tools of the chip machine where they lie, and copy none of their files into the repository.
+
+- Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`), for the layouts.
+- ngspice 45, for the benches.
+- tclsh 8.6 with tcllib (tcltest and csv), for the tests.
+- `signoff`, the project's sign-off, which runs DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the benches. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+
+The specification names the kit sky130, which `signoff` serves from sky130A in `$PDK_ROOT`. No other package of the specification is needed yet. The independent checks in Python (numpy and scipy) come with `bazis budget`, and scipy is not installed on this machine.
+
+`.ci/run` installs make, Tcl and tcllib from apt where they are missing, checks that the other tools are present, runs `make check` and ends with a line `N passed, N failed`.
