@@ -1,8 +1,3 @@
-* ALC capacitor bank of the residue stage: both sides' capacitor groups in one
-* common-centroid array with a dummy ring, the ALC and reset switches and the
-* phi1 output short. The switch controls are ports until the phase gating
-* joins the block.
-
 .subckt switch_output a b g gb vdd vss
 XMN b g a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMND b gb b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15

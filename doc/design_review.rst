@@ -166,6 +166,8 @@ Findings
      - The bank rows a12_p, an1_p, a12_n and an1_n on the extracted alc_bank
        at five corners, which tests/run/bank_hand.test compares with a hand
        calculation from the drawn unit counts and the extracted parasitics.
+       They miss 0.125, because the switches and wiring on X bring C_X well
+       above the 4 C_u + 30 fF of the budget, and stand in signoff/pending.
        Not built yet: the .ac run against the a of ``bazis budget``.
 
    * - R12. Switch leakage moves X during the hold at the hot corner
@@ -198,9 +200,12 @@ Findings
        with S floating.
      - medium
      - alc_bank has its own S reset port pair, reset and reset_b, separate from
-       phi1, so the first-stage DAC can later convert with S floating.
-     - Not built yet: residue_stage, which checks the S switches and the
-       amplifier input over the conversion swing.
+       phi1, so the first-stage DAC can convert with S floating.
+     - The bank rows s_step_p, s_step_n, s_droop_p and s_droop_n at five
+       corners: with the reset released in φ1, S must follow a step of vres
+       and hold it to the end of the conversion. Not built yet: residue_stage,
+       which checks the S switches and the amplifier input over the
+       conversion swing.
 
    * - S3. The order of the hand-over was open
      - The order in which the held capacitor is isolated, sel changes and DAC2

@@ -4,15 +4,13 @@ source [file join $here unit_cap.tcl]
 source [file join $here switch.tcl]
 
 # SIZES
-# C_u = 2 fF/um2 (w + 0.15)^2 = 50 fF. C_d is drawn as two halves of
-# 57.2 fF, which with C_b = C_u gives a = G/2^5 for C_X = 4 C_u + 30 fF and
-# C_Y = 8 fF.
+# C_u is 50 fF. C_d is two halves of 57.2 fF, the bridge budget's value for
+# C_b = C_u, C_X = 4 C_u + 30 fF and C_Y = 8 fF.
 set unit_side 4.85
 set bridge_side 5.2
 set pitch_x 9.2
 set pitch_y 7.0
 
-# kind wn ln wp lp
 set switch_sizes {
     output {tg 4 0.15 8 0.35}
     hold {tg 4 0.15 8 0.35}
@@ -21,7 +19,6 @@ set switch_sizes {
 }
 
 # GROUPS
-# group: cell, top-plate net, bottom-plate net
 set groups {
     cinp {unit sump vresp} cinn {unit sumn vresn}
     c12p {unit ps12p po12p} cn1p {unit psn1p pon1p}
@@ -32,12 +29,10 @@ set groups {
 set internal_nets {yp yn}
 
 # ARRAY MAP
-# Rows from the top, columns from the left; the letter is the channel side
-# that the unit is strapped to. Each group has its centroid on the array
-# centre but C_b, which sits half a row from it. The map is a mirror image
-# about the centre column with C_12 and C_n1 exchanged, so their plates see
-# the same wiring. The bridge column stands between two C_in columns: X
-# beside a C_12 or C_n1 track of either side would couple to one of them only.
+# The map mirrors about the centre column with C_12 and C_n1 exchanged, so
+# both see the same wiring. Keep the bridge column between C_in columns: an X
+# track beside a C_12 or C_n1 track couples to that capacitor only and skews
+# k_ratio by about 1 %.
 set array_map {
     {cinp:L cinn:L cinp:L cinn:R cdp:L cinn:L cinp:R cinn:R cinp:R}
     {cinn:R c12n:L c12p:L cinp:L cdn:R cinp:R cn1p:R cn1n:R cinn:L}
@@ -50,10 +45,8 @@ set columns 9
 set rows 6
 
 # BUSES
-# Met2 buses, listed from the array outwards. Every vss entry is a shield
-# of its own. X sits between shields because a DAC2 bus beside it couples
-# the step straight past C_b, and the C_12 and C_n1 buses of a side share
-# their shields so that both see the same neighbours.
+# Each vss entry is a shield bus. X needs one on both sides, because a DAC2
+# bus beside it couples the step past C_b.
 set bottom_buses {vss vresp vresn dacp dacn vss xp vss xn vss po12p pon1p vss po12n pon1n vss voutp voutn}
 set top_buses {vss sump sumn vss ps12p psn1p vss ps12n psn1n vcm}
 set bottom_controls {phi2 phi2_b load12 load12_b loadn1 loadn1_b phi1 phi1_b}
@@ -64,8 +57,8 @@ set bus_pitch 0.9
 set bus_width 0.5
 
 # SWITCH ROWS
-# name size a b g gb mirrored. Pin b carries the half-size dummies, so it
-# faces the node whose charge must be kept.
+# Pin b carries the half-size dummies, so it faces the node whose charge
+# must be kept.
 set bottom_switches {
     {po12n_out output voutn po12n phi2 phi2_b 0}
     {po12n_hold hold xn po12n load12 load12_b 0}
@@ -145,8 +138,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # DUMMY RING
-# Ring rows turn the end contact outwards, so that no dummy metal stands in
-# the channels between the columns.
+# Ring rows turn their end contact outwards, out of the met4 channels.
 for {set column -1} {$column <= $columns} {incr column} {
     set x [column_x $column]
     foreach row [list -1 $rows] {
@@ -173,12 +165,9 @@ for {set column -1} {$column <= $columns} {incr column} {
 }
 
 # CHANNEL TRACKS
-# Channel k lies between columns k-1 and k. Units of column k-1 strapped to
-# side R fill it from the left, units of column k strapped to side L from
-# the right. Top plates run on met4 and must nest: the net that reaches
-# furthest down takes the outermost track, so that no strap crosses a
-# foreign track. Bottom plates run on met1 under met2 straps, which cross
-# freely.
+# Top-plate straps on met4 cannot cross a foreign track, so the net that
+# reaches furthest down takes the outermost track of its side. Bottom plates
+# run on met1 under met2 straps and need no order.
 proc column_half {column} {
     set largest $::half(dummy)
     if {$column >= 0 && $column < $::columns} {
@@ -207,7 +196,7 @@ for {set channel 0} {$channel <= $columns} {incr channel} {
             dict lappend bottom_rows $bottom $row
         }
 
-        # Nesting order of the met4 tracks
+        # Top-plate tracks
         set order {}
         dict for {net net_rows} $top_rows {
             lappend order [list [tcl::mathfunc::max {*}$net_rows] $net]
@@ -231,7 +220,7 @@ for {set channel 0} {$channel <= $columns} {incr channel} {
             incr index
         }
 
-        # Met1 tracks of the bottom plates
+        # Bottom-plate tracks
         set index 0
         foreach net [lsort [dict keys $bottom_rows]] {
             set net_rows [dict get $bottom_rows $net]
@@ -249,8 +238,7 @@ for {set channel 0} {$channel <= $columns} {incr channel} {
         }
     }
 
-    # Met4 tracks, with the exit stacks staggered so that neighbouring met3
-    # pads keep their spacing.
+    # Staggered exit stacks keep the met3 pads of neighbours apart.
     set stagger 0
     foreach track [lsort -real -index 0 $top_tracks] {
         lassign $track x net lowest highest direction straps
@@ -280,7 +268,7 @@ for {set channel 0} {$channel <= $columns} {incr channel} {
     }
 }
 
-# SWITCH ROWS
+# SWITCH PLACEMENT
 proc switch_pin {x width mirrored pin} {
     set margin [frame margin]
     set local [expr {$pin in {a g} ? $margin : $width - $margin}]
@@ -356,6 +344,8 @@ foreach side {bottom top} {
             set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         }
         set y [bus_line $side $index $net $left $right]
+
+        # Shields to the vss straps
         if {$net eq "vss"} {
             via2 $vss_x $y
             via3 $vss_x $y
@@ -364,12 +354,16 @@ foreach side {bottom top} {
                 via3 [expr {$array_right - 0.4}] $y
             }
         }
+
+        # Tracks from the array
         foreach exit $exits {
             lassign $exit exit_side exit_net x start
             if {$exit_side ne $side || $exit_net ne $net} { continue }
             rect metal1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] $y
             via1 $x $y
         }
+
+        # Switch pins
         foreach pin $pins {
             lassign $pin pin_net x pin_y name
             if {$pin_net ne $net || $name ni {a b}} { continue }
@@ -417,7 +411,7 @@ foreach side {bottom top} sign {-1 1} {
     }
 }
 
-# The selects that drive both rows meet on met3 at the left edge.
+# Selects of both rows
 foreach net $joined_controls {
     set x [expr {$join_x - [lsearch $joined_controls $net] * 0.9}]
     via2 $x $control_y(bottom,$net)
@@ -426,9 +420,6 @@ foreach net $joined_controls {
 }
 
 # SUPPLIES
-# vss: one met4 strap on each side of the array ties the dummy ring, the
-# shield buses and the rails of both switch rows. vdd: one met4 strap at
-# the right edge.
 set bottom_vss [expr {$bottom_row_y + [frame vss]}]
 set bottom_vdd [expr {$bottom_row_y + [frame vdd]}]
 set top_vss [expr {$top_row_y - [frame vss]}]
@@ -436,6 +427,8 @@ set top_vdd [expr {$top_row_y - [frame vdd]}]
 rect metal4 [expr {$vss_x - 0.4}] $bottom_vss [expr {$vss_x + 0.4}] $top_vss
 rect metal4 [expr {$array_right - 0.8}] $bottom_bus_y [expr {$array_right}] $top_bus_y
 rect metal4 [expr {$vdd_x - 0.4}] $bottom_vdd [expr {$vdd_x + 0.4}] $top_vdd
+
+# Row rails
 foreach y [list $bottom_vss $top_vss] left [list $bottom_left $top_left] {
     rect metal2 $vss_x [expr {$y - 0.25}] $left [expr {$y + 0.25}]
     via2 $vss_x $y
@@ -446,11 +439,15 @@ foreach y [list $bottom_vdd $top_vdd] right [list $bottom_right $top_right] {
     via2 $vdd_x $y
     via3 $vdd_x $y
 }
+
+# Side dummies
 for {set row -1} {$row <= $rows} {incr row} {
     set y [row_y $row]
     rect metal4 $vss_x [expr {$y - 0.3}] [expr {[column_x -1] - $half(dummy) - 0.5}] [expr {$y + 0.3}]
     rect metal4 [expr {[column_x $columns] + $half(dummy) + 0.5}] [expr {$y - 0.3}] [expr {$array_right - 0.4}] [expr {$y + 0.3}]
 }
+
+# Supply ports
 label_port vss metal4 $vss_x [expr {$array_top / 2.0}] $port_index
 label_port vdd metal4 $vdd_x [expr {$array_top / 2.0}] [expr {$port_index + 1}]
 

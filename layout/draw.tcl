@@ -1,6 +1,4 @@
-# Drawing helpers shared by the leaf scripts. Coordinates are in microns
-# and must sit on the 5 nm grid.
-
+# Microns on the 5 nm grid
 proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }

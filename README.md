@@ -7,7 +7,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | part | state |
 |---|---|
 | alc_bank | capacitor array of both sides with its dummy ring, ALC and reset switches and the φ1 output short, drawn by `layout/alc_bank.tcl` from the leaves `unit_cap` and `switch` |
-| benches/bank.sp | attenuation `a` and `k_ratio` of the extracted bank at the five corners |
+| benches/bank.sp | attenuation `a` and `k_ratio` of the extracted bank, and S floating through a conversion, at the five corners |
 | residue_amp, residue_stage, comparator and the `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
