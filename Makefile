@@ -4,7 +4,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := alc_bank
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl
+LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl layout/channels.tcl
 
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here draw.tcl]
 source [file join $here unit_cap.tcl]
 source [file join $here switch.tcl]
+source [file join $here channels.tcl]
 
 # SIZES
 # C_u is 50 fF. C_d is two halves of 57.2 fF, the bridge budget's value for
@@ -18,31 +19,7 @@ set switch_sizes {
     plate {p 0 0 4 0.35}
 }
 
-# GROUPS
-set groups {
-    cinp {unit sump vresp} cinn {unit sumn vresn}
-    c12p {unit ps12p po12p} cn1p {unit psn1p pon1p}
-    c12n {unit ps12n po12n} cn1n {unit psn1n pon1n}
-    cbp {unit yp xp} cbn {unit yn xn}
-    cdp {bridge yp dacp} cdn {bridge yn dacn}
-}
-set internal_nets {yp yn}
-
-# ARRAY MAP
-# The map mirrors about the centre column with C_12 and C_n1 exchanged, so
-# both see the same wiring. Keep the bridge column between C_in columns: an X
-# track beside a C_12 or C_n1 track couples to that capacitor only and skews
-# k_ratio by about 1 %.
-set array_map {
-    {cinp:L cinn:L cinp:L cinn:R cdp:L cinn:L cinp:R cinn:R cinp:R}
-    {cinn:R c12n:L c12p:L cinp:L cdn:R cinp:R cn1p:R cn1n:R cinn:L}
-    {cinp:L cn1n:R cn1p:R cinn:R cbp:L cinn:L c12p:L c12n:L cinp:R}
-    {cinn:R cn1n:R cn1p:R cinp:L cbn:R cinp:R c12p:L c12n:L cinn:L}
-    {cinp:L c12n:L c12p:L cinn:R cdn:R cinn:L cn1p:R cn1n:R cinp:R}
-    {cinn:R cinn:R cinp:R cinp:L cdp:L cinp:R cinp:L cinn:L cinn:L}
-}
-set columns 9
-set rows 6
+source [file join $here bank_map.tcl]
 
 # BUSES
 # Each vss entry is a shield bus. X needs one on both sides, because a DAC2
@@ -93,10 +70,10 @@ proc row_y {row} {
 }
 
 proc unit_at {row column} {
-    lassign [split [lindex $::array_map $row $column] :] group side
-    lassign [dict get $::groups $group] cell top bottom
-    return [list $group $side $cell $top $bottom]
+    return [map_entry $::array_map $::groups $row $column]
 }
+
+check_map $array_map $groups $rows $columns
 
 set array_right [expr {($columns + 2) * $pitch_x}]
 set array_top [expr {($rows + 2) * $pitch_y}]
@@ -165,9 +142,8 @@ for {set column -1} {$column <= $columns} {incr column} {
 }
 
 # CHANNEL TRACKS
-# Top-plate straps on met4 cannot cross a foreign track, so the net that
-# reaches furthest down takes the outermost track of its side. Bottom plates
-# run on met1 under met2 straps and need no order.
+# Top plates leave on met4 tracks in their nesting order. Bottom plates run
+# on met1 under met2 straps, which cross them freely.
 proc column_half {column} {
     set largest $::half(dummy)
     if {$column >= 0 && $column < $::columns} {
@@ -187,36 +163,22 @@ for {set channel 0} {$channel <= $columns} {incr channel} {
     set used_bottom {}
     foreach {column side direction edge} [list $left_column R 1 $free_left $channel L -1 $free_right] {
         if {$column < 0 || $column >= $columns} { continue }
-        set top_rows [dict create]
-        set bottom_rows [dict create]
-        for {set row 0} {$row < $rows} {incr row} {
-            lassign [unit_at $row $column] group unit_side kind top bottom
-            if {$unit_side ne $side} { continue }
-            dict lappend top_rows $top $row
-            dict lappend bottom_rows $bottom $row
-        }
+        lassign [side_nets $array_map $groups $column $side $rows] top_rows bottom_rows
 
         # Top-plate tracks
-        set order {}
-        dict for {net net_rows} $top_rows {
-            lappend order [list [tcl::mathfunc::max {*}$net_rows] $net]
+        if {[catch {nest_order $top_rows} nested]} {
+            error "channel $channel side $side: $nested"
         }
-        set reach -1
         set index 0
-        foreach entry [lsort -integer -index 0 $order] {
-            lassign $entry lowest net
-            set net_rows [dict get $top_rows $net]
-            if {[tcl::mathfunc::min {*}$net_rows] <= $reach} {
-                error "channel $channel side $side: the straps of $net would cross a foreign track"
-            }
-            set reach $lowest
+        foreach entry $nested {
+            lassign $entry net lowest highest net_rows
             set x [expr {$edge + $direction * (0.15 + 0.65 * $index)}]
             set straps {}
             foreach row $net_rows {
                 set plate [expr {[column_x $column] + $direction * ($::half([lindex [unit_at $row $column] 2]) - 0.3)}]
                 lappend straps [list $plate [row_y $row]]
             }
-            lappend top_tracks [list $x $net $lowest [tcl::mathfunc::min {*}$net_rows] $direction $straps]
+            lappend top_tracks [list $x $net $lowest $highest $direction $straps]
             incr index
         }
 
@@ -258,12 +220,10 @@ for {set channel 0} {$channel <= $columns} {incr channel} {
         }
     }
 
-    foreach {used pitch} [list [lmap track $top_tracks {lindex $track 0}] 0.65 $used_bottom 0.46] {
-        set sorted [lsort -real $used]
-        foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
-            if {$b - $a < $pitch - 0.001} {
-                error "channel $channel holds more tracks than it has room for"
-            }
+    # Room in the channel
+    foreach {used pitch half_width} [list [lmap track $top_tracks {lindex $track 0}] 0.65 0.15 $used_bottom 0.46 0.13] {
+        if {[catch {check_room $used $pitch [expr {$free_left + $half_width}] [expr {$free_right - $half_width}]} message]} {
+            error "channel $channel: $message"
         }
     }
 }

@@ -62,13 +62,23 @@ proc device_half_width {kind l} {
 
 # A switch cell: kind tg (transmission gate) or p (PMOS only), each main
 # device with a half-size dummy on side b.
-proc switch_cell {name kind wn ln wp lp} {
-    set widths [expr {$kind eq "tg" ? [list $wn $wp] : [list $wp]}]
+# The a and b lines run through every device at y = +-0.3 um, so the
+# half-size dummy needs a width of 0.92 um or more.
+proc check_switch {name kind wn wp} {
+    switch -- $kind {
+        tg { set widths [list $wn $wp] }
+        p { set widths [list $wp] }
+        default { error "switch $name: kind must be tg or p, not '$kind'" }
+    }
     foreach w $widths {
-        if {$w > [frame max_width] || $w / 2.0 < 0.92} {
+        if {![string is double -strict $w] || $w > [frame max_width] || $w < 1.84} {
             error "switch $name: width $w um lies outside the frame (1.84 to [frame max_width] um)"
         }
     }
+}
+
+proc switch_cell {name kind wn ln wp lp} {
+    check_switch $name $kind $wn $wp
     cellname create $name
     load $name
     set devices {}

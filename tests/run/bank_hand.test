@@ -7,9 +7,9 @@ set run [file join $root build signoff residue]
 set netlist_path [file join $run netlists alc_bank.spice]
 set values_path [file join $run spec values.csv]
 
-# The hand value stands within 0.35 % of the bench; 2 % still catches a lost
-# channel term of the hold switch (about 13 %). k_ratio agrees to 0.005 %,
-# and 0.03 % catches the two loads exchanged, which moves it by 0.04 %.
+# The hand value of a stands within 0.35 % of the bench, and leaving out the
+# switch channels would move it by 11 %. k_ratio agrees to 0.005 %, and the
+# two loads exchanged move it by 0.05 %.
 set a_tolerance 0.02
 set k_tolerance 0.0003
 
