@@ -50,6 +50,10 @@ test bank-attenuation-7 {unknown side fails} -body {
     bazis::bank::attenuation [netlist bridge] q c12 nom
 } -returnCodes error -match glob -result {*side must be p or n*}
 
+test bank-attenuation-9 {unknown load fails} -body {
+    bazis::bank::attenuation [netlist bridge] p cin nom
+} -returnCodes error -match glob -result {*load must be c12 or cn1*}
+
 test bank-attenuation-8 {unknown capacitor corner fails} -body {
     bazis::bank::attenuation [netlist bridge] p c12 typical
 } -returnCodes error -match glob -result {*no capacitor corner*}
@@ -72,7 +76,15 @@ test bank-switch-3 {switch on the node enters the attenuation} -body {
     expr {[bazis::bank::attenuation [netlist switch] p c12 nom] < [bazis::bank::attenuation [netlist bridge] p c12 nom]}
 } -result 1
 
+test bank-switch-4 {device without constants fails} -body {
+    bazis::bank::attenuation [netlist unknown_device] p c12 nom
+} -returnCodes error -match glob -result {*no constants for device nfet_01v8*}
+
 # NETLIST INPUT
+test bank-netlist-5 {device outside the subcircuit fails} -body {
+    netlist outside
+} -returnCodes error -match glob -result {*outside the subcircuit*}
+
 test bank-netlist-1 {missing netlist fails} -body {
     bazis::bank::read_netlist [file join $cases absent.spice]
 } -returnCodes error -match glob -result {*no extracted netlist*}
