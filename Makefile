@@ -9,7 +9,7 @@ LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout signoff check unit-tests run-tests pending mc tables clean
+.PHONY: all layout check mc tables plots clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -23,6 +23,8 @@ build/gds/%.gds: layout/%.tcl $(LEAVES)
 
 check:
 	@$(call stage,unit tests,tclsh tests/all.tcl unit)
+	@$(call stage,gm/ID table,tclsh tests/all.tcl table)
+	@$(call stage,second opinions,tclsh tests/all.tcl sim)
 	@$(call stage,layouts,$(MAKE) --no-print-directory layout)
 	@$(call stage,signoff,signoff run signoff/residue.toml)
 	@$(call stage,run tests,tclsh tests/all.tcl run)
@@ -33,7 +35,11 @@ mc:
 	@echo "make mc: the coupling bench is not built yet (signoff/pending)"; exit 1
 
 tables:
-	@echo "make tables: bazis gmid is not built yet (signoff/pending)"; exit 1
+	@$(call stage,tables,bin/bazis gmid)
+
+plots:
+	cd doc/gmid && gnuplot plots.gp
+	tclsh doc/gmid/figures.tcl
 
 clean:
 	rm -rf build

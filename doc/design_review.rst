@@ -7,13 +7,15 @@ alternate loading capacitor (ALC) bank and a StrongARM comparator. So far we
 have built one cell, alc_bank, which sign-off runs through DRC, LVS and
 extraction. The bank bench measures the attenuation a and the ratio k_ratio on
 the extracted cell at all five corners, tests/run/bank_hand.test compares them
-with a hand calculation, and the fault drop_unit is caught by lvs. Every other
-part is a row of signoff/pending.
+with a hand calculation, and the fault drop_unit is caught by lvs. ``bazis
+gmid`` writes the gm/ID tables of the three devices at the five corners, with
+their second opinions. Every other part is a row of signoff/pending.
 
-The table lists the findings R1 to R12 of "Design review of the residue stage
+The table lists the findings R1 to R21 of "Design review of the residue stage
 plan" and three further cases, S1 to S3, from a second review, which we give
-in our own words. The fixes of R1 to R12 are those now in "BAZIS residue stage
-architecture", and the severities are the review's. We rate S1 to S3 medium.
+in our own words. R13 to R21 come from the round after the first block. The
+fixes of R1 to R21 are those now in "BAZIS residue stage architecture", and the
+severities are the review's. We rate S1 to S3 medium.
 The last column names the test, row or run that covers each case in this
 project, or the pending part that will.
 
@@ -115,8 +117,10 @@ Findings
      - medium
      - A study with numbers chooses between a folded PMOS-input booster and an
        nfet_03v3_nvt-input booster. Sweeps of nvt stay at L of 0.5 to 0.9 um.
-     - Not built yet: ``bazis gmid`` with its test that nvt at L = 0.95 um
-       fails, and the booster study.
+     - ``bazis gmid`` sweeps nvt at L of 0.5 to 0.9 um. tests/gmid.test fails a
+       request at 0.95 um before ngspice starts, and tests/sim/gmid.test fails
+       a deck at 0.95 um on its log with the device and length named. Not
+       built yet: the booster study.
 
    * - R8. The noise budget used half the excess noise factor
      - The first budget implied F = 1.27, while .noise gives 1.8 to 2.0 for
@@ -179,6 +183,105 @@ Findings
        the ff_hot leakage in the budget. The coupling bench holds X for the
        whole conversion.
      - Not built yet: the coupling bench at ff_hot.
+
+   * - R13. The output and hold gates stall in their dead band at ss_cold
+     - The gate of nfet 4/0.15 um and pfet 8/0.35 um measures 21.4 kΩ at 0.7 V
+       at ss, -40 °C. A +260 mV output parks one side at 0.69 V, and X is
+       still 7.5 % off at 15 ns. Width does not cure it, because it multiplies
+       the capacitance on X.
+     - high
+     - A clock booster inside the block drives the NMOS gates of the output,
+       hold and short switches to about 1.8 V, with no device seeing more than
+       1.8 V.
+     - Not built yet: the clock booster in the gates leaf, and the settle case
+       at ss_cold that ends with one side near 0.70 V.
+
+   * - R14. The gain at the ends of the swing needs boosters of about 40 dB
+     - With about 0.15 V across each stacked device at the ends of the ±0.3 V
+       swing, pfet_01v8_lvt has a gm/gds of 2 to 10 and nfet_01v8_lvt of 7 to
+       25, so the unboosted stack gives about 19 V/V.
+     - medium
+     - ``bazis size`` reads gm/gds at each device's VDS at the ends of the
+       swing, picks L for each role and sizes the boosters for the gain that
+       remains.
+     - The gm/ID tables have VDS of 0.1 to 0.3 V in steps of 25 to 50 mV, and
+       doc/gmid/figures.md gives gm/gds at 0.15 V. Not built yet: ``bazis
+       size`` and the gain row at the ends of the swing.
+
+   * - R15. A temperature set by ``option temp`` is lost after ``reset``
+     - In an ngspice 45 control block, ``option temp=-40`` followed by
+       ``reset`` runs the next analysis at 27 °C, and a cold or hot table made
+       this way looks plausible.
+     - high
+     - The temperature is set with .temp in the deck, and the tool fails when
+       a "TEMP" line of the log differs from the corner's.
+     - ``bazis gmid`` checks every temperature line of each log.
+       tests/sim/gmid.test runs a deck that loses its temperature after
+       ``reset`` and must see it fail, and tests/gmid.test does the same on
+       written logs.
+
+   * - R16. fT from the operating-point listing is 1.6 times too high
+     - For nfet_01v8_lvt at L = 0.15 um and gm/ID 15, gm/(2π cgg) from the .op
+       listing gives 45 GHz where the short-circuit current gain of an .ac run
+       falls to one at 28 GHz, because the listing's cgg has no overlap or
+       fringe part.
+     - medium
+     - The tables take fT with those parts included, and its second opinion
+       is an .ac run.
+     - The tables read Cgg and Cdg from the gate and drain currents of an .ac
+       run. tests/sim/gmid.test holds fT of one point of each device against
+       the unity gain of an .ac sweep within 10 %, and must see the listing's
+       fT of the short nfet fail the same comparison.
+
+   * - R17. The pair cannot reach gm/ID of 20 at the hot corners
+     - At ss 85 °C, gm/ID of 20 needs about 1 to 2 mm of width per device and
+       600 fF of gate on S, while the built bank already puts 113 to 143 fF on
+       S against the 143 fF that β = 0.175 allows.
+     - low
+     - The pair stays at or below gm/ID of about 18 at ss_hot, and C_S,par is
+       read from the extracted bank plus the pair's gate.
+     - Not built yet: ``bazis size`` with its current margin, and the current
+       row at every corner.
+
+   * - R18. The area budget ignored the built bank
+     - The first budget put the whole block near 12,000 um2, while the bank
+       alone takes 14,537 um2.
+     - low
+     - The area budget starts from the extracted bank, and ``bazis budget``
+       fails above the 30,000 um2 of the area row.
+     - Not built yet: the area budget, and the area row on residue_stage.
+
+   * - R19. Settling at the hot corners does not close at about 345 uA
+     - A probe with ideal switches settles to 0.037 % at tt but to 0.17 % at
+       ss_hot and 0.27 % at ff_hot, because the pair's gm falls by about 20 %
+       when hot.
+     - high
+     - The load, not the current, is the lever. ``bazis size`` takes the load
+       from the extracted bank and reports the current that settling needs at
+       the hot corners, and nothing is eased where it exceeds 400 uA.
+     - Not built yet: the settle and current rows at ss_hot and ff_hot, and
+       ``bazis predict`` of both.
+
+   * - R20. The S-side plate switches sit in the feedback loop at 3 to 12 kΩ
+     - The PMOS plate switch of alc_bank (4/0.35 um) puts a pole at 180 to
+       280 MHz into a loop that crosses over near 75 MHz. The bank bench
+       forces vout and never closes the loop, so it can't see this.
+     - high
+     - Every switch in the feedback path is sized inside the settling model of
+       ``bazis size``, with its resistance and capacitance at every corner.
+     - Not built yet: the settle row on the stage with the bank's real
+       switches, and the settling-model test with a switch pole just past the
+       crossover.
+
+   * - R21. The 50 mV headroom rule cannot hold at the hot corners
+     - At ff_hot the PMOS cascode sits 36 mV into triode at the ends of the
+       swing while the boosted gain still reaches 67.4 dB.
+     - medium
+     - ``bazis size`` reports VDS - VDSAT of every stacked device. It fails
+       when an unboosted device keeps less than 10 mV, and judges the boosted
+       cascodes by the gain at the ends of the swing.
+     - Not built yet: the headroom table in doc/residue_amp.md and the gain
+       row at the ends of the swing.
 
    * - S1. The settle bench cancels its own step
      - Cycle n leaves -600 mV on the load capacitor, which becomes the feedback

@@ -1,0 +1,30 @@
+namespace eval bazis {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach part {spec gmid bank} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
+unset part
+
+# COMMAND LINE
+proc bazis::usage {} {
+    return "usage: bazis gmid \[--device NAME ...\] \[--corner NAME ...\] \[--lengths LIST\] \[--spec FILE\] \[--kit NAME\] \[--out DIR\] \[--jobs N\]
+       bazis compare-table FILE FILE"
+}
+
+proc bazis::main {arguments} {
+    set command [lindex $arguments 0]
+    set options [lrange $arguments 1 end]
+    switch -- $command {
+        gmid { bazis::gmid::command $options }
+        compare-table {
+            if {[llength $options] != 2} { error [usage] }
+            set rows [bazis::gmid::compare_files {*}$options]
+            puts "bazis compare-table: $rows rows agree"
+        }
+        default { error [usage] }
+    }
+}
+
+package provide bazis 0.1

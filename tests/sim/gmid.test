@@ -1,0 +1,90 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root bazis]
+package require bazis
+set spec [bazis::spec::read [file join $root signoff residue.limits.toml]]
+set tt [bazis::spec::corner $spec tt]
+set library [bazis::gmid::models sky130]
+set work [file join $root build tests sim]
+
+proc row {name length gate vds vsb} {
+    set table [bazis::gmid::read [file join $::root tests cases gmid ${name}_tt.tsv]]
+    return [bazis::gmid::lookup $table L $length VDS $vds VSB $vsb VGS $gate]
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "passed where it should fail"
+    }
+    if {![string match $pattern $message]} {
+        return "failed with another message: $message"
+    }
+    return failed
+}
+
+# TABLE POINTS AGAINST SINGLE DEVICES
+# One point on the grid of each device near gm/ID 14 to 15, the pfet with the
+# body of its cascode.
+set points {
+    nfet_01v8_lvt {0.15 0.7 0.3 0}
+    pfet_01v8_lvt {0.35 0.4 0.15 0.15}
+    nfet_03v3_nvt {0.9 0.1 0.3 0}
+}
+dict for {name point} $points {
+    test gmid-op-$name "$name at tt against a separate .op run, within 1 %" -body {
+        set table [row $name {*}$point]
+        set opinion [bazis::gmid::opinion point $name $tt $library [file join $work $name] {*}$point]
+        foreach column {ID/W gm/ID gm/gds} {
+            set difference [bazis::gmid::agree "$name $column" [dict get $table $column] [dict get $opinion $column] 0.01]
+            puts [format "gmid %s %s: table %.5g, .op %.5g, %+.3f %%" $name $column \
+                [dict get $table $column] [dict get $opinion $column] [expr {100 * $difference}]]
+        }
+        return agreed
+    } -result agreed
+
+    test gmid-ft-$name "$name at tt, fT against the unity gain of an .ac run, within 10 %" -body {
+        set table [row $name {*}$point]
+        set opinion [bazis::gmid::opinion unity $name $tt $library [file join $work $name] {*}$point]
+        set difference [bazis::gmid::agree "$name fT" [dict get $table fT] [dict get $opinion fT] 0.1]
+        puts [format "gmid %s fT: table %.4g GHz, .ac %.4g GHz, %+.2f %%" $name \
+            [dict get $table fT] [dict get $opinion fT] [expr {100 * $difference}]]
+        return agreed
+    } -result agreed
+}
+
+# The .op listing leaves the overlap capacitance out of cgg, and its fT of
+# the short nfet must fail the same comparison.
+test gmid-ft-listing {fT from the .op listing of nfet_01v8_lvt at L 0.15 um fails the .ac comparison} -body {
+    set opinion [bazis::gmid::opinion unity nfet_01v8_lvt $tt $library [file join $work listing] 0.15 0.7 0.3 0]
+    puts [format "gmid nfet_01v8_lvt fT from the .op listing: %.4g GHz, .ac %.4g GHz" \
+        [dict get $opinion listing_fT] [dict get $opinion fT]]
+    fails {bazis::gmid::agree "listing fT" [dict get $opinion listing_fT] [dict get $opinion fT] 0.1} "*listing fT*"
+} -result failed
+
+# RUNS THAT MUST FAIL
+test gmid-reset {a deck that loses its temperature after reset fails} -body {
+    set channel [open [file join $root tests cases ngspice reset_temperature.sp]]
+    set text [string map [list "{library}" $library] [read $channel]]
+    close $channel
+    file mkdir [file join $work reset]
+    set deck [file join $work reset deck.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [bazis::gmid::simulate $deck [file join $work reset ngspice.log]] status log
+    fails {bazis::gmid::check_temperature $log -40} "*ran at 27.000000 C where the corner needs -40 C*"
+} -result failed
+
+test gmid-nvt-model-gap {nfet_03v3_nvt at L = 0.95 um fails in ngspice with a clear message} -body {
+    file mkdir [file join $work gap]
+    set deck [file join $work gap deck.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel [bazis::gmid::deck nfet_03v3_nvt $tt 0.95 $library]
+    close $channel
+    lassign [bazis::gmid::simulate $deck [file join $work gap ngspice.log]] status log complaints
+    fails {bazis::gmid::check_errors "$log\n$complaints" nfet_03v3_nvt} "*no model of nfet_03v3_nvt at L = 0.95 um*"
+} -result failed
+
+cleanupTests

@@ -1,0 +1,61 @@
+# gm/ID tables
+
+The sizing steps of BAZIS read every device figure from lookup tables of the three devices of the residue stage, one table for each device and corner. `bazis gmid` writes them from ngspice 45 and the sky130A models, and they are committed in tests/cases/gmid as DEVICE_CORNER.tsv.
+
+## Sweep
+
+| device | L (um) | VGS (V) | VSB (V) | role |
+|---|---|---|---|---|
+| nfet_01v8_lvt | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 1.5 | 0 to 1.4 | 0, 0.18, 0.33 | input pair, NMOS cascode, switches |
+| pfet_01v8_lvt | 0.35, 0.5, 0.75, 1, 1.5, 2 | 0 to 1.4 | 0, 0.15 | PMOS sources and cascode, switches |
+| nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | -0.3 to 0.5 | 0, 0.33 | candidate input of the NMOS-cascode booster |
+
+- VGS steps by 25 mV. VDS takes 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.6 and 0.9 V, so the drain voltages at the ends of the output swing, about 0.15 V across each stacked device, lie on the grid.
+- The body levels are those of the stack: 0.18 V under the input pair, 0.33 V under the NMOS cascode and 0.15 V over the PMOS cascode.
+- Each device is W = 5 um with one finger. The pfet is swept with all voltages negated, and its table holds magnitudes.
+- nfet_03v3_nvt stops at L = 0.9 um, because ngspice 45 finds no model for it above that length in the combined library. A request beyond it fails before ngspice starts, and a deck that asks for it anyway fails on the log with the device and length named.
+- Its gate stops at 0.5 V. Deeper in triode the kit's .noise for it sinks towards zero and then gives nan, from 0.6 V at ff_cold and VDS 0.1 V.
+
+The corners are read from the specification: tt at 27 °C, ss at 85 and -40 °C, ff at -40 and 85 °C.
+
+## How a table is made
+
+One ngspice deck holds a device for each L, VDS and VSB of the table. All gates hang on one source through their own ammeters, and every drain has its own source above a shared AC node. At each gate voltage the deck runs
+
+1. an .op for ID,
+2. an .ac at 1 MHz with the gate driven, which gives gm as the real part of the drain current, and Cgg and Cdg from the imaginary parts of the gate and drain currents,
+3. an .ac at 1 MHz with the drains driven, which gives gds,
+4. a .noise at 100 MHz on the sum of all drain currents, which reports each device's contribution apart.
+
+gm and gds are terminal values, so the drop across the source and drain resistances of the model is in them. The .op listing's gm is about 2 % higher at L = 0.15 um for that reason.
+
+fT is where the short-circuit current gain falls to one, gm / (2π sqrt(Cgg² - Cdg²)), with the overlap and fringe parts in both capacitances. The .op listing's cgg leaves those parts out and puts fT of nfet_01v8_lvt at L = 0.15 um 1.64 times too high.
+
+F is the drain current noise at 100 MHz less its flicker part, over 4kT gm.
+
+The temperature is set with .temp in the deck. The tool reads every "Doing analysis at TEMP" line of the log and fails when one differs from the corner's, because ngspice 45 falls back to 27 °C after a `reset` when the temperature came from an option. It also fails on any value it can't place, a nan, a bias point missing or out of order, an ngspice error, and any line on standard error except BSIM4's warnings of a negative Eta0 or Pdibl2, which several bins of the kit carry.
+
+`bazis gmid` runs one ngspice process for each table, each with one thread, and no more at once than the machine has cores. It prints a line for each finished table. `make tables` writes all fifteen, in 189 s on two cores (`taskset -c 0,1 make tables`).
+
+## Lookup
+
+`bazis::gmid::lookup TABLE L l VDS v VSB s (VGS g | gm/ID x)` interpolates between the grid points around the request, linearly in L, VDS and VSB, and along VGS with ID/W in its logarithm. A request outside the grid in any of them fails with the range it missed. Asked for a gm/ID, each curve is searched from its highest VGS downward, so the answer lies on the strong-inversion side of the gm/ID peak. Below about 1 nA/um the curves turn back where junction leakage takes over, and the search never reaches that side.
+
+## Second opinions
+
+| figure | second opinion | test | agreement at tt |
+|---|---|---|---|
+| ID/W, gm/ID, gm/gds | .op of one device alone, gm and gds from .op runs 1 mV either side | tests/sim/gmid.test, 1 % allowed | within 0.03 % for all three devices |
+| fT | unity gain of i_d/i_g in an .ac sweep of one device | tests/sim/gmid.test, 10 % allowed | within 0.3 % for all three devices |
+| fT from the .op listing | the same .ac sweep | tests/sim/gmid.test, which must see it fail | 39.27 against 23.97 GHz for nfet_01v8_lvt at L = 0.15 um, VGS 0.7 V |
+| F and fT of a row | hand calculation from given currents | tests/gmid.test | to the printed digits |
+
+The test points are nfet_01v8_lvt at L = 0.15 um, VGS 0.7 V and VDS 0.3 V, pfet_01v8_lvt at L = 0.35 um, VGS 0.4 V, VDS 0.15 V and VSB 0.15 V, and nfet_03v3_nvt at L = 0.9 um, VGS 0.1 V and VDS 0.3 V, all near gm/ID 14 to 15. The agreement figures are those that the second-opinions stage of `make check` prints on its `gmid` lines, from the run on the commit that added the tables.
+
+CI regenerates nfet_01v8_lvt at tt and compares it row for row with the committed table, the bias columns exactly and the figures within 0.1 % (tests/table/nfet_tt.test).
+
+## Figures
+
+figures.md in doc/gmid gives the ranges of gm/gds and F over the design region, gm/gds at VDS 0.15 V for gm/ID of 15 to 18, and the gate of the input pair at gm/ID of 12, 15 and 18. The PNG files there plot ID/W, gm/gds and fT against gm/ID for each device at tt, ss_cold and ff_hot, at VDS 0.3 V and VSB 0. `make plots` writes both from the committed tables, with gnuplot for the plots.
+
+With the source at 0.18 V and L = 0.15 um, the pair's gate at gm/ID of 15 to 12 lies at 0.90 to 0.94 V at tt, 1.00 to 1.03 V at ss_cold and 0.80 to 0.85 V at ff_hot, as the node table of the plan has it.
