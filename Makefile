@@ -25,6 +25,7 @@ check:
 	@$(call stage,unit tests,tclsh tests/all.tcl unit)
 	@$(call stage,gm/ID table,tclsh tests/all.tcl table)
 	@$(call stage,second opinions,tclsh tests/all.tcl sim)
+	@$(call stage,python checks,python3 tests/python/all.py)
 	@$(call stage,layouts,$(MAKE) --no-print-directory layout)
 	@$(call stage,signoff,signoff run signoff/residue.toml)
 	@$(call stage,run tests,tclsh tests/all.tcl run)

@@ -30,7 +30,6 @@ namespace eval bazis::gmid {
 
     variable columns {L VGS VDS VSB ID/W gm/ID gm/gds fT F}
     variable header "L\[um\]\tVGS\[V\]\tVDS\[V\]\tVSB\[V\]\tID/W\[uA/um\]\tgm/ID\[1/V\]\tgm/gds\tfT\[GHz\]\tF"
-    variable print_group 16
 }
 
 # DEVICES AND MODELS
@@ -103,12 +102,13 @@ proc bazis::gmid::grid {name lengths} {
 # source above a shared AC node, so that one .ac run gives gm and Cgg of every
 # device and a second gives gds. The drain currents are summed by a chain of
 # current-controlled sources into one noise output, and .noise reports each
-# device's contribution to it apart.
+# device's contribution to it apart. Each block prints all vectors of its
+# plot, because printing them by name costs ngspice a search of the plot for
+# each and tripled the run.
 proc bazis::gmid::deck {name corner lengths library} {
     variable width
     variable ac_frequency
     variable noise_frequency
-    variable print_group
     set device [device $name]
     set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
     set grid [grid $name $lengths]
@@ -132,97 +132,30 @@ proc bazis::gmid::deck {name corner lengths library} {
         set previous sum$index
     }
 
-    set drains {}
-    set gates {}
-    set noise {}
-    for {set index 1} {$index <= [llength $grid]} {incr index} {
-        lappend drains i(vdrain$index)
-        lappend gates i(vgate$index)
-        lappend noise onoise.m.x$index.m$model onoise.m.x$index.m$model.1overf
-    }
-
     lappend lines ".control" "set num_threads=1"
     lappend lines "foreach bias [lmap point [gate_points $name] {expr {$sign * $point}}]"
     lappend lines "alter vgate dc=\$bias" "echo bazis point \$bias"
-    lappend lines "op" "echo bazis op" {*}[prints $drains]
+    lappend lines "op" "echo bazis op" "print all"
     lappend lines "alter vgate acmag=1" "alter vshake acmag=0" "ac lin 1 $ac_frequency $ac_frequency"
-    lappend lines "echo bazis gate" {*}[prints [concat $drains $gates]]
+    lappend lines "echo bazis gate" "print all"
     lappend lines "alter vgate acmag=0" "alter vshake acmag=1" "ac lin 1 $ac_frequency $ac_frequency"
-    lappend lines "echo bazis drain" {*}[prints $drains]
+    lappend lines "echo bazis drain" "print all"
     lappend lines "alter vgate acmag=1" "alter vshake acmag=0"
     lappend lines "noise v($previous) vgate lin 1 $noise_frequency $noise_frequency 1"
-    lappend lines "echo bazis noise" {*}[prints $noise]
+    lappend lines "echo bazis noise" "print all"
     lappend lines "destroy all" "end" "echo bazis done" ".endc" ".end"
     return [join $lines "\n"]\n
 }
 
-proc bazis::gmid::prints {vectors} {
-    variable print_group
-    set lines {}
-    for {set first 0} {$first < [llength $vectors]} {incr first $print_group} {
-        lappend lines "print [lrange $vectors $first [expr {$first + $print_group - 1}]]"
-    }
-    return $lines
-}
 
 # LOG
-# Every analysis line must show the corner's temperature. ngspice 45 falls
-# back to 27 C after a reset when the temperature came from an option.
-proc bazis::gmid::check_temperature {log temperature} {
-    set seen 0
-    foreach line [split $log "\n"] {
-        if {[regexp {^Doing analysis at TEMP = (\S+)} $line -> logged]} {
-            incr seen
-            if {abs($logged - $temperature) > 1e-6} {
-                error "gmid: ngspice ran at $logged C where the corner needs $temperature C"
-            }
-        }
-    }
-    if {!$seen} {
-        error "gmid: the ngspice log has no temperature line"
-    }
-    return $seen
-}
-
-proc bazis::gmid::check_errors {log name} {
-    if {[string match "*could not find a valid modelname*" $log]} {
-        if {[regexp {\sl=\s*(\S+)} $log -> length] && [string is double -strict $length]} {
-            set length [format %.4g $length]
-        } else {
-            set length unknown
-        }
-        error "gmid: ngspice 45 has no model of $name at L = $length um (could not find a valid modelname)"
-    }
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "gmid: ngspice stopped with '[string trim $line]'"
-        }
-    }
-}
-
-# BSIM4 checks every model card at each analysis and warns of a negative Eta0
-# or Pdibl2, which several bins of the kit carry at tt, ss and ff. Those two
-# warnings are let through; every other line on standard error stops the
-# table.
-proc bazis::gmid::check_complaints {text} {
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match "Checking parameters for BSIM 4.5 model *" $line]} { continue }
-        if {[regexp {^Warning: (Eta0|Pdibl2) = (\S+) is negative\.$} $line -> parameter value]
-                && [string is double -strict $value] && $value < 0} {
-            continue
-        }
-        error "gmid: ngspice complained on standard error line $number: $line"
-    }
-}
-
 # Values are read by name between the markers that the deck echoes, and any
-# line that is neither a value nor known ngspice chatter stops the table.
+# line that is neither a value nor known ngspice chatter stops the table. Only
+# the drain and gate currents and each device's noise are kept, out of the
+# thousands of vectors that every block prints.
 proc bazis::gmid::parse {log} {
     set chatter {
-        {^$} {^Note: } {^Circuit: } {^Doing analysis at TEMP} {^Using SPARSE}
+        {^$} {^Note: } {^Circuit: } {^Using SPARSE}
         {^No\. of Data Rows} {^\s*Reference value}
     }
     set points {}
@@ -234,14 +167,16 @@ proc bazis::gmid::parse {log} {
     foreach line [split $log "\n"] {
         incr number
         set line [string trimright $line]
-        if {[regexp {^bazis point (\S+)$} $line -> next]} {
+        if {[string match "bazis point *" $line]} {
             if {$bias ne ""} { lappend points $bias $values }
-            set bias $next
+            set bias [string range $line 12 end]
             set block ""
             set values {}
+            array unset seen
             continue
         }
-        if {[regexp {^bazis (op|gate|drain|noise)$} $line -> block]} {
+        if {$line in {"bazis op" "bazis gate" "bazis drain" "bazis noise"}} {
+            set block [string range $line 6 end]
             if {$bias eq ""} { error "gmid: log line $number: a block before any bias point" }
             continue
         }
@@ -249,18 +184,31 @@ proc bazis::gmid::parse {log} {
             set done 1
             continue
         }
-        if {[regexp {^(\S+) = ([^,\s]+)(?:,(\S+))?$} $line -> vector real imaginary]} {
+        if {[string match "Doing analysis at TEMP*" $line]} { continue }
+        set equals [string first " = " $line]
+        if {$equals > 0} {
+            set vector [string range $line 0 $equals-1]
             if {$block eq ""} { error "gmid: log line $number: a value outside any block: $line" }
-            if {[regexp -nocase {nan|inf} $line]} {
-                error "gmid: ngspice gives no number for $vector at bias $bias ($block): $line"
+            if {![string match vdrain*#branch $vector] && ![string match vgate*#branch $vector]
+                    && !([string match onoise.m.x* $vector] && [regexp {^onoise\.m\.x\d+\.m[^.]+(\.1overf)?$} $vector])} {
+                continue
             }
-            if {![string is double -strict $real] || ($imaginary ne "" && ![string is double -strict $imaginary])} {
+            set parts [split [string range $line $equals+3 end] ,]
+            foreach part $parts {
+                if {[string match -nocase *nan* $part] || [string match -nocase *inf* $part]} {
+                    error "gmid: ngspice gives no number for $vector at bias $bias ($block): $line"
+                }
+            }
+            lassign $parts real imaginary
+            if {[string first " " $vector] >= 0 || [llength $parts] > 2 || ![string is double -strict $real]
+                    || ([llength $parts] == 2 && ![string is double -strict $imaginary])} {
                 error "gmid: log line $number does not parse: $line"
             }
-            if {[dict exists $values $block $vector]} {
+            if {[info exists seen($block,$vector)]} {
                 error "gmid: log line $number: $vector twice in one block"
             }
-            dict set values $block $vector [list $real [expr {$imaginary eq "" ? 0.0 : $imaginary}]]
+            set seen($block,$vector) 1
+            dict set values $block $vector [list $real [expr {[llength $parts] == 2 ? $imaginary : 0.0}]]
             continue
         }
         set known 0
@@ -306,10 +254,10 @@ proc bazis::gmid::rows {name corner lengths points} {
             if {abs($bias - $sign * $gate) > 1e-9} {
                 error "gmid: bias point $bias of the log does not follow the sweep ($gate)"
             }
-            set current [expr {-$sign * [value $values op i(vdrain$index) real]}]
-            set gm [expr {-[value $values gate i(vdrain$index) real]}]
-            set gate_current [value $values gate i(vgate$index) imaginary]
-            set gds [expr {-[value $values drain i(vdrain$index) real]}]
+            set current [expr {-$sign * [value $values op vdrain$index#branch real]}]
+            set gm [expr {-[value $values gate vdrain$index#branch real]}]
+            set gate_current [value $values gate vgate$index#branch imaginary]
+            set gds [expr {-[value $values drain vdrain$index#branch real]}]
             set total [value $values noise onoise.m.x$index.m$model real]
             set flicker [value $values noise onoise.m.x$index.m$model.1overf real]
             foreach {quantity figure} [list "drain current" $current gm $gm gds $gds "gate capacitance" $gate_current] {
@@ -317,7 +265,7 @@ proc bazis::gmid::rows {name corner lengths points} {
                     error "gmid: $name at L $length, VGS $gate, VDS $vds, VSB $vsb has $quantity $figure"
                 }
             }
-            set feedthrough [value $values gate i(vdrain$index) imaginary]
+            set feedthrough [value $values gate vdrain$index#branch imaginary]
             if {abs($feedthrough) >= $gate_current} {
                 error "gmid: $name at L $length, VGS $gate, VDS $vds, VSB $vsb has more gate-drain than gate current"
             }
@@ -583,23 +531,6 @@ proc bazis::gmid::compare_files {committed regenerated {tolerance 1e-3}} {
     return [llength $old]
 }
 
-# RUNS
-# ngspice runs inside the folder of its deck, where BSIM4 leaves its
-# bsim4v5.out of parameter warnings.
-proc bazis::gmid::simulate {deck log} {
-    set status [catch {exec env -C [file dirname $deck] OMP_NUM_THREADS=1 ngspice -b [file tail $deck] > $log 2> $log.err} message]
-    if {$status && ![file exists $log]} {
-        error "gmid: ngspice did not start: $message"
-    }
-    set texts {}
-    foreach path [list $log $log.err] {
-        set channel [open $path]
-        lappend texts [::read $channel]
-        close $channel
-    }
-    return [list $status {*}$texts]
-}
-
 proc bazis::gmid::finish {job status} {
     dict with job {
         set channel [open $log]
@@ -608,13 +539,13 @@ proc bazis::gmid::finish {job status} {
         set channel [open $errors]
         set complaints [::read $channel]
         close $channel
-        check_errors $complaints $name
-        check_errors $text $name
-        check_complaints $complaints
+        bazis::ngspice::check_errors $complaints $name
+        bazis::ngspice::check_errors $text $name
+        bazis::ngspice::check_complaints $complaints
         if {$status} {
             error "gmid: ngspice exited with an error, see $log"
         }
-        check_temperature $text [dict get $corner temp]
+        bazis::ngspice::check_temperature $text [dict get $corner temp]
         set rows [rows $name $corner $lengths [parse $text]]
         write $table [describe $name $corner $library] $rows
     }
@@ -707,11 +638,13 @@ proc bazis::gmid::run_all {queue jobs} {
             set channel [open [dict get $job deck] w]
             puts -nonewline $channel [deck [dict get $job name] [dict get $job corner] [dict get $job lengths] [dict get $job library]]
             close $channel
-            set pipe [open "|[list env -C [file dirname [dict get $job deck]] OMP_NUM_THREADS=1 \
-                ngspice -b [file tail [dict get $job deck]] 2> [dict get $job errors]]" r]
+            # ngspice writes its log itself, so that it never waits on a pipe
+            # while this process parses another table.
+            set pipe [open "|[list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b "$2" > "$3" 2> "$4"} sh \
+                [file dirname [dict get $job deck]] [file tail [dict get $job deck]] \
+                [file normalize [dict get $job log]] [file normalize [dict get $job errors]]]" r]
             fconfigure $pipe -blocking 0
             dict set job started [clock milliseconds]
-            set state(log,$pipe) [open [dict get $job log] w]
             fileevent $pipe readable [list bazis::gmid::reap $pipe $job $total]
             incr state(running)
         }
@@ -725,10 +658,8 @@ proc bazis::gmid::run_all {queue jobs} {
 
 proc bazis::gmid::reap {pipe job total} {
     variable state
-    puts -nonewline $state(log,$pipe) [::read $pipe]
+    ::read $pipe
     if {![eof $pipe]} { return }
-    close $state(log,$pipe)
-    unset state(log,$pipe)
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe}]
     incr state(done)
@@ -833,28 +764,12 @@ proc bazis::gmid::opinion {kind name corner library folder args} {
     set channel [open $deck w]
     puts -nonewline $channel [${kind}_deck $name $corner $library {*}$args]
     close $channel
-    lassign [simulate $deck [file join $folder $kind.log]] status log complaints
-    check_errors $complaints $name
-    check_errors $log $name
-    check_complaints $complaints
+    lassign [bazis::ngspice::simulate $deck [file join $folder $kind.log]] status log complaints
+    bazis::ngspice::check_errors $complaints $name
+    bazis::ngspice::check_errors $log $name
+    bazis::ngspice::check_complaints $complaints
     if {$status} { error "gmid: ngspice exited with an error in $folder" }
-    check_temperature $log [dict get $corner temp]
+    bazis::ngspice::check_temperature $log [dict get $corner temp]
     return [${kind}_figures {*}[expr {$kind eq "point" ? [list $name $log] : [list $log]}]]
 }
 
-# Relative difference of a table figure from its second opinion, which fails
-# beyond the tolerance.
-proc bazis::gmid::agree {figure table opinion tolerance} {
-    foreach value [list $table $opinion $tolerance] {
-        if {![string is double -strict $value]} { error "gmid: $figure: '$value' is not a number" }
-    }
-    if {$opinion <= 0 || $table <= 0} {
-        error "gmid: $figure: table $table and second opinion $opinion must both be positive"
-    }
-    set difference [expr {$table / $opinion - 1}]
-    if {abs($difference) > $tolerance} {
-        error "gmid: $figure is [format %.5g $table] in the table and [format %.5g $opinion] in the second opinion,\
-            [format %+.2f [expr {100 * $difference}]] % against [format %g [expr {100 * $tolerance}]] % allowed"
-    }
-    return $difference
-}

@@ -215,41 +215,41 @@ foreach {name pattern} $broken {
 
 # NGSPICE LOG
 test gmid-log-1 {analyses at the corner's temperature pass} -body {
-    bazis::gmid::check_temperature "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nx\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000" -40
+    bazis::ngspice::check_temperature "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nx\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000" -40
 } -result 2
 
 test gmid-log-2 {one analysis at 27 C in a cold run fails} -body {
-    fails {bazis::gmid::check_temperature "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000" -40} \
+    fails {bazis::ngspice::check_temperature "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000" -40} \
         "*ran at 27.000000 C where the corner needs -40 C*"
 } -result failed
 
 test gmid-log-3 {a log without a temperature line fails} -body {
-    fails {bazis::gmid::check_temperature "Circuit: x\nNo. of Data Rows : 1" 27} "*no temperature line*"
+    fails {bazis::ngspice::check_temperature "Circuit: x\nNo. of Data Rows : 1" 27} "*no temperature line*"
 } -result failed
 
 test gmid-log-4 {a missing model names the device and its length} -body {
     set log "m.x1.msky130_fd_pr__nfet_03v3_nvt d g 0 0 xm1:ntvnative_model l=    9.500000000000000e-01     w=    5.0e+00\ncould not find a valid modelname"
-    fails {bazis::gmid::check_errors $log nfet_03v3_nvt} "*no model of nfet_03v3_nvt at L = 0.95 um*"
+    fails {bazis::ngspice::check_errors $log nfet_03v3_nvt} "*no model of nfet_03v3_nvt at L = 0.95 um*"
 } -result failed
 
 test gmid-log-5 {the kit's negative Eta0 and Pdibl2 warnings pass} -body {
-    bazis::gmid::check_complaints "\nChecking parameters for BSIM 4.5 model x3:nlowvt_model.22\nWarning: Eta0 = -7.43357e-05 is negative.\nWarning: Pdibl2 = -0.000698486 is negative.\n"
+    bazis::ngspice::check_complaints "\nChecking parameters for BSIM 4.5 model x3:nlowvt_model.22\nWarning: Eta0 = -7.43357e-05 is negative.\nWarning: Pdibl2 = -0.000698486 is negative.\n"
 } -result {}
 
 test gmid-log-6 {any other warning fails} -body {
-    fails {bazis::gmid::check_complaints "Warning: Vth0 = -1 is negative."} "*standard error line 1*"
+    fails {bazis::ngspice::check_complaints "Warning: Vth0 = -1 is negative."} "*standard error line 1*"
 } -result failed
 
 set logs {
     unparsed {bazis point 0.1
 bazis op
-i(vdrain1) = -1e-06
+vdrain1#branch = -1e-06
 Reset re-loads circuit
 bazis done} "*does not parse: Reset re-loads circuit*"
     cut {bazis point 0.1
 bazis op
-i(vdrain1) = -1e-06} "*ends before the sweep did*"
-    outside {i(vdrain1) = -1e-06
+vdrain1#branch = -1e-06} "*ends before the sweep did*"
+    outside {vdrain1#branch = -1e-06
 bazis done} "*outside any block*"
     nan {bazis point 0.1
 bazis noise
@@ -257,8 +257,8 @@ onoise.m.x1.msky130_fd_pr__nfet_01v8_lvt = -nan
 bazis done} "*no number for onoise.m.x1*"
     twice {bazis point 0.1
 bazis op
-i(vdrain1) = -1e-06
-i(vdrain1) = -2e-06
+vdrain1#branch = -1e-06
+vdrain1#branch = -2e-06
 bazis done} "*twice in one block*"
 }
 foreach {name log pattern} $logs {
@@ -268,9 +268,9 @@ foreach {name log pattern} $logs {
 }
 
 test gmid-parse-1 {values are read by block and bias} -body {
-    set points [bazis::gmid::parse "bazis point 0.1\nbazis op\ni(vdrain1) = -1e-06\nbazis gate\ni(vdrain1) = -2.5e-05,1.2e-08\nbazis done\n"]
-    lassign [dict get [lindex $points 1] gate i(vdrain1)] real imaginary
-    list [lindex $points 0] [dict get [lindex $points 1] op i(vdrain1)] $real [near $imaginary 1.2e-8 1e-20]
+    set points [bazis::gmid::parse "bazis point 0.1\nbazis op\nvdrain1#branch = -1e-06\nbazis gate\nvdrain1#branch = -2.5e-05,1.2e-08\nbazis done\n"]
+    lassign [dict get [lindex $points 1] gate vdrain1#branch] real imaginary
+    list [lindex $points 0] [dict get [lindex $points 1] op vdrain1#branch] $real [near $imaginary 1.2e-8 1e-20]
 } -result {0.1 {-1e-06 0.0} -2.5e-05 1}
 
 # FIGURES OF A ROW
@@ -295,10 +295,10 @@ proc synthetic_points {name corner lengths values} {
 }
 set pi [expr {acos(-1)}]
 set one_row [list \
-    op i(vdrain@) -1e-05 0.0 \
-    gate i(vdrain@) -1e-03 [expr {2 * $pi * 1e6 * 3e-15}] \
-    gate i(vgate@) 0.0 [expr {2 * $pi * 1e6 * 10e-15}] \
-    drain i(vdrain@) -2e-05 0.0 \
+    op vdrain@#branch -1e-05 0.0 \
+    gate vdrain@#branch -1e-03 [expr {2 * $pi * 1e6 * 3e-15}] \
+    gate vgate@#branch 0.0 [expr {2 * $pi * 1e6 * 10e-15}] \
+    drain vdrain@#branch -2e-05 0.0 \
     noise onoise.m.x@.msky130_fd_pr__nfet_01v8_lvt 6e-12 0.0 \
     noise onoise.m.x@.msky130_fd_pr__nfet_01v8_lvt.1overf 1e-12 0.0]
 
@@ -326,23 +326,23 @@ test gmid-row-3 {a log with a bias point too few fails} -body {
 
 # SECOND OPINION MARGIN
 test gmid-agree-1 {a figure inside the tolerance passes} -body {
-    near [bazis::gmid::agree gm/ID 10.099 10 0.01] 0.0099 1e-9
+    near [bazis::ngspice::agree gm/ID 10.099 10 0.01] 0.0099 1e-9
 } -result 1
 
 test gmid-agree-2 {just past the tolerance above fails} -body {
-    fails {bazis::gmid::agree gm/ID 10.101 10 0.01} "*+1.01 %*"
+    fails {bazis::ngspice::agree gm/ID 10.101 10 0.01} "*+1.01 %*"
 } -result failed
 
 test gmid-agree-3 {just past the tolerance below fails} -body {
-    fails {bazis::gmid::agree gm/ID 9.899 10 0.01} "*-1.01 %*"
+    fails {bazis::ngspice::agree gm/ID 9.899 10 0.01} "*-1.01 %*"
 } -result failed
 
 test gmid-agree-4 {a missing figure fails} -body {
-    fails {bazis::gmid::agree fT "" 10 0.1} "*is not a number*"
+    fails {bazis::ngspice::agree fT "" 10 0.1} "*is not a number*"
 } -result failed
 
 test gmid-agree-5 {a zero second opinion fails} -body {
-    fails {bazis::gmid::agree fT 10 0 0.1} "*must both be positive*"
+    fails {bazis::ngspice::agree fT 10 0 0.1} "*must both be positive*"
 } -result failed
 
 # TABLE COMPARISON

@@ -37,7 +37,7 @@ dict for {name point} $points {
         set table [row $name {*}$point]
         set opinion [bazis::gmid::opinion point $name $tt $library [file join $work $name] {*}$point]
         foreach column {ID/W gm/ID gm/gds} {
-            set difference [bazis::gmid::agree "$name $column" [dict get $table $column] [dict get $opinion $column] 0.01]
+            set difference [bazis::ngspice::agree "$name $column" [dict get $table $column] [dict get $opinion $column] 0.01]
             puts [format "gmid %s %s: table %.5g, .op %.5g, %+.3f %%" $name $column \
                 [dict get $table $column] [dict get $opinion $column] [expr {100 * $difference}]]
         }
@@ -47,7 +47,7 @@ dict for {name point} $points {
     test gmid-ft-$name "$name at tt, fT against the unity gain of an .ac run, within 10 %" -body {
         set table [row $name {*}$point]
         set opinion [bazis::gmid::opinion unity $name $tt $library [file join $work $name] {*}$point]
-        set difference [bazis::gmid::agree "$name fT" [dict get $table fT] [dict get $opinion fT] 0.1]
+        set difference [bazis::ngspice::agree "$name fT" [dict get $table fT] [dict get $opinion fT] 0.1]
         puts [format "gmid %s fT: table %.4g GHz, .ac %.4g GHz, %+.2f %%" $name \
             [dict get $table fT] [dict get $opinion fT] [expr {100 * $difference}]]
         return agreed
@@ -60,7 +60,7 @@ test gmid-ft-listing {fT from the .op listing of nfet_01v8_lvt at L 0.15 um fail
     set opinion [bazis::gmid::opinion unity nfet_01v8_lvt $tt $library [file join $work listing] 0.15 0.7 0.3 0]
     puts [format "gmid nfet_01v8_lvt fT from the .op listing: %.4g GHz, .ac %.4g GHz" \
         [dict get $opinion listing_fT] [dict get $opinion fT]]
-    fails {bazis::gmid::agree "listing fT" [dict get $opinion listing_fT] [dict get $opinion fT] 0.1} "*listing fT*"
+    fails {bazis::ngspice::agree "listing fT" [dict get $opinion listing_fT] [dict get $opinion fT] 0.1} "*listing fT*"
 } -result failed
 
 # RUNS THAT MUST FAIL
@@ -73,8 +73,8 @@ test gmid-reset {a deck that loses its temperature after reset fails} -body {
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    lassign [bazis::gmid::simulate $deck [file join $work reset ngspice.log]] status log
-    fails {bazis::gmid::check_temperature $log -40} "*ran at 27.000000 C where the corner needs -40 C*"
+    lassign [bazis::ngspice::simulate $deck [file join $work reset ngspice.log]] status log
+    fails {bazis::ngspice::check_temperature $log -40} "*ran at 27.000000 C where the corner needs -40 C*"
 } -result failed
 
 test gmid-nvt-model-gap {nfet_03v3_nvt at L = 0.95 um fails in ngspice with a clear message} -body {
@@ -83,8 +83,8 @@ test gmid-nvt-model-gap {nfet_03v3_nvt at L = 0.95 um fails in ngspice with a cl
     set channel [open $deck w]
     puts -nonewline $channel [bazis::gmid::deck nfet_03v3_nvt $tt 0.95 $library]
     close $channel
-    lassign [bazis::gmid::simulate $deck [file join $work gap ngspice.log]] status log complaints
-    fails {bazis::gmid::check_errors "$log\n$complaints" nfet_03v3_nvt} "*no model of nfet_03v3_nvt at L = 0.95 um*"
+    lassign [bazis::ngspice::simulate $deck [file join $work gap ngspice.log]] status log complaints
+    fails {bazis::ngspice::check_errors "$log\n$complaints" nfet_03v3_nvt} "*no model of nfet_03v3_nvt at L = 0.95 um*"
 } -result failed
 
 cleanupTests

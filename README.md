@@ -9,6 +9,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | alc_bank | capacitor array of both sides with its dummy ring, ALC and reset switches and the φ1 output short, drawn by `layout/alc_bank.tcl` from the leaves `unit_cap` and `switch` |
 | benches/bank.sp | attenuation `a` and `k_ratio` of the extracted bank, and S floating through a conversion, at the five corners |
 | `bazis gmid` | gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the five corners in `tests/cases/gmid`, with the lookup `bazis::gmid::lookup` (doc/gmid.md) |
+| `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of the plan (doc/budget.md) |
 | residue_amp, residue_stage, comparator and the other `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
@@ -18,15 +19,15 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | command | what it does |
 |---|---|
 | `make` | the main job: builds every layout from its Magic Tcl source and runs `signoff run signoff/residue.toml` |
-| `make check` | the tests: unit tests, layouts, the whole sign-off run, the tests that read the run, and `signoff/pending` |
+| `make check` | the tests: unit tests, the gm/ID table comparison, the second opinions, layouts, the whole sign-off run, the tests that read the run, and `signoff/pending` |
 | `make layout` | the layouts only, into `build/gds/` |
-| `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 3 minutes on two cores |
+| `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make clean` | removes `build/` |
 
 `make mc` belongs to a part that is not built yet and stops with that message.
 
-`bin/bazis` is the command-line entry of the Tcl package in `bazis/`. `bin/bazis gmid --device NAME --corner NAME` writes single tables, and `--lengths`, `--out`, `--work` and `--jobs` change the lengths, the table folder, the run folder and the number of ngspice processes at once.
+`bin/bazis` is the command-line entry of the Tcl package in `bazis/`. `bin/bazis gmid --device NAME --corner NAME` writes single tables, and `--lengths`, `--out`, `--work` and `--jobs` change the lengths, the table folder, the run folder and the number of ngspice processes at once. `bin/bazis budget` prints the budget table, and each of its inputs can be given as an option, such as `--x_fF 400`.
 
 `make check` runs its stages in this order and prints the time of each.
 
@@ -34,7 +35,8 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 |---|---|
 | unit tests | `tclsh tests/all.tcl unit`, the tcltest files in `tests/` |
 | gm/ID table | `tests/table`, which writes nfet_01v8_lvt at tt again and compares it with the committed table |
-| second opinions | `tests/sim`, single-device .op and .ac runs against the tables, and the runs that must fail |
+| second opinions | `tests/sim`, single-device .op and .ac runs against the tables, .noise and .ac runs against the budget, and the runs that must fail |
+| python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
 | layouts | `make layout` |
 | signoff | `signoff run signoff/residue.toml` |
 | run tests | `tests/run`, which read the sign-off run |
@@ -44,11 +46,12 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 We use the tools of the chip machine where they lie, and copy none of their files into the repository.
 
 - Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`), for the layouts.
-- ngspice 45, for the benches.
+- ngspice 45, for the benches, the gm/ID tables and the second opinions.
 - tclsh 8.6 with tcllib (tcltest, csv and cmdline), for the package and the tests.
 - gnuplot, for `make plots` only. CI does not draw the plots.
 - `signoff`, the project's sign-off, which runs DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the benches. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+- Python 3 with numpy and scipy, for the independent checks in `tests/python` only.
 
-The specification names the kit sky130, which `signoff` serves from sky130A in `$PDK_ROOT`. No other package of the specification is needed yet. The independent checks in Python (numpy and scipy) come with `bazis budget`, and scipy is not installed on this machine.
+The specification names the kit sky130, which `signoff` serves from sky130A in `$PDK_ROOT`. No other package of the specification is needed yet.
 
-`.ci/run` installs make, Tcl and tcllib from apt where they are missing, checks that the other tools are present, runs `make check` and ends with a line `N passed, N failed`.
+`.ci/run` installs make, Tcl and tcllib from apt and numpy and scipy from PyPI where they are missing, checks that the other tools are present, runs `make check` and ends with a line `N passed, N failed`.

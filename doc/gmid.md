@@ -35,7 +35,7 @@ F is the drain current noise at 100 MHz less its flicker part, over 4kT gm.
 
 The temperature is set with .temp in the deck. The tool reads every "Doing analysis at TEMP" line of the log and fails when one differs from the corner's, because ngspice 45 falls back to 27 °C after a `reset` when the temperature came from an option. It also fails on any value it can't place, a nan, a bias point missing or out of order, an ngspice error, and any line on standard error except BSIM4's warnings of a negative Eta0 or Pdibl2, which several bins of the kit carry.
 
-`bazis gmid` runs one ngspice process for each table, each with one thread, and no more at once than the machine has cores. It prints a line for each finished table. `make tables` writes all fifteen, in 189 s on two cores (`taskset -c 0,1 make tables`).
+`bazis gmid` runs one ngspice process for each table, each with one thread, and no more at once than the machine has cores. It prints a line for each finished table. `make tables` writes all fifteen, in 118 s on two cores (`taskset -c 0,1 make tables`).
 
 ## Lookup
 
