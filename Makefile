@@ -9,7 +9,7 @@ LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout check mc tables plots clean
+.PHONY: all layout check mc tables plots parasitics clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -37,6 +37,9 @@ mc:
 
 tables:
 	@$(call stage,tables,bin/bazis gmid)
+
+parasitics:
+	bin/bazis parasitics
 
 plots:
 	cd doc/gmid && gnuplot plots.gp

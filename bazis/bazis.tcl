@@ -2,7 +2,7 @@ namespace eval bazis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec ngspice gmid budget bank} {
+foreach part {spec ngspice gmid budget bank parasitics openloop} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part
@@ -12,6 +12,7 @@ proc bazis::usage {} {
     return "usage: bazis gmid \[--device NAME ...\] \[--corner NAME ...\] \[--lengths LIST\] \[--spec FILE\] \[--kit NAME\] \[--out DIR\] \[--jobs N\]
        bazis budget \[--unit_fF C\] \[--dac_units N\] \[--temperature T\] \[--gain G\] \[--bridge_units N\] \[--x_fF C\] \[--y_fF C\]
                     \[--k K\] \[--osr N\] \[--sndr DB\] \[--bandwidth HZ\] \[--power W\]
+       bazis parasitics \[--run DIR\] \[--out FILE\] \[--check\]
        bazis compare-table FILE FILE"
 }
 
@@ -21,6 +22,7 @@ proc bazis::main {arguments} {
     switch -- $command {
         gmid { bazis::gmid::command $options }
         budget { bazis::budget::command $options }
+        parasitics { bazis::parasitics::command $options }
         compare-table {
             if {[llength $options] != 2} { error [usage] }
             set rows [bazis::gmid::compare_files {*}$options]

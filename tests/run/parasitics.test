@@ -1,0 +1,16 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root bazis bank.tcl]
+source [file join $root bazis parasitics.tcl]
+set run [file join $root build signoff residue]
+set committed_path [file join $root sizing bank_parasitics.tsv]
+
+test parasitics-committed {committed node capacitances against the extraction of the run} -body {
+    set committed [bazis::parasitics::read $committed_path]
+    set result [bazis::parasitics::compare $committed [bazis::parasitics::from_run $run]]
+    expr {abs([dict get $result largest]) <= $bazis::parasitics::tolerance}
+} -result 1
+
+cleanupTests

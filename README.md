@@ -47,7 +47,7 @@ We use the tools of the chip machine where they lie, and copy none of their file
 
 - Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`), for the layouts.
 - ngspice 45, for the benches, the gm/ID tables and the second opinions.
-- tclsh 8.6 with tcllib (tcltest, csv and cmdline), for the package and the tests.
+- tclsh 8.6 with tcllib (tcltest, csv, cmdline and json), for the package and the tests.
 - gnuplot, for `make plots` only. CI does not draw the plots.
 - `signoff`, the project's sign-off, which runs DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the benches. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 - Python 3 with numpy and scipy, for the independent checks in `tests/python` only.
