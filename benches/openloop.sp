@@ -36,6 +36,8 @@ let output_mv = 1000 * (v(outp) - v(outn))
 let common_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
 echo output_mv_zero = $&output_mv
 echo common_mv_zero = $&common_mv
+let supply_ua = -1e6 * i(vdd)
+echo supply_ua_zero = $&supply_ua
 ac lin 1 1e3 1e3
 let gain = db(mag((v(outp) - v(outn)) / v(drive)))
 echo gain_db_zero = $&gain
@@ -47,6 +49,8 @@ let output_mv = 1000 * (v(outp) - v(outn))
 let common_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
 echo output_mv_plus = $&output_mv
 echo common_mv_plus = $&common_mv
+let supply_ua = -1e6 * i(vdd)
+echo supply_ua_plus = $&supply_ua
 ac lin 1 1e3 1e3
 let gain = db(mag((v(outp) - v(outn)) / v(drive)))
 echo gain_db_plus = $&gain
@@ -58,6 +62,8 @@ let output_mv = 1000 * (v(outp) - v(outn))
 let common_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
 echo output_mv_minus = $&output_mv
 echo common_mv_minus = $&common_mv
+let supply_ua = -1e6 * i(vdd)
+echo supply_ua_minus = $&supply_ua
 ac lin 1 1e3 1e3
 let gain = db(mag((v(outp) - v(outn)) / v(drive)))
 echo gain_db_minus = $&gain

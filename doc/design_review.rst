@@ -82,8 +82,11 @@ Findings
        benches, and transient benches start from a settled state. Every bench
        prints the output common mode and fails its run when it is more than
        10 mV from vocm.
-     - Not built yet: residue_amp with the openloop and noise benches, and the
-       bench test without the servo that must fail.
+     - residue_amp brings cmfb out as a port, and benches/openloop.sp holds it
+       with a servo. Its post step fails the run when the output common mode
+       lies more than 10 mV from vocm, and tests/run/openloop_servo.test runs
+       the bench without the servo and must see it fail. Not built yet: the
+       noise bench.
 
    * - R5. Tied role clocks pass the coupling row
      - When k was taken as the ratio of the X LSBs of two cycles, tied roles
@@ -205,8 +208,10 @@ Findings
        swing, picks L for each role and sizes the boosters for the gain that
        remains.
      - The gm/ID tables have VDS of 0.1 to 0.3 V in steps of 25 to 50 mV, and
-       doc/gmid/figures.md gives gm/gds at 0.15 V. Not built yet: ``bazis
-       size`` and the gain row at the ends of the swing.
+       doc/gmid/figures.md gives gm/gds at 0.15 V. The openloop bench takes
+       the lowest gain at 0 and ±0.6 V, and the residue_amp schematic with
+       folded-cascode boosters holds 68.8 dB or more at every corner. Not
+       built yet: ``bazis size`` and the gain row on a layout.
 
    * - R15. A temperature set by ``option temp`` is lost after ``reset``
      - In an ngspice 45 control block, ``option temp=-40`` followed by
@@ -280,8 +285,10 @@ Findings
      - ``bazis size`` reports VDS - VDSAT of every stacked device. It fails
        when an unboosted device keeps less than 10 mV, and judges the boosted
        cascodes by the gain at the ends of the swing.
-     - Not built yet: the headroom table in doc/residue_amp.md and the gain
-       row at the ends of the swing.
+     - doc/residue_amp.md gives the margins read from the schematic's
+       operating points at ±0.6 V: the unboosted devices keep 20 mV or more at
+       every corner, and the PMOS cascode runs in triode with the gain row
+       still met. Not built yet: the headroom table of ``bazis size``.
 
    * - S1. The settle bench cancels its own step
      - Cycle n leaves -600 mV on the load capacitor, which becomes the feedback
