@@ -7,7 +7,7 @@ package require bazis
 set cases [file join $root tests cases openloop]
 
 proc pick {name} {
-    return [bazis::openloop::lowest [bazis::openloop::read_log [file join $::cases $name.log]]]
+    return [bazis::openloop::lowest [bazis::openloop::read_log [file join $::cases $name.txt]]]
 }
 
 proc fails {script pattern} {
@@ -34,13 +34,13 @@ test openloop-lowest-3 {the lowest of three unequal gains, zero lowest} -body {
 } -result {70.1 zero}
 
 test openloop-lowest-4 {the same gains in another order of cases give the same pick} -body {
-    set figures [bazis::openloop::read_log [file join $cases good.log]]
+    set figures [bazis::openloop::read_log [file join $cases good.txt]]
     set swapped [dict create minus [dict get $figures minus] plus [dict get $figures plus] zero [dict get $figures zero]]
     bazis::openloop::lowest $swapped
 } -result {77.188 plus}
 
 test openloop-post-1 {the post step prints the lowest gain and the worst common mode} -body {
-    bazis::openloop::post [file join $cases good.log]
+    bazis::openloop::post [file join $cases good.txt]
 } -result plus -output "gain_db = 77.188\ncommon_mv = 0.022079\n"
 
 # OPERATING POINT
