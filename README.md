@@ -10,7 +10,10 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | benches/bank.sp | attenuation `a` and `k_ratio` of the extracted bank, and S floating through a conversion, at the five corners |
 | `bazis gmid` | gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the five corners in `tests/cases/gmid`, with the lookup `bazis::gmid::lookup` (doc/gmid.md) |
 | `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of the plan (doc/budget.md) |
-| residue_amp, residue_stage, comparator and the other `bazis` steps | not built yet |
+| residue_amp | schematic of the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md); no layout yet |
+| benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step benches/openloop.tcl |
+| `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
+| residue_stage, comparator and the other `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
 
@@ -23,11 +26,12 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make layout` | the layouts only, into `build/gds/` |
 | `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
+| `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
 | `make clean` | removes `build/` |
 
 `make mc` belongs to a part that is not built yet and stops with that message.
 
-`bin/bazis` is the command-line entry of the Tcl package in `bazis/`. `bin/bazis gmid --device NAME --corner NAME` writes single tables, and `--lengths`, `--out`, `--work` and `--jobs` change the lengths, the table folder, the run folder and the number of ngspice processes at once. `bin/bazis budget` prints the budget table, and each of its inputs can be given as an option, such as `--x_fF 400`.
+`bin/bazis` is the command-line entry of the Tcl package in `bazis/`. `bin/bazis gmid --device NAME --corner NAME` writes single tables, and `--lengths`, `--out`, `--work` and `--jobs` change the lengths, the table folder, the run folder and the number of ngspice processes at once. `bin/bazis budget` prints the budget table, and each of its inputs can be given as an option, such as `--x_fF 400`. `bin/bazis parasitics --check` compares the committed bank parasitics with the last sign-off run.
 
 `make check` runs its stages in this order and prints the time of each.
 
@@ -39,7 +43,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
 | layouts | `make layout` |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `tests/run`, which read the sign-off run |
+| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics and the openloop bench without its servo |
 
 ## Tools
 
