@@ -9,7 +9,7 @@ LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout check mc tables plots parasitics clean
+.PHONY: all layout check mc tables plots parasitics size netlist predict headroom clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -26,9 +26,11 @@ check:
 	@$(call stage,gm/ID table,tclsh tests/all.tcl table)
 	@$(call stage,second opinions,tclsh tests/all.tcl sim)
 	@$(call stage,python checks,python3 tests/python/all.py)
+	@$(call stage,sizing,tclsh tests/all.tcl sizing)
 	@$(call stage,layouts,$(MAKE) --no-print-directory layout)
 	@$(call stage,signoff,signoff run signoff/residue.toml)
 	@$(call stage,run tests,tclsh tests/all.tcl run)
+	@$(call stage,predictions,bin/bazis predict)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -40,6 +42,18 @@ tables:
 
 parasitics:
 	bin/bazis parasitics
+
+size:
+	bin/bazis size
+
+netlist:
+	bin/bazis netlist
+
+predict:
+	bin/bazis predict
+
+headroom:
+	bin/bazis headroom
 
 plots:
 	cd doc/gmid && gnuplot plots.gp

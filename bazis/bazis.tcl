@@ -2,7 +2,7 @@ namespace eval bazis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec ngspice gmid budget bank parasitics openloop} {
+foreach part {spec ngspice gmid budget bank parasitics openloop amplifier size netlist headroom predict} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part
@@ -13,6 +13,10 @@ proc bazis::usage {} {
        bazis budget \[--unit_fF C\] \[--dac_units N\] \[--temperature T\] \[--gain G\] \[--bridge_units N\] \[--x_fF C\] \[--y_fF C\]
                     \[--k K\] \[--osr N\] \[--sndr DB\] \[--bandwidth HZ\] \[--power W\]
        bazis parasitics \[--run DIR\] \[--out FILE\] \[--check\]
+       bazis size \[--spec FILE\] \[--parasitics FILE\] \[--out FILE\] \[--kit NAME\]
+       bazis netlist \[--template FILE\] \[--sizes FILE\] \[--out FILE\]
+       bazis headroom \[--run DIR\] \[--work DIR\]
+       bazis predict \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\]
        bazis compare-table FILE FILE"
 }
 
@@ -23,6 +27,10 @@ proc bazis::main {arguments} {
         gmid { bazis::gmid::command $options }
         budget { bazis::budget::command $options }
         parasitics { bazis::parasitics::command $options }
+        size { bazis::size::command $options }
+        netlist { bazis::netlist::command $options }
+        headroom { bazis::headroom::command $options }
+        predict { bazis::predict::command $options }
         compare-table {
             if {[llength $options] != 2} { error [usage] }
             set rows [bazis::gmid::compare_files {*}$options]

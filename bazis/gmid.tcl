@@ -385,7 +385,8 @@ proc bazis::gmid::read {path} {
 # Interpolates between the grid points around the request and fails outside
 # them. ID/W is interpolated in its logarithm. Asked for a gm/ID, each curve is
 # searched from its highest VGS downward, so the answer lies on the
-# strong-inversion side of the gm/ID peak.
+# strong-inversion side of the gm/ID peak. A request by ID/W finds the bias
+# of a device whose current density a mirror sets.
 proc bazis::gmid::lookup {table args} {
     variable columns
     set request [dict create {*}$args]
@@ -394,16 +395,16 @@ proc bazis::gmid::lookup {table args} {
             error "gmid: a lookup needs $axis"
         }
     }
-    set targets [lmap key {VGS gm/ID} {expr {[dict exists $request $key] ? $key : [continue]}}]
+    set targets [lmap key {VGS gm/ID ID/W} {expr {[dict exists $request $key] ? $key : [continue]}}]
     if {[llength $targets] != 1} {
-        error "gmid: a lookup needs one of VGS and gm/ID"
+        error "gmid: a lookup needs one of VGS, gm/ID and ID/W"
     }
     set target [lindex $targets 0]
     dict for {key value} $request {
         if {![string is double -strict $value]} {
             error "gmid: lookup $key '$value' is not a number"
         }
-        if {$key ni {L VDS VSB VGS gm/ID}} {
+        if {$key ni {L VDS VSB VGS gm/ID ID/W}} {
             error "gmid: lookup knows no $key"
         }
     }
@@ -470,6 +471,24 @@ proc bazis::gmid::along {curve target value path} {
                     double($value - [lindex $low 1]) / ([lindex $high 1] - [lindex $low 1])}]]
             }
         }
+    }
+
+    if {$target eq "ID/W"} {
+        set first [lindex $curve 0 4]
+        set last [lindex $curve end 4]
+        if {$value <= 0 || $value < $first || $value > $last} {
+            error "gmid: ID/W $value lies outside the table $path ([format %.4g $first] to [format %.4g $last] uA/um at\
+                L [lindex $curve 0 0], VDS [lindex $curve 0 2], VSB [lindex $curve 0 3])"
+        }
+        for {set index 0} {$index < [llength $curve] - 1} {incr index} {
+            set low [lindex $curve $index]
+            set high [lindex $curve $index+1]
+            if {$value >= [lindex $low 4] && $value <= [lindex $high 4]} {
+                return [blend $low $high [expr {[lindex $high 4] == [lindex $low 4] ? 0.0 :
+                    log($value / [lindex $low 4]) / log([lindex $high 4] / [lindex $low 4])}]]
+            }
+        }
+        error "gmid: ID/W $value was not found along the table $path"
     }
 
     set peak [tcl::mathfunc::max {*}[lmap row $curve {lindex $row 5}]]

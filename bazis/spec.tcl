@@ -1,8 +1,9 @@
 namespace eval bazis::spec {}
 
 # READER
-# Only the top-level keys and the [[corner]] tables are read. Other tables are
-# passed over, but every line inside a corner must be a plain key = value.
+# Only the top-level keys, the [[corner]] tables and the [[spec]] rows are
+# read. Other tables are passed over, but every line inside a corner or a row
+# must be a plain key = value.
 proc bazis::spec::read {path} {
     if {![file readable $path]} {
         error "spec: no specification at $path"
@@ -13,6 +14,7 @@ proc bazis::spec::read {path} {
 
     set top {}
     set corners {}
+    set rows {}
     set table ""
     set corner {}
     set number 0
@@ -22,11 +24,12 @@ proc bazis::spec::read {path} {
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> name]} {
             if {$table eq "corner"} { lappend corners [finish_corner $corner $path] }
+            if {$table eq "spec"} { lappend rows [finish_row $corner $path] }
             set table $name
             set corner {}
             continue
         }
-        if {$table ni {"" corner}} { continue }
+        if {$table ni {"" corner spec}} { continue }
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.+?)\s*(#.*)?$} $line -> key value]} {
             error "spec: $path line $number does not parse: $line"
         }
@@ -38,10 +41,12 @@ proc bazis::spec::read {path} {
         }
     }
     if {$table eq "corner"} { lappend corners [finish_corner $corner $path] }
+    if {$table eq "spec"} { lappend rows [finish_row $corner $path] }
     if {![llength $corners]} {
         error "spec: $path names no corner"
     }
     dict set top corners $corners
+    dict set top rows $rows
     return $top
 }
 
@@ -52,7 +57,7 @@ proc bazis::spec::value {text path number} {
     if {[string is double -strict $text]} {
         return $text
     }
-    if {[string index $text 0] in {[ \{}} {
+    if {[string index $text 0] in {[ \{} || $text in {true false}} {
         return $text
     }
     error "spec: $path line $number has a value that does not parse: $text"
@@ -81,4 +86,16 @@ proc bazis::spec::corner_names {spec} {
     set names {}
     foreach corner [dict get $spec corners] { lappend names [dict get $corner name] }
     return $names
+}
+
+proc bazis::spec::finish_row {row path} {
+    if {![dict exists $row name]} {
+        error "spec: a row of $path has no name"
+    }
+    foreach bound {min max} {
+        if {[dict exists $row $bound] && ![string is double -strict [dict get $row $bound]]} {
+            error "spec: the $bound of row [dict get $row name] in $path is not a number"
+        }
+    }
+    return $row
 }

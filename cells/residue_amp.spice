@@ -1,3 +1,4 @@
+* written by bin/bazis netlist from residue_amp.template and residue_stage.tcl
 * booster of the NMOS cascode, PMOS-input folded cascode
 .subckt booster_n vdd vss sense reference out pbias nbias vbpc vbnc
 xtail source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
@@ -47,22 +48,22 @@ xpc_diode vbpc vbpc pc_head vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=1
 xpc_r vdd pc_head vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 * REPLICA AND REFERENCES
 xrep_source vcm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4
-xrep vcm vcm rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 m=1
+xrep vcm vcm rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 m=1
 xrep_r rep_tail vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.65
 xrn_source vrn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4
 xrn_r vrn vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.3
 xrp_sink vrp iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=1
 xrp_r vdd vrp vss sky130_fd_pr__res_xhigh_po_0p35 l=2.1
 * MAIN BRANCH
-xtail tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=27
-xp1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=6
-xn1 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=6
-xp2 outn g2p d1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 m=9
-xn2 outp g2n d1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 m=9
-xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=12
-xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=12
-xp4 pp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=70
-xn4 pn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=70
+xtail tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=24
+xp1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
+xn1 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
+xp2 outn g2p d1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 m=6
+xn2 outp g2n d1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 m=6
+xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=9
+xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=9
+xp4 pp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=56
+xn4 pn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=56
 * BOOSTERS
 xbnp vdd vss d1p vrn g2p pbias iref vbpc vbnc booster_n
 xbnn vdd vss d1n vrn g2n pbias iref vbpc vbnc booster_n

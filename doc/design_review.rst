@@ -41,8 +41,11 @@ Findings
      - A replica of the input device and tail makes vcm and the booster
        references, so the stack tracks process and temperature. ``bazis size``
        fails when a stacked VDS falls below VDSsat plus 50 mV at any corner.
-     - Not built yet: ``bazis size`` with its headroom test, and residue_amp
-       with the openloop and settle benches at five corners.
+     - residue_amp makes vcm with a replica of the input device, and its
+       openloop bench runs at five corners. ``bazis headroom`` reads the
+       sign-off run's operating points and fails when a device without a
+       booster keeps less than 10 mV (R21 replaced the 50 mV rule). Not built
+       yet: the settle bench.
 
    * - R2. Transmission gates have a dead band at ss_cold
      - A gate of nfet 4/0.15 um and pfet 8/0.35 um at 0.70 V rises from 2.2 kΩ
@@ -146,8 +149,10 @@ Findings
        capacitance of its cascode, brings the budget to 290 + 40 + 20 + 15 =
        365 uA with a margin of 9 %. ``bazis size`` checks noise, settling,
        current and headroom together and fails when they can't all be met.
-     - Not built yet: the current bench at five corners, and the ``bazis
-       size`` test with an unreachable specification.
+     - ``bazis size`` checks gain, settling, noise and current together, and
+       tests/amplifier.test runs it with a current limit of 300 uA, which must
+       fail with its figures. Not built yet: the current bench at five
+       corners.
 
    * - R10. Monte Carlo in CI was under-costed
      - Each ngspice process spends 9 s loading the sky130A models, and a 400 ns
@@ -245,8 +250,9 @@ Findings
      - low
      - The pair stays at or below gm/ID of about 18 at ss_hot, and C_S,par is
        read from the extracted bank plus the pair's gate.
-     - Not built yet: ``bazis size`` with its current margin, and the current
-       row at every corner.
+     - ``bazis size`` keeps the pair at gm/ID of 18 or less and adds the pair's
+       gate to C_S,par from the extracted bank. It reaches 338 uA predicted.
+       Not built yet: the current row at every corner.
 
    * - R18. The area budget ignored the built bank
      - The first budget put the whole block near 12,000 um2, while the bank
@@ -264,8 +270,9 @@ Findings
      - The load, not the current, is the lever. ``bazis size`` takes the load
        from the extracted bank and reports the current that settling needs at
        the hot corners, and nothing is eased where it exceeds 400 uA.
-     - Not built yet: the settle and current rows at ss_hot and ff_hot, and
-       ``bazis predict`` of both.
+     - ``bazis size`` takes the load from the extracted bank and predicts
+       0.017 % at ss_hot and 0.080 % at ff_hot at 338 uA. Not built yet: the
+       settle and current rows at ss_hot and ff_hot.
 
    * - R20. The S-side plate switches sit in the feedback loop at 3 to 12 kΩ
      - The PMOS plate switch of alc_bank (4/0.35 um) puts a pole at 180 to
@@ -274,9 +281,11 @@ Findings
      - high
      - Every switch in the feedback path is sized inside the settling model of
        ``bazis size``, with its resistance and capacitance at every corner.
-     - Not built yet: the settle row on the stage with the bank's real
-       switches, and the settling-model test with a switch pole just past the
-       crossover.
+     - The settling model of ``bazis size`` has the plate and output switches
+       as a second pole, and asks for them at 1.5 and 2 times the bank's
+       widths. tests/amplifier.test places that pole just past the crossover
+       and must see 0.1 % missed. Not built yet: the settle row on the stage
+       with the bank's switches.
 
    * - R21. The 50 mV headroom rule cannot hold at the hot corners
      - At ff_hot the PMOS cascode sits 36 mV into triode at the ends of the

@@ -118,6 +118,19 @@ test gmid-lookup-2 {interpolation by gm/ID} -body {
         [near [dict get $answer fT] 8.3 1e-9]
 } -result {1 1 1}
 
+test gmid-lookup-density-1 {interpolation by ID/W finds the VGS of the formula} -body {
+    set answer [bazis::gmid::lookup [table small] L 0.3 VDS 0.2 VSB 0.1 ID/W [expr {exp(3.9)}]]
+    list [near [dict get $answer VGS] 0.45 1e-9] [near [dict get $answer gm/ID] 12.5 1e-9]
+} -result {1 1}
+
+test gmid-lookup-density-2 {ID/W just past the top of a curve fails} -body {
+    fails {bazis::gmid::lookup [table small] L 0.2 VDS 0.1 VSB 0 ID/W [expr {exp(4.6) * 1.0001}]} "*ID/W * lies outside*"
+} -result failed
+
+test gmid-lookup-density-3 {ID/W just below the bottom of a curve fails} -body {
+    fails {bazis::gmid::lookup [table small] L 0.2 VDS 0.1 VSB 0 ID/W [expr {exp(2.6) * 0.9999}]} "*ID/W * lies outside*"
+} -result failed
+
 test gmid-lookup-3 {rows in the other order give the same answer} -body {
     set one [bazis::gmid::lookup [table small] L 0.25 VDS 0.15 VSB 0.05 gm/ID 14]
     set two [bazis::gmid::lookup [table reversed] L 0.25 VDS 0.15 VSB 0.05 gm/ID 14]
@@ -168,7 +181,7 @@ test gmid-request-1 {a lookup without L fails} -body {
 } -result failed
 
 test gmid-request-2 {a lookup with both VGS and gm/ID fails} -body {
-    fails {bazis::gmid::lookup [table small] L 0.3 VDS 0.2 VSB 0.1 VGS 0.4 gm/ID 12} "*one of VGS and gm/ID*"
+    fails {bazis::gmid::lookup [table small] L 0.3 VDS 0.2 VSB 0.1 VGS 0.4 gm/ID 12} "*one of VGS, gm/ID and ID/W*"
 } -result failed
 
 test gmid-request-3 {a lookup with a value that is not a number fails} -body {

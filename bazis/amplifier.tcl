@@ -1,0 +1,287 @@
+namespace eval bazis::amplifier {
+    # Levels of the stack and the phase, as the node table has them
+    variable plan {
+        vdd 1.4 vocm 0.82 swing 0.3 tail 0.18 drain 0.33 top 1.235
+        gain 4 phase 15e-9 iref 10e-6 kelvin 273.15
+    }
+
+    # Devices of the main branch. The tail unit copies the bias diode, so the
+    # tail carries m times iref. Widths are per finger.
+    variable roles {
+        tail  {device nfet_01v8_lvt w 3 l 0.5}
+        pair  {device nfet_01v8_lvt w 3 l 0.15}
+        ncasc {device nfet_01v8_lvt w 4 l 0.35}
+        pcasc {device pfet_01v8_lvt w 5 l 0.35}
+        psrc  {device pfet_01v8_lvt w 5 l 0.5}
+    }
+
+    # Currents of the fixed parts from vdd, in units of iref: each booster
+    # draws one, the bias and references draw 4.75, and iref itself flows
+    # from vdd.
+    variable fixed_currents {boosters 4.0 bias 4.75 reference 1.0}
+
+    # Booster devices at 2 uA in each branch, as the mirrors give at tt: input, folding and cascode
+    # devices with the VDS of the schematic's operating point at tt, where the
+    # tables are steep and a guess of 50 mV moves the gain by 6 dB.
+    variable boosters {
+        booster_n {input {pfet_01v8_lvt 8 1 0.7} fold {nfet_01v8_lvt 0.75 0.5 0.275}
+                   cascode {nfet_01v8_lvt 2 1 0.74} load {pfet_01v8_lvt 8 1 0.18} upper {pfet_01v8_lvt 8 0.5 0.2}}
+        booster_p {input {nfet_01v8_lvt 8 1 0.56} fold {pfet_01v8_lvt 4 1 0.19}
+                   cascode {pfet_01v8_lvt 8 0.5 0.46} load {nfet_01v8_lvt 4 1 0.275} upper {nfet_01v8_lvt 2 1 0.48}}
+    }
+    variable booster_current 2.0e-6
+
+    variable tables {}
+}
+
+# TABLES
+proc bazis::amplifier::table {device corner} {
+    variable tables
+    if {![dict exists $tables $device $corner]} {
+        set path [file join $::bazis::root tests cases gmid ${device}_$corner.tsv]
+        dict set tables $device $corner [bazis::gmid::read $path]
+    }
+    return [dict get $tables $device $corner]
+}
+
+# One device of known width and current at its own VDS and VSB.
+proc bazis::amplifier::device {corner device width length count current vds vsb} {
+    set density [expr {$current * 1e6 / ($width * $count)}]
+    set row [bazis::gmid::lookup [table $device $corner] L $length VDS $vds VSB $vsb ID/W $density]
+    set gm [expr {[dict get $row gm/ID] * $current}]
+    set pi [expr {acos(-1)}]
+    return [dict create gm $gm gds [expr {$gm / [dict get $row gm/gds]}] gm_id [dict get $row gm/ID] \
+        vgs [dict get $row VGS] cgg [expr {$gm / (2 * $pi * [dict get $row fT] * 1e9)}] F [dict get $row F]]
+}
+
+# HALF-CIRCUIT GAIN
+# Output resistance of a cascode whose upper device is boosted by a:
+# r_lower + r_upper + (1 + a) gm_upper r_upper r_lower.
+proc bazis::amplifier::cascode {gm_upper gds_upper gds_lower boost} {
+    foreach {name value} [list gm $gm_upper "upper gds" $gds_upper "lower gds" $gds_lower] {
+        if {$value <= 0} { error "amplifier: $name of a cascode must be positive, not $value" }
+    }
+    if {$boost < 0} { error "amplifier: a booster gain of $boost is negative" }
+    set upper [expr {1.0 / $gds_upper}]
+    set lower [expr {1.0 / $gds_lower}]
+    return [expr {$upper + $lower + (1 + $boost) * $gm_upper * $upper * $lower}]
+}
+
+proc bazis::amplifier::parallel {a b} {
+    return [expr {1.0 / (1.0 / $a + 1.0 / $b)}]
+}
+
+# Gain of a folded-cascode booster: its input gm into the cascoded folding
+# branch in parallel with the cascoded mirror.
+proc bazis::amplifier::booster_gain {corner kind} {
+    variable boosters
+    variable booster_current
+    set parts [dict get $boosters $kind]
+    foreach part {input fold cascode load upper} {
+        lassign [dict get $parts $part] device width length vds
+        set current [expr {$part eq "fold" ? 2 * $booster_current : $booster_current}]
+        set figures($part) [device $corner $device $width $length 1 $current $vds 0]
+    }
+    set fold_node [parallel [expr {1.0 / [dict get $figures(fold) gds]}] [expr {1.0 / [dict get $figures(input) gds]}]]
+    set down [cascode [dict get $figures(cascode) gm] [dict get $figures(cascode) gds] [expr {1.0 / $fold_node}] 0]
+    set up [cascode [dict get $figures(upper) gm] [dict get $figures(upper) gds] [dict get $figures(load) gds] 0]
+    return [expr {[dict get $figures(input) gm] * [parallel $down $up]}]
+}
+
+# Differential gain with the two outputs at their own levels, from the
+# half-circuit output resistances at each.
+proc bazis::amplifier::gain {corner sizes output_p output_n {pair_vds ""}} {
+    variable plan
+    # The PMOS cascode's body sits 0.165 V above its source. The table has
+    # 0.15 V, which stands in for it.
+    set pmos_body 0.15
+    set a_n [booster_gain $corner booster_n]
+    set a_p [booster_gain $corner booster_p]
+    set side [expr {[dict get $sizes tail m] * [dict get $plan iref] / 2}]
+    if {$pair_vds eq ""} { set pair_vds [expr {[dict get $plan drain] - [dict get $plan tail]}] }
+    set drain [expr {[dict get $plan tail] + $pair_vds}]
+    set sum 0.0
+    foreach output [list $output_p $output_n] {
+        set pair [role $corner $sizes pair $side $pair_vds [dict get $plan tail]]
+        set ncasc [role $corner $sizes ncasc $side [expr {$output - $drain}] [dict get $plan drain]]
+        set pcasc [role $corner $sizes pcasc $side [expr {[dict get $plan top] - $output}] $pmos_body]
+        set psrc [role $corner $sizes psrc $side [expr {[dict get $plan vdd] - [dict get $plan top]}] 0]
+        set down [cascode [dict get $ncasc gm] [dict get $ncasc gds] [dict get $pair gds] $a_n]
+        set up [cascode [dict get $pcasc gm] [dict get $pcasc gds] [dict get $psrc gds] $a_p]
+        set sum [expr {$sum + [dict get $pair gm] * [parallel $down $up]}]
+    }
+    return [expr {$sum / 2}]
+}
+
+proc bazis::amplifier::role {corner sizes name current vds vsb} {
+    variable roles
+    set role [dict get $roles $name]
+    if {$vds < 0.1 || $vds > 0.9} {
+        error "amplifier: $name at $corner would see VDS = [format %.3f $vds] V, outside the tables"
+    }
+    return [device $corner [dict get $role device] [dict get $role w] [dict get $role l] \
+        [dict get $sizes $name m] $current $vds $vsb]
+}
+
+proc bazis::amplifier::decibels {ratio} {
+    if {$ratio <= 0} { error "amplifier: a gain of $ratio has no decibels" }
+    return [expr {20 * log10($ratio)}]
+}
+
+# LOADS
+# Capacitances of one side in phi2, in F, from the extracted bank: the load
+# capacitor with X, the bridge and both output plates on vout, and the
+# feedback capacitor in series with C_in and the parasitics of S.
+proc bazis::amplifier::loads {parasitics side pair_gate {extra_summing 0.0} {extra_output 0.0}} {
+    foreach node {x y po12 pon1 ps12 sum vout} {
+        set $node [expr {[dict get $parasitics node $side $node parasitic_fF] * 1e-15}]
+    }
+    foreach group {c_in c_12 c_n1 c_b c_d} {
+        set $group [expr {[dict get $parasitics mim $side $group] * 1e-15}]
+    }
+    set bridge [expr {$c_b * ($c_d + $y) / ($c_b + $c_d + $y)}]
+    set summing [expr {$c_in + $sum + $ps12 + $pair_gate + $extra_summing}]
+    set vout [expr {$vout + 2 * $extra_output}]
+    set po12 [expr {$po12 + $extra_output}]
+    set pon1 [expr {$pon1 + $extra_output}]
+    set beta [expr {$c_12 / ($c_12 + $summing)}]
+    set load [expr {$c_n1 + $x + $pon1 + $bridge + $po12 + $vout}]
+    set feedback [expr {$c_12 * $summing / ($c_12 + $summing)}]
+    return [dict create beta $beta load $load feedback $feedback effective [expr {$load + $feedback}] \
+        summing [expr {$summing - $c_in}] parts [dict create "load capacitor C_n1" $c_n1 "X and the load plate" [expr {$x + $pon1}] \
+        "bridge C_b with C_d" $bridge "feedback plate P_o" $po12 "output wiring and switches" $vout "feedback branch" $feedback]]
+}
+
+# SETTLING
+# Error left at time t by a loop of unity-gain frequency unity (rad/s) with a
+# second pole at pole (rad/s), after a unit step. An underdamped loop is
+# judged by its envelope.
+proc bazis::amplifier::step_error {unity pole time} {
+    foreach {name value} [list "unity-gain frequency" $unity pole $pole time $time] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "amplifier: the $name of the loop must be positive, not '$value'"
+        }
+    }
+    set zeta [expr {0.5 * sqrt($pole / $unity)}]
+    set natural [expr {sqrt($unity * $pole)}]
+    if {$zeta < 1} {
+        return [expr {exp(-$zeta * $natural * $time) / sqrt(1 - $zeta * $zeta)}]
+    }
+    if {$zeta == 1} {
+        return [expr {(1 + $natural * $time) * exp(-$natural * $time)}]
+    }
+    set root [expr {$natural * sqrt($zeta * $zeta - 1)}]
+    set fast [expr {-$zeta * $natural - $root}]
+    set slow [expr {-$zeta * $natural + $root}]
+    return [expr {abs(($fast * exp($slow * $time) - $slow * exp($fast * $time)) / ($fast - $slow))}]
+}
+
+# Switch resistance at 0.1 V across, from the table: a device whose gate
+# sits at gate and whose channel at level.
+proc bazis::amplifier::switch_resistance {corner device width length gate level} {
+    variable plan
+    if {[string match pfet* $device]} {
+        set vgs [expr {$level - $gate}]
+    } else {
+        set vgs [expr {$gate - $level}]
+    }
+    set table [table $device $corner]
+    set row [bazis::gmid::lookup $table L $length VDS 0.1 VSB 0 VGS $vgs]
+    return [expr {0.1 / ([dict get $row ID/W] * 1e-6 * $width)}]
+}
+
+# NOISE
+# Sampled noise of the differential output, 2 kT F / (beta C_L,eff) from the
+# amplifier and 2 kT / C_L,eff from the switches in the loop, referred to the
+# input through G. F counts the pair and the PMOS sources.
+proc bazis::amplifier::noise {temperature excess beta load gain} {
+    variable plan
+    foreach {name value} [list "excess noise factor" $excess beta $beta load $load gain $gain] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "amplifier: the $name of the noise must be positive, not '$value'"
+        }
+    }
+    set kt [expr {$bazis::budget::boltzmann * ($temperature + [dict get $plan kelvin])}]
+    set amplifier [expr {2 * $kt * $excess / ($beta * $load)}]
+    set switches [expr {2 * $kt / $load}]
+    return [expr {sqrt($amplifier + $switches) / $gain}]
+}
+
+# FIGURES OF ONE CORNER
+proc bazis::amplifier::corner {corner sizes parasitics} {
+    variable plan
+    set corner_name [dict get $corner name]
+    set iref [dict get $plan iref]
+    set side [expr {[dict get $sizes tail m] * $iref / 2}]
+    set pair [role $corner_name $sizes pair $side [expr {[dict get $plan drain] - [dict get $plan tail]}] [dict get $plan tail]]
+    set psrc [role $corner_name $sizes psrc $side [expr {[dict get $plan vdd] - [dict get $plan top]}] 0]
+    set temperature [dict get $corner temp]
+    set plate_scale [dict get $sizes plate scale]
+    set output_scale [dict get $sizes output scale]
+
+    set worst_beta 1.0
+    set worst_load 0.0
+    set parts {}
+    # Wider switches than the bank's add junction and overlap capacitance,
+    # about 0.66 fF per um of pfet and 0.83 fF per um of nfet on each side.
+    set extra_summing [expr {($plate_scale - 1) * 4 * 0.66e-15}]
+    set extra_output [expr {($output_scale - 1) * (4 * 0.83e-15 + 8 * 0.66e-15)}]
+    foreach bank_side {p n} {
+        set load [loads $parasitics $bank_side [dict get $pair cgg] $extra_summing $extra_output]
+        if {[dict get $load effective] > $worst_load} {
+            set worst_load [dict get $load effective]
+            set worst_beta [dict get $load beta]
+            set parts [dict get $load parts]
+            set summing [dict get $load summing]
+        }
+    }
+
+    # Switches in the loop: the PMOS plate switch at vcm and the output
+    # transmission gate at the output common mode, gates at the rails.
+    set vcm [expr {[dict get $plan tail] + [dict get $pair vgs]}]
+    set plate [switch_resistance $corner_name pfet_01v8_lvt [expr {4 * $plate_scale}] 0.35 0 $vcm]
+    set n_output [switch_resistance $corner_name nfet_01v8_lvt [expr {4 * $output_scale}] 0.15 [dict get $plan vdd] [dict get $plan vocm]]
+    set p_output [switch_resistance $corner_name pfet_01v8_lvt [expr {8 * $output_scale}] 0.35 0 [dict get $plan vocm]]
+    set output [parallel $n_output $p_output]
+    set c_12 [expr {[dict get $parasitics mim p c_12] * 1e-15}]
+    set series [expr {$c_12 * (1 - $worst_beta)}]
+    set switch_time [expr {$plate * $series + $output * [dict get $parts "load capacitor C_n1"]}]
+
+    set unity [expr {$worst_beta * [dict get $pair gm] / $worst_load}]
+    set pole [expr {1.0 / $switch_time}]
+
+    # Slewing from the previous output: the load capacitor rejoins 1.2 V away,
+    # and the pair is linear for about 2 ID/gm at its input.
+    set linear [expr {2.0 / [dict get $pair gm_id] / $worst_beta}]
+    set slew [expr {max(0.0, (1.2 - $linear) / 2) * $worst_load / $side}]
+    set linear_time [expr {[dict get $plan phase] - $slew}]
+    if {$linear_time <= 0} {
+        set error 1.0
+    } else {
+        set error [expr {[step_error $unity $pole $linear_time]}]
+    }
+
+    set excess [expr {[dict get $pair F] + [dict get $psrc F] * [dict get $psrc gm] / [dict get $pair gm]}]
+    set noise [noise $temperature $excess $worst_beta $worst_load [dict get $plan gain]]
+
+    set low [expr {[dict get $plan vocm] - [dict get $plan swing]}]
+    set high [expr {[dict get $plan vocm] + [dict get $plan swing]}]
+    set middle [gain $corner_name $sizes [dict get $plan vocm] [dict get $plan vocm]]
+    set ends [gain $corner_name $sizes $high $low]
+    set lowest [expr {min($middle, $ends)}]
+
+    return [dict create beta $worst_beta load $worst_load parts $parts summing $summing gm [dict get $pair gm] \
+        gm_id [dict get $pair gm_id] unity $unity pole $pole plate $plate output $output slew $slew \
+        settling [expr {100 * $error}] noise [expr {$noise * 1e6}] excess $excess \
+        gain_middle [decibels $middle] gain_ends [decibels $ends] gain [decibels $lowest] \
+        booster_n [decibels [booster_gain $corner_name booster_n]] booster_p [decibels [booster_gain $corner_name booster_p]] \
+        current [expr {[current $sizes] * 1e6}]]
+}
+
+proc bazis::amplifier::current {sizes} {
+    variable plan
+    variable fixed_currents
+    set units [dict get $sizes tail m]
+    dict for {part count} $fixed_currents { set units [expr {$units + $count}] }
+    return [expr {$units * [dict get $plan iref]}]
+}

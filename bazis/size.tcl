@@ -1,0 +1,241 @@
+namespace eval bazis::size {
+    # Densities of the roles besides the pair, as gm/ID at tt at the role's
+    # level in the middle of the swing: L, VDS, VSB, gm/ID.
+    variable rules {
+        ncasc {0.35 0.49 0.33 15}
+        pcasc {0.35 0.415 0.15 9}
+        psrc {0.5 0.165 0 13}
+    }
+
+    # Search ranges: tail units of iref, gm/ID of the pair at tt, and the
+    # widths of the plate and output switches over those of the bank.
+    variable tails {20 40}
+    variable pair_gm_id {13 14 15 16 17 18}
+    variable plate_scales {1 1.5 2 3 4}
+    variable output_scales {1 1.5 2 3}
+}
+
+# LIMITS
+# The rows of the specification that the amplifier model can predict.
+proc bazis::size::limits {spec} {
+    set wanted {gain min settling max noise max current max}
+    set limits {}
+    foreach row [dict get $spec rows] {
+        set name [dict get $row name]
+        if {![dict exists $wanted $name]} { continue }
+        set bound [dict get $wanted $name]
+        if {![dict exists $row $bound]} {
+            error "size: the row $name has no $bound"
+        }
+        dict set limits $name [dict get $row $bound]
+    }
+    foreach name [dict keys $wanted] {
+        if {![dict exists $limits $name]} {
+            error "size: the specification has no row $name"
+        }
+    }
+    return $limits
+}
+
+# SIZES OF A CANDIDATE
+proc bazis::size::candidate {tail gm_id plate output} {
+    variable rules
+    set side [expr {$tail * 5.0}]
+    set sizes [dict create tail [dict create m $tail] plate [dict create scale $plate] output [dict create scale $output]]
+    set table [bazis::amplifier::table nfet_01v8_lvt tt]
+    set row [bazis::gmid::lookup $table L 0.15 VDS 0.15 VSB 0.18 gm/ID $gm_id]
+    dict set sizes pair [dict create m [fingers $side 3 [dict get $row ID/W]] gm_id $gm_id]
+    dict for {role rule} $rules {
+        lassign $rule length vds vsb target
+        set device [dict get $bazis::amplifier::roles $role device]
+        set width [dict get $bazis::amplifier::roles $role w]
+        set row [bazis::gmid::lookup [bazis::amplifier::table $device tt] L $length VDS $vds VSB $vsb gm/ID $target]
+        dict set sizes $role [dict create m [fingers $side $width [dict get $row ID/W]] gm_id $target]
+    }
+    return $sizes
+}
+
+proc bazis::size::fingers {current width density} {
+    return [expr {max(1, int(round($current / ($width * $density))))}]
+}
+
+# CHECK AT EVERY CORNER
+proc bazis::size::evaluate {spec sizes parasitics limits} {
+    set figures {}
+    set failures {}
+    foreach corner [dict get $spec corners] {
+        set name [dict get $corner name]
+        if {[catch {bazis::amplifier::corner $corner $sizes $parasitics} result]} {
+            lappend failures [list model $name $result]
+            continue
+        }
+        dict set figures $name $result
+    }
+    return [list $figures [concat $failures [misses $figures $limits]]]
+}
+
+# Rows that the figures of each corner miss, each with its figure and limit.
+proc bazis::size::misses {figures limits} {
+    set misses {}
+    dict for {name result} $figures {
+        foreach {row sense unit format} {gain min dB %.2f settling max % %.3f noise max uV %.1f current max uA %.0f} {
+            if {![dict exists $result $row] || ![string is double -strict [dict get $result $row]]} {
+                error "size: the figures of $name have no $row"
+            }
+            set value [dict get $result $row]
+            set limit [dict get $limits $row]
+            if {($sense eq "min" && $value < $limit) || ($sense eq "max" && $value > $limit)} {
+                lappend misses [list $row $name "[format $format $value] $unit against $limit $unit"]
+            }
+        }
+    }
+    return $misses
+}
+
+# How far the worst figure of a candidate lies past its limit, for ranking
+# the candidates that miss.
+proc bazis::size::shortfall {figures limits} {
+    set worst 0.0
+    dict for {corner result} $figures {
+        set gain [expr {([dict get $limits gain] - [dict get $result gain]) / 20.0}]
+        set settling [expr {log10(max(1e-12, [dict get $result settling]) / [dict get $limits settling])}]
+        set noise [expr {[dict get $result noise] / [dict get $limits noise] - 1}]
+        set current [expr {[dict get $result current] / [dict get $limits current] - 1}]
+        set worst [expr {max($worst, $gain, $settling, $noise, $current)}]
+    }
+    return $worst
+}
+
+# SEARCH
+# For each pair density and switch width the least tail that meets every
+# row at every corner. The least current wins, then the narrowest switches.
+proc bazis::size::search {spec parasitics} {
+    variable tails
+    variable pair_gm_id
+    variable plate_scales
+    variable output_scales
+    set limits [limits $spec]
+    set best ""
+    set nearest ""
+    lassign $tails first last
+    foreach gm_id $pair_gm_id {
+        foreach plate $plate_scales {
+            foreach output $output_scales {
+                for {set tail $first} {$tail <= $last} {incr tail} {
+                    set sizes [candidate $tail $gm_id $plate $output]
+                    lassign [evaluate $spec $sizes $parasitics $limits] figures misses
+                    if {![llength $misses]} {
+                        set current [bazis::amplifier::current $sizes]
+                        set width [expr {$plate + $output}]
+                        if {$best eq "" || $current < [dict get $best current]
+                                || ($current == [dict get $best current] && $width < [dict get $best width])} {
+                            set best [dict create sizes $sizes figures $figures current $current width $width]
+                        }
+                        break
+                    }
+                    if {[llength [lsearch -all -index 0 $misses model]]} { continue }
+                    set score [shortfall $figures $limits]
+                    if {$nearest eq "" || $score < [dict get $nearest score]} {
+                        set nearest [dict create sizes $sizes figures $figures misses $misses score $score]
+                    }
+                }
+            }
+        }
+    }
+    if {$best ne ""} {
+        return [dict create met 1 sizes [dict get $best sizes] figures [dict get $best figures] misses {}]
+    }
+    if {$nearest eq ""} {
+        error "size: the model could not evaluate any candidate"
+    }
+    return [dict create met 0 sizes [dict get $nearest sizes] figures [dict get $nearest figures] misses [dict get $nearest misses]]
+}
+
+# BRIDGE
+# C_b in whole units and C_d for a = G/2^5 on the side with the larger X,
+# where C_X is the load capacitor with X and its plate, as extracted.
+proc bazis::size::bridge {parasitics} {
+    set target [dict get [bazis::budget::gain [dict get $bazis::amplifier::plan gain]] attenuation]
+    set unit [expr {[dict get $parasitics mim p c_n1] / 4.0}]
+    set x 0.0
+    set y 0.0
+    foreach side {p n} {
+        set side_x [expr {[dict get $parasitics mim $side c_n1] + [dict get $parasitics node $side x parasitic_fF]
+            + [dict get $parasitics node $side pon1 parasitic_fF]}]
+        if {$side_x > $x} {
+            set x $side_x
+            set y [dict get $parasitics node $side y parasitic_fF]
+        }
+    }
+    set units [bazis::budget::bridge_units $target $unit $x]
+    set dac [bazis::budget::bridge_dac $target $units $unit $x $y]
+    return [dict create units $units dac_fF [format %.1f $dac] x_fF [format %.1f $x] y_fF [format %.1f $y]]
+}
+
+# REPORT
+proc bazis::size::report {result} {
+    set sizes [dict get $result sizes]
+    set lines {}
+    lappend lines "| role | fingers | gm/ID at tt |" "|---|---|---|"
+    foreach role {tail pair ncasc pcasc psrc} {
+        set entry [dict get $sizes $role]
+        lappend lines "| $role | [dict get $entry m] | [expr {[dict exists $entry gm_id] ? [dict get $entry gm_id] : "-"}] |"
+    }
+    lappend lines "" "Plate switch [dict get $sizes plate scale] and output switch [dict get $sizes output scale] times the bank's widths."
+    set bridge [dict get $sizes bridge]
+    lappend lines "Bridge C_b of [dict get $bridge units] units and C_d of [dict get $bridge dac_fF] fF for a = 1/8,\
+        with C_X = [dict get $bridge x_fF] fF and C_Y = [dict get $bridge y_fF] fF from the extracted bank." ""
+    lappend lines "| corner | gain (dB) | settling (%) | noise (uV) | current (uA) | beta | C_L,eff (fF) | unity (MHz) | switch pole (MHz) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set pi [expr {acos(-1)}]
+    dict for {corner figures} [dict get $result figures] {
+        lappend lines [format "| %s | %.1f | %.3f | %.1f | %.0f | %.3f | %.0f | %.0f | %.0f |" $corner \
+            [dict get $figures gain] [dict get $figures settling] [dict get $figures noise] [dict get $figures current] \
+            [dict get $figures beta] [expr {[dict get $figures load] * 1e15}] \
+            [expr {[dict get $figures unity] / 2 / $pi / 1e6}] [expr {[dict get $figures pole] / 2 / $pi / 1e6}]]
+    }
+    if {![dict get $result met]} {
+        lappend lines "" "Not met by any candidate. The nearest one misses"
+        foreach miss [dict get $result misses] {
+            lassign $miss row corner text
+            lappend lines "- $row at $corner, $text"
+        }
+        set figures [lindex [dict values [dict get $result figures]] 0]
+        set parts [lsort -real -decreasing -stride 2 -index 1 [dict get $figures parts]]
+        lappend lines "" "The largest parts of the load are [lindex $parts 0] ([format %.0f [expr {[lindex $parts 1] * 1e15}]] fF)\
+            and [lindex $parts 2] ([format %.0f [expr {[lindex $parts 3] * 1e15}]] fF)."
+    }
+    return [join $lines "\n"]
+}
+
+proc bazis::size::write {path result} {
+    set channel [open $path.part w]
+    puts $channel "# written by bin/bazis size from the gm/ID tables and sizing/bank_parasitics.tsv;\
+        [expr {[dict get $result met] ? "every row met" : "not met, the nearest candidate"}]"
+    puts $channel "set sizes [list [dict get $result sizes]]"
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc bazis::size::command {arguments} {
+    set root $::bazis::root
+    set options [dict create spec [file join $root signoff residue.limits.toml] \
+        parasitics [file join $root sizing bank_parasitics.tsv] out [file join $root sizing residue_stage.tcl] kit ""]
+    foreach {option value} $arguments {
+        if {![regexp {^--(spec|parasitics|out|kit)$} $option -> key] || $value eq ""} {
+            error "size: '$option' is not an option with a value (--spec, --parasitics, --out, --kit)"
+        }
+        dict set options $key $value
+    }
+    set spec [bazis::spec::read [dict get $options spec]]
+    set kit [expr {[dict get $options kit] eq "" ? [dict get $spec kit] : [dict get $options kit]}]
+    bazis::gmid::models $kit
+    set parasitics [bazis::parasitics::read [dict get $options parasitics]]
+    set result [search $spec $parasitics]
+    dict set result sizes bridge [bridge $parasitics]
+    puts [report $result]
+    write [dict get $options out] $result
+    if {![dict get $result met]} {
+        error "size: no candidate meets every row at every corner"
+    }
+}

@@ -1,0 +1,1 @@
+set widths {tail 24}

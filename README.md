@@ -13,6 +13,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | residue_amp | schematic of the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md); no layout yet |
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step benches/openloop.tcl |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
+| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, and the headroom of the sign-off run's operating points (doc/residue_amp.md) |
 | residue_stage, comparator and the other `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
@@ -22,11 +23,13 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | command | what it does |
 |---|---|
 | `make` | the main job: builds every layout from its Magic Tcl source and runs `signoff run signoff/residue.toml` |
-| `make check` | the tests: unit tests, the gm/ID table comparison, the second opinions, layouts, the whole sign-off run, the tests that read the run, and `signoff/pending` |
+| `make check` | the tests: unit tests, the gm/ID table comparison, the second opinions, the sizing, layouts, the whole sign-off run, the tests that read the run, the predictions and `signoff/pending` |
 | `make layout` | the layouts only, into `build/gds/` |
 | `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
+| `make size`, `make netlist` | size the amplifier into `sizing/residue_stage.tcl` and emit `cells/residue_amp.spice` from it |
+| `make predict`, `make headroom` | print the predictions, and the headroom of the last sign-off run |
 | `make clean` | removes `build/` |
 
 `make mc` belongs to a part that is not built yet and stops with that message.
@@ -41,9 +44,11 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | gm/ID table | `tests/table`, which writes nfet_01v8_lvt at tt again and compares it with the committed table |
 | second opinions | `tests/sim`, single-device .op and .ac runs against the tables, .noise and .ac runs against the budget, and the runs that must fail |
 | python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
+| sizing | `tests/sizing`, which runs `bazis size` and compares its sizes with the committed ones |
 | layouts | `make layout` |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics and the openloop bench without its servo |
+| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo and the headroom |
+| predictions | `bin/bazis predict` |
 
 ## Tools
 

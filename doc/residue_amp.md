@@ -17,53 +17,80 @@ residue_amp is the fully differential gain-boosted telescopic amplifier of the r
 
 ## Devices
 
-All devices are lvt. Widths are per finger, and m counts the fingers.
+All devices are lvt. Widths are per finger, and m counts the fingers. `bazis size` sets the main branch and writes sizing/residue_stage.tcl, and `bazis netlist` fills cells/residue_amp.template with those sizes to give cells/residue_amp.spice. The boosters, the bias and the CMFB are drawn in the template.
 
-| role | device | w/l (um) | m | current |
-|---|---|---|---|---|
-| tail | nfet | 3/0.5 | 27 | 27 x iref |
-| input pair | nfet | 3/0.15 | 6 each | half the tail |
-| NMOS cascode | nfet | 4/0.35 | 9 each | |
-| PMOS cascode | pfet | 5/0.35 | 12 each | |
-| PMOS source | pfet | 5/0.5 | 70 each | |
-| booster input pair | pfet or nfet | 8/1 | 1 | 2.5 uA each side |
-| booster folding sources and sinks | | 4/1 pfet, 0.75/0.5 nfet | 2 | 5 uA |
-| bias diode | nfet | 3/0.5 | 1 | iref |
+| role | device | w/l (um) | m | gm/ID at tt | current |
+|---|---|---|---|---|---|
+| tail | nfet | 3/0.5 | 24 | | 24 x iref = 240 uA |
+| input pair | nfet | 3/0.15 | 9 each | 18 | 120 uA each |
+| NMOS cascode | nfet | 4/0.35 | 6 each | 15 | |
+| PMOS cascode | pfet | 5/0.35 | 9 each | 9 | |
+| PMOS source | pfet | 5/0.5 | 56 each | 13 | |
+| replica | nfet | 2.25/0.15 | 1 | 18 | iref |
+| booster input pair | pfet or nfet | 8/1 | 1 | | about 2.5 uA each side |
+| booster folding sources and sinks | | 4/1 pfet, 0.75/0.5 nfet | 2 | | about 5 uA |
+| bias diode | nfet | 3/0.5 | 1 | | iref |
 
-The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.11 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.42 V of ss_cold to the 0.98 V of ff_hot. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
+The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.12 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.40 V of ss_cold to the 0.96 V of ff_hot. These levels are read from the openloop decks of the sign-off run at ±0.6 V. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
 
 The replica is a copy of one input device at the pair's current density, with a resistor under its source that stands for the tail level of 0.18 V. Its gate and drain are vcm. Two further resistors make the references of the boosters, 0.33 V for the input drains and vdd less 0.165 V for the PMOS drains. The cascode biases of the boosters each hang a diode on a resistor, so that the mirror devices keep about 0.15 to 0.2 V across them.
 
 The CMFB has a 50 fF holding capacitor from each output to cmfb and a 50 fF sharing capacitor on each side, charged between vocm and the bias of the PMOS sources in φ1 and laid across the holding capacitor in φ2.
 
-## Gain on the schematic
+## Sizing
 
-benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, benches/openloop.tcl, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing.
+`bazis size` reads the node capacitances of the extracted bank from sizing/bank_parasitics.tsv and the gm/ID tables of the five corners. For each candidate it works out
 
-Figures from `signoff sim signoff/residue.toml openloop` on the schematic of the commit that added the supply figure:
+- β = C_12 / (C_12 + C_in + C_S,par + C_gg of the pair), with C_S,par the summing node and the summing plate of the feedback capacitor,
+- the load in φ2, C_L,eff, from the load capacitor with X and its plate, the bridge, both output plates, the output wiring and switches, and the feedback capacitor in series with the summing side,
+- the settling error after 15 ns of a loop with its unity-gain frequency β gm / C_L,eff and a second pole from the S-side plate switch and the output switch, whose resistances it reads from the tables at vcm and vocm, after slewing the 1.2 V that the load capacitor brings back,
+- the sampled noise 2 kT F / (β C_L,eff) of the amplifier and 2 kT / C_L,eff of the switches, over G, with F of the pair and the PMOS sources from the tables,
+- the gain at 0 and ±0.6 V from the output resistances of both cascodes, each device at its own VDS, with the booster gains worked out from their devices,
+- the supply current from the tail and the fixed parts.
 
-| corner | gain at 0 V (dB) | gain at ±0.6 V (dB) | openloop.gain_db | supply (uA) | output common mode (mV from vocm) |
-|---|---|---|---|---|---|
-| tt | 81.8 | 77.7 | 77.7 | 336.5 | 0.04 |
-| ss_hot | 80.8 | 68.8 | 68.8 | 342.0 | 0.06 |
-| ss_cold | 86.0 | 81.7 | 81.7 | 323.9 | -0.18 |
-| ff_cold | 81.7 | 78.9 | 78.9 | 325.1 | 0.004 |
-| ff_hot | 73.4 | 69.4 | 69.4 | 342.6 | 0.24 |
+It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 42 s on one core.
 
-The gain row holds on the schematic at all five corners with 2.8 dB to spare at ss_hot. The supply figure is the whole cell with iref, without the phase gating and the clock booster of the stage.
+The result asks for the plate switches at 1.5 times and the output switches at twice the widths of the present bank, and for a bridge of two units of C_b with C_d of 115.6 fF, from C_X = 350.4 fF and C_Y = 11.9 fF. Both belong to the redrawn bank.
+
+## Open-loop bench
+
+benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, benches/openloop.tcl, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
+
+## Predictions and the schematic
+
+`bazis predict` evaluates the same model for the committed sizes. The simulated figures are those of `signoff run signoff/residue.toml` on the schematic at the commit that added the sizing step (benches/openloop.sp, lowest of 0 and ±0.6 V).
+
+| corner | predicted gain (dB) | simulated gain (dB) | predicted settling (%) | predicted noise (uV) | predicted current (uA) | simulated supply (uA) |
+|---|---|---|---|---|---|---|
+| tt | 72.8 | 78.2 | 0.005 | 97.2 | 338 | 308.1 |
+| ss_hot | 69.2 | 67.3 | 0.017 | 111.0 | 338 | 312.8 |
+| ss_cold | 80.0 | 82.0 | 0.059 | 83.5 | 338 | 296.0 |
+| ff_cold | 76.9 | 79.6 | 0.001 | 80.6 | 338 | 297.4 |
+| ff_hot | 66.6 | 70.8 | 0.080 | 107.6 | 338 | 313.3 |
+
+- The gain row holds on the schematic at all five corners, with 1.3 dB to spare at ss_hot.
+- The gain model is 2 to 5 dB low at four corners and 1.9 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
+- The predicted current is 8 to 14 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, without the phase gating and the clock booster of the stage.
+- Settling and noise are predictions only. Their benches come with residue_stage.
+
+A booster sense device at a quarter of its width needs 102 to 143 mV more gate drive over the corners, which would push the input drains that far down and leave the pair with less than 0.1 V, below the tables. The model then has no gain figure, and the fault should cost far more than the 0.6 to 2.3 dB that a lower booster gain alone gives.
 
 ## Headroom
 
-We read VDS - VDSAT of every device from the operating points of the same decks at differential outputs of ±600 mV. The cascode gates then lie at 0.91 to 1.11 V (NMOS) and 0.42 to 0.98 V (PMOS) over the corners.
+`bazis headroom` runs the openloop decks of the sign-off run at differential outputs of ±600 mV and lists VDS - VDSAT of the main devices in mV, the least of the two ends. It fails when a device without a booster keeps less than 10 mV.
 
-- The devices without a booster (the pair, the tail and the PMOS sources) keep at least 20 mV at every corner. The least are the pair and the PMOS sources at ff_hot, with 20 and 23 mV.
-- The PMOS cascode on the side whose output sits at 1.12 V runs in triode at every corner, from 34 mV short at ff_cold to 178 mV short at ss_hot. Its booster holds the gain there, as the gain table shows.
-- The NMOS cascode on the side whose output sits at 0.52 V is 3 mV short at ss_hot.
+| corner | tail | pair | PMOS sources | NMOS cascodes | PMOS cascodes |
+|---|---|---|---|---|---|
+| tt | 63 | 87 | 67 | 58 | -121 |
+| ss_hot | 77 | 78 | 76 | -18 | -202 |
+| ss_cold | 93 | 123 | 116 | 56 | -97 |
+| ff_cold | 43 | 104 | 61 | 135 | -48 |
+| ff_hot | 26 | 52 | 18 | 74 | -136 |
 
-Corner by corner figures of this kind belong in the headroom table of `bazis size`, which is not built yet.
+The devices without a booster keep 18 mV or more. The PMOS cascode on the side at 1.12 V runs in triode at every corner and the NMOS cascode on the side at 0.52 V at ss_hot, and the gain row, which their boosters hold, is met there.
 
 ## Not built yet
 
-- `bazis size`, `bazis predict` and `bazis netlist`. The sizes above were set by hand from the gm/ID tables and the openloop runs, and the netlist is written by hand.
 - The clamps of the booster outputs, the settling, noise and current benches of the stage, and the booster study.
+- The area prediction of `bazis size`, its sizing of the replica and the CMFB capacitors, and a search over the lengths of the roles.
 - A layout. Until it exists, the gain row holds only the schematic.
