@@ -125,8 +125,10 @@ Findings
        nfet_03v3_nvt-input booster. Sweeps of nvt stay at L of 0.5 to 0.9 um.
      - ``bazis gmid`` sweeps nvt at L of 0.5 to 0.9 um. tests/gmid.test fails a
        request at 0.95 um before ngspice starts, and tests/sim/gmid.test fails
-       a deck at 0.95 um on its log with the device and length named. Not
-       built yet: the booster study.
+       a deck at 0.95 um on its log with the device and length named. The
+       booster study in doc/booster_study.md keeps the folded PMOS-input
+       booster, which gives 9 to 12 dB more booster gain than the nvt-input
+       one at the same current.
 
    * - R8. The noise budget used half the excess noise factor
      - The first budget implied F = 1.27, while .noise gives 1.8 to 2.0 for
