@@ -1,4 +1,6 @@
-namespace eval bazis::predict {}
+namespace eval bazis::predict {
+    variable routing 3.0
+}
 
 # QUARTER-WIDTH BOOSTER
 # The sense device of the NMOS-cascode booster at a quarter of its width
@@ -28,6 +30,76 @@ proc bazis::predict::quarter_gain {corner sizes} {
     return [list $shift [bazis::amplifier::decibels [expr {min($middle, $ends)}]]]
 }
 
+# AREA
+# The stage starts from the extracted bank. The amplifier is counted device
+# by device, each finger with 0.5 um of diffusion and 0.3 um of poly end
+# around it, each MIM with 1 um around it, and then tripled for wiring,
+# wells and spacing. The phase gating and the clock booster are not drawn
+# yet and are not counted.
+
+proc bazis::predict::amplifier_area {netlist} {
+    variable routing
+    if {![file readable $netlist]} {
+        error "predict: no amplifier netlist at $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set area 0.0
+    set count 0
+    foreach line [split $text "\n"] {
+        if {![regexp {^x\S+\s.*\s(sky130_fd_pr__\S+)(.*)$} $line -> model parameters]} { continue }
+        foreach key {w l m} { set $key "" }
+        foreach {-> key value} [regexp -all -inline {\m(w|l|m)=(\S+)} $parameters] { set $key $value }
+        if {$m eq ""} { set m 1 }
+        if {$l eq "" || ![string is double -strict $l] || ![string is double -strict $m]} {
+            error "predict: a device of $netlist has no size: $line"
+        }
+        switch -glob -- $model {
+            *cap_mim* { set piece [expr {($w + 2.0) * ($l + 2.0)}] }
+            *res_* { set piece [expr {1.35 * ($l + 1.0)}] }
+            default {
+                if {![string is double -strict $w]} { error "predict: a device of $netlist has no width: $line" }
+                set piece [expr {($w + 1.0) * ($l + 0.6)}]
+            }
+        }
+        set area [expr {$area + $piece * $m}]
+        incr count
+    }
+    if {!$count} {
+        error "predict: $netlist holds no device"
+    }
+    return [expr {$area * $routing}]
+}
+
+proc bazis::predict::bank_area {report} {
+    package require json
+    if {![file readable $report]} {
+        error "predict: no sign-off report at $report, so no extracted bank area"
+    }
+    set channel [open $report]
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} data] || ![dict exists $data figures alc_bank.area_um2]} {
+        error "predict: $report gives no alc_bank.area_um2"
+    }
+    return [dict get $data figures alc_bank.area_um2]
+}
+
+proc bazis::predict::area {spec report netlist} {
+    set limit ""
+    foreach row [dict get $spec rows] {
+        if {[dict get $row name] eq "area" && [dict exists $row max]} { set limit [dict get $row max] }
+    }
+    if {$limit eq ""} {
+        error "predict: the specification has no area row with a max"
+    }
+    set bank [bank_area $report]
+    set amplifier [amplifier_area $netlist]
+    set total [expr {$bank + $amplifier}]
+    return [dict create bank $bank amplifier $amplifier total $total limit $limit met [expr {$total <= $limit}]]
+}
+
 # TABLE
 proc bazis::predict::table {spec sizes parasitics} {
     set lines [list "| corner | gain at 0 V (dB) | gain at ±0.6 V (dB) | gain (dB) | settling (%) | noise (uV) | current (uA) | drain shift of the quarter booster (mV) | gain with it (dB) |"]
@@ -51,10 +123,11 @@ proc bazis::predict::table {spec sizes parasitics} {
 proc bazis::predict::command {arguments} {
     set root $::bazis::root
     set options [dict create spec [file join $root signoff residue.limits.toml] \
-        parasitics [file join $root sizing bank_parasitics.tsv] sizes [file join $root sizing residue_stage.tcl]]
+        parasitics [file join $root sizing bank_parasitics.tsv] sizes [file join $root sizing residue_stage.tcl] \
+        report [file join $root build signoff residue report.json] netlist [file join $root cells residue_amp.spice]]
     foreach {option value} $arguments {
-        if {![regexp {^--(spec|parasitics|sizes)$} $option -> key] || $value eq ""} {
-            error "predict: '$option' is not an option with a value (--spec, --parasitics, --sizes)"
+        if {![regexp {^--(spec|parasitics|sizes|report|netlist)$} $option -> key] || $value eq ""} {
+            error "predict: '$option' is not an option with a value (--spec, --parasitics, --sizes, --report, --netlist)"
         }
         dict set options $key $value
     }
@@ -68,4 +141,11 @@ proc bazis::predict::command {arguments} {
         }
     }
     puts [lindex [table $spec $sizes $parasitics] 0]
+    set area [area $spec [dict get $options report] [dict get $options netlist]]
+    puts [format "\nArea: extracted bank %.0f um2 and amplifier about %.0f um2, %.0f um2 against %s um2;\
+        the phase gating and the clock booster are not counted." \
+        [dict get $area bank] [dict get $area amplifier] [dict get $area total] [dict get $area limit]]
+    if {![dict get $area met]} {
+        error "predict: the stage would take [format %.0f [dict get $area total]] um2, above the [dict get $area limit] um2 of the area row"
+    }
 }

@@ -185,14 +185,15 @@ proc bazis::size::report {result} {
     set bridge [dict get $sizes bridge]
     lappend lines "Bridge C_b of [dict get $bridge units] units and C_d of [dict get $bridge dac_fF] fF for a = 1/8,\
         with C_X = [dict get $bridge x_fF] fF and C_Y = [dict get $bridge y_fF] fF from the extracted bank." ""
-    lappend lines "| corner | gain (dB) | settling (%) | noise (uV) | current (uA) | beta | C_L,eff (fF) | unity (MHz) | switch pole (MHz) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| corner | gain (dB) | settling (%) | noise (uV) | current (uA) | current margin (uA) | beta | C_L,eff (fF) | unity (MHz) | switch pole (MHz) | plate switch (ohm) | output switch (ohm) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     set pi [expr {acos(-1)}]
     dict for {corner figures} [dict get $result figures] {
-        lappend lines [format "| %s | %.1f | %.3f | %.1f | %.0f | %.3f | %.0f | %.0f | %.0f |" $corner \
+        lappend lines [format "| %s | %.1f | %.3f | %.1f | %.0f | %.0f | %.3f | %.0f | %.0f | %.0f | %.0f | %.0f |" $corner \
             [dict get $figures gain] [dict get $figures settling] [dict get $figures noise] [dict get $figures current] \
-            [dict get $figures beta] [expr {[dict get $figures load] * 1e15}] \
-            [expr {[dict get $figures unity] / 2 / $pi / 1e6}] [expr {[dict get $figures pole] / 2 / $pi / 1e6}]]
+            [expr {[dict get $result current_limit] - [dict get $figures current]}] [dict get $figures beta] [expr {[dict get $figures load] * 1e15}] \
+            [expr {[dict get $figures unity] / 2 / $pi / 1e6}] [expr {[dict get $figures pole] / 2 / $pi / 1e6}] \
+            [dict get $figures plate] [dict get $figures output]]
     }
     if {![dict get $result met]} {
         lappend lines "" "Not met by any candidate. The nearest one misses"
@@ -233,6 +234,7 @@ proc bazis::size::command {arguments} {
     set parasitics [bazis::parasitics::read [dict get $options parasitics]]
     set result [search $spec $parasitics]
     dict set result sizes bridge [bridge $parasitics]
+    dict set result current_limit [dict get [limits $spec] current]
     puts [report $result]
     write [dict get $options out] $result
     if {![dict get $result met]} {

@@ -227,4 +227,30 @@ test netlist-template {a template that asks for a size nobody gives fails} -body
         [file join $scratch unknown.spice]} "*asks for booster.m*"
 } -result failed
 
+# AREA
+# By hand: (3 + 1)(0.15 + 0.6) 2 = 6, (4.85 + 2)^2 = 46.9225 and
+# 1.35 (10 + 1) = 14.85 um2, tripled for wiring: 203.3175 um2.
+test predict-area-1 {amplifier area of a small netlist against the hand value} -body {
+    near [bazis::predict::amplifier_area [file join $cases predict small.spice]] 203.3175 1e-9
+} -result 1
+
+test predict-area-2 {a total just under the area row passes and just over fails} -body {
+    set report [file join $cases predict report.json]
+    set netlist [file join $cases predict small.spice]
+    list [dict get [bazis::predict::area {rows {{name area max 253.4}}} $report $netlist] met] \
+        [dict get [bazis::predict::area {rows {{name area max 253.3}}} $report $netlist] met]
+} -result {1 0}
+
+foreach {name script pattern} {
+    report {bazis::predict::bank_area [file join $cases predict absent.json]} "*no sign-off report*"
+    figure {bazis::predict::bank_area [file join $cases predict report_no_area.json]} "*gives no alc_bank.area_um2*"
+    empty {bazis::predict::amplifier_area [file join $cases predict empty.spice]} "*holds no device*"
+    length {bazis::predict::amplifier_area [file join $cases predict no_length.spice]} "*has no size*"
+    row {bazis::predict::area {rows {}} [file join $cases predict report.json] [file join $cases predict small.spice]} "*no area row*"
+} {
+    test predict-area-$name "the area with a broken $name fails" -body {
+        fails $script $pattern
+    } -result failed
+}
+
 cleanupTests

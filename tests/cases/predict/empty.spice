@@ -1,0 +1,2 @@
+.subckt empty a b
+.ends empty

@@ -52,6 +52,12 @@ It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18
 
 The result asks for the plate switches at 1.5 times and the output switches at twice the widths of the present bank, and for a bridge of two units of C_b with C_d of 115.6 fF, from C_X = 350.4 fF and C_Y = 11.9 fF. Both belong to the redrawn bank.
 
+## Switch resistance and area
+
+The settling model reads the switch resistances from the gm/ID tables at 0.1 V across, with the body at the source, because the tables stop at a VSB of 0.15 V for the pfet. An .op run of the plate switch at tt (tests/sim/switch.test) gives 2,444 Ω with the body at the source, 1.6 % from the tables' 2,484 Ω, and 2,937 Ω with the body at vdd as drawn. The model therefore reads the plate switch 15 % low.
+
+`bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,350 um2 and 19,889 um2 for the stage against the 30,000 um2 of the area row, without the phase gating and the clock booster.
+
 ## Open-loop bench
 
 benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, benches/openloop.tcl, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
@@ -107,5 +113,5 @@ The devices without a booster keep 18 mV or more. The PMOS cascode on the side a
 ## Not built yet
 
 - The clamps of the booster outputs, the settling, noise and current benches of the stage, and the booster study.
-- The area prediction of `bazis size`, its sizing of the replica and the CMFB capacitors, and a search over the lengths of the roles.
+- The sizing of the replica and the CMFB capacitors by `bazis size`, a search over the lengths of the roles, and the body effect of the switches in its settling model.
 - A layout. Until it exists, the gain row holds only the schematic.
