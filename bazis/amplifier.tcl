@@ -132,7 +132,7 @@ proc bazis::amplifier::decibels {ratio} {
 # Capacitances of one side in phi2, in F, from the extracted bank: the load
 # capacitor with X, the bridge and both output plates on vout, and the
 # feedback capacitor in series with C_in and the parasitics of S.
-proc bazis::amplifier::loads {parasitics side pair_gate {extra_summing 0.0} {extra_output 0.0}} {
+proc bazis::amplifier::loads {parasitics side pair_gate {extra_summing 0.0} {extra_output 0.0} {common 0.0}} {
     foreach node {x y po12 pon1 ps12 sum vout} {
         set $node [expr {[dict get $parasitics node $side $node parasitic_fF] * 1e-15}]
     }
@@ -145,11 +145,11 @@ proc bazis::amplifier::loads {parasitics side pair_gate {extra_summing 0.0} {ext
     set po12 [expr {$po12 + $extra_output}]
     set pon1 [expr {$pon1 + $extra_output}]
     set beta [expr {$c_12 / ($c_12 + $summing)}]
-    set load [expr {$c_n1 + $x + $pon1 + $bridge + $po12 + $vout}]
+    set load [expr {$c_n1 + $x + $pon1 + $bridge + $po12 + $vout + $common}]
     set feedback [expr {$c_12 * $summing / ($c_12 + $summing)}]
     return [dict create beta $beta load $load feedback $feedback effective [expr {$load + $feedback}] \
         summing [expr {$summing - $c_in}] parts [dict create "load capacitor C_n1" $c_n1 "X and the load plate" [expr {$x + $pon1}] \
-        "bridge C_b with C_d" $bridge "feedback plate P_o" $po12 "output wiring and switches" $vout "feedback branch" $feedback]]
+        "bridge C_b with C_d" $bridge "feedback plate P_o" $po12 "output wiring and switches" $vout "CMFB capacitors" $common "feedback branch" $feedback]]
 }
 
 # SETTLING
@@ -174,6 +174,105 @@ proc bazis::amplifier::step_error {unity pole time} {
     set fast [expr {-$zeta * $natural - $root}]
     set slow [expr {-$zeta * $natural + $root}]
     return [expr {abs(($fast * exp($slow * $time) - $slow * exp($fast * $time)) / ($fast - $slow))}]
+}
+
+# SWITCH RESISTANCE
+# One ngspice run for each corner measures the switches in the loop at 50 mV
+# across, each with its body where the bank puts it: the PMOS plate switch
+# at the levels that vcm may take, and the output transmission gate at the
+# output levels, its NMOS gate at the 1.8 V of the clock booster. The tables
+# can't serve here, because they stop at 1.4 V of gate and at a small VSB.
+namespace eval bazis::amplifier {
+    variable plate_levels {0.7 0.8 0.9 1.0 1.1}
+    variable output_levels {0.52 0.7 0.82 1.12}
+    variable booster_gate 1.8
+    variable switch_cache {}
+}
+
+proc bazis::amplifier::switch_deck {corner library} {
+    variable plate_levels
+    variable output_levels
+    variable booster_gate
+    variable plan
+    set lines [list "* bazis switch resistance at [dict get $corner name]" ".lib \"$library\" [dict get $corner process]" \
+        ".temp [dict get $corner temp]" "vsupply supply 0 [dict get $plan vdd]" "vboost boost 0 $booster_gate"]
+    set prints {}
+    set index 0
+    foreach level $plate_levels {
+        incr index
+        lappend lines "vplate_s$index plate_s$index 0 $level" "vplate_d$index plate_d$index 0 [expr {$level - 0.05}]"
+        lappend lines "xplate$index plate_d$index 0 plate_s$index supply sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1"
+        lappend prints "let plate_$index = 0.05 / abs(i(vplate_d$index))" "echo plate $level = \$&plate_$index"
+    }
+    set index 0
+    foreach level $output_levels {
+        incr index
+        lappend lines "voutput_s$index output_s$index 0 $level" "voutput_d$index output_d$index 0 [expr {$level - 0.05}]"
+        lappend lines "xoutput_n$index output_d$index boost output_s$index 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=1"
+        lappend lines "xoutput_p$index output_d$index 0 output_s$index supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=1"
+        lappend prints "let output_$index = 0.05 / abs(i(voutput_d$index))" "echo output $level = \$&output_$index"
+    }
+    lappend lines ".control" "set num_threads=1" "op" {*}$prints "echo bazis done" ".endc" ".end"
+    return [join $lines "\n"]\n
+}
+
+proc bazis::amplifier::switch_parse {log} {
+    variable plate_levels
+    variable output_levels
+    set table {}
+    foreach {-> kind level value} [regexp -all -inline -line {^(plate|output) (\S+) = (\S+)$} $log] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || $value <= 0} {
+            error "amplifier: the $kind switch at $level V gives '$value'"
+        }
+        dict set table $kind $level $value
+    }
+    if {![string match "*bazis done*" $log]} {
+        error "amplifier: the switch run ended early"
+    }
+    foreach {kind levels} [list plate $plate_levels output $output_levels] {
+        foreach level $levels {
+            if {![dict exists $table $kind $level]} {
+                error "amplifier: the switch run gave no $kind switch at $level V"
+            }
+        }
+    }
+    return $table
+}
+
+proc bazis::amplifier::switch_table {corner} {
+    variable switch_cache
+    set name [dict get $corner name]
+    if {![dict exists $switch_cache $name]} {
+        set folder [file join $::bazis::root build switches $name]
+        file mkdir $folder
+        set deck [file join $folder switches.sp]
+        set channel [open $deck w]
+        puts -nonewline $channel [switch_deck $corner [bazis::gmid::models sky130]]
+        close $channel
+        lassign [bazis::ngspice::simulate $deck [file join $folder switches.log]] status log complaints
+        bazis::ngspice::check_errors "$log\n$complaints" switch
+        bazis::ngspice::check_complaints $complaints
+        if {$status} { error "amplifier: the switch run at $name failed, see $folder" }
+        bazis::ngspice::check_temperature $log [dict get $corner temp]
+        dict set switch_cache $name [switch_parse $log]
+    }
+    return [dict get $switch_cache $name]
+}
+
+# Linear between the measured levels, and an error outside them.
+proc bazis::amplifier::plate_resistance {table level} {
+    set levels [lsort -real [dict keys [dict get $table plate]]]
+    if {$level < [lindex $levels 0] || $level > [lindex $levels end]} {
+        error "amplifier: vcm of [format %.3f $level] V lies outside the plate switch levels [lindex $levels 0] to [lindex $levels end] V"
+    }
+    for {set index 0} {$index < [llength $levels] - 1} {incr index} {
+        set low [lindex $levels $index]
+        set high [lindex $levels $index+1]
+        if {$level >= $low && $level <= $high} {
+            set fraction [expr {($level - $low) / double($high - $low)}]
+            return [expr {(1 - $fraction) * [dict get $table plate $low] + $fraction * [dict get $table plate $high]}]
+        }
+    }
 }
 
 # Switch resistance at 0.1 V across, from the table: a device whose gate
@@ -227,7 +326,8 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
     set extra_summing [expr {($plate_scale - 1) * 4 * 0.66e-15}]
     set extra_output [expr {($output_scale - 1) * (4 * 0.83e-15 + 8 * 0.66e-15)}]
     foreach bank_side {p n} {
-        set load [loads $parasitics $bank_side [dict get $pair cgg] $extra_summing $extra_output]
+        set load [loads $parasitics $bank_side [dict get $pair cgg] $extra_summing $extra_output \
+            [expr {2 * [dict get $sizes cmfb unit_fF] * 1e-15}]]
         if {[dict get $load effective] > $worst_load} {
             set worst_load [dict get $load effective]
             set worst_beta [dict get $load beta]
@@ -237,12 +337,11 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
     }
 
     # Switches in the loop: the PMOS plate switch at vcm and the output
-    # transmission gate at the output common mode, gates at the rails.
+    # transmission gate at the worst of its levels.
     set vcm [expr {[dict get $plan tail] + [dict get $pair vgs]}]
-    set plate [switch_resistance $corner_name pfet_01v8_lvt [expr {4 * $plate_scale}] 0.35 0 $vcm]
-    set n_output [switch_resistance $corner_name nfet_01v8_lvt [expr {4 * $output_scale}] 0.15 [dict get $plan vdd] [dict get $plan vocm]]
-    set p_output [switch_resistance $corner_name pfet_01v8_lvt [expr {8 * $output_scale}] 0.35 0 [dict get $plan vocm]]
-    set output [parallel $n_output $p_output]
+    set switches [switch_table $corner]
+    set plate [expr {[plate_resistance $switches $vcm] / $plate_scale}]
+    set output [expr {[tcl::mathfunc::max {*}[dict values [dict get $switches output]]] / $output_scale}]
     set c_12 [expr {[dict get $parasitics mim p c_12] * 1e-15}]
     set series [expr {$c_12 * (1 - $worst_beta)}]
     set switch_time [expr {$plate * $series + $output * [dict get $parts "load capacitor C_n1"]}]
@@ -267,6 +366,11 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
     set low [expr {[dict get $plan vocm] - [dict get $plan swing]}]
     set high [expr {[dict get $plan vocm] + [dict get $plan swing]}]
     set middle [gain $corner_name $sizes [dict get $plan vocm] [dict get $plan vocm]]
+
+    # The CMFB reaches the gates of the PMOS sources through its capacitors,
+    # which divide against the gate capacitance of both sources.
+    set coupling [expr {4 * [dict get $sizes cmfb unit_fF] * 1e-15}]
+    set common_loop [expr {$middle * $coupling / ($coupling + 2 * [dict get $psrc cgg])}]
     set ends [gain $corner_name $sizes $high $low]
     set lowest [expr {min($middle, $ends)}]
 
@@ -274,6 +378,7 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
         gm_id [dict get $pair gm_id] unity $unity pole $pole plate $plate output $output slew $slew \
         settling [expr {100 * $error}] noise [expr {$noise * 1e6}] excess $excess \
         gain_middle [decibels $middle] gain_ends [decibels $ends] gain [decibels $lowest] \
+        common_loop [decibels $common_loop] \
         booster_n [decibels [booster_gain $corner_name booster_n]] booster_p [decibels [booster_gain $corner_name booster_p]] \
         current [expr {[current $sizes] * 1e6}]]
 }

@@ -40,6 +40,13 @@ proc bazis::netlist::values {sizes} {
     }
     set pair_width [expr {3.0 * [dict get $sizes pair m]}]
     dict set values replica.w [format %.2f [expr {$pair_width * 2.0 / [dict get $sizes tail m]}]]
+
+    # A square MIM of the kit holds 2 fF/um2 over (w + 0.15)^2.
+    if {![dict exists $sizes cmfb unit_fF] || ![string is double -strict [dict get $sizes cmfb unit_fF]]
+            || [dict get $sizes cmfb unit_fF] <= 0} {
+        error "netlist: the sizes give no CMFB capacitor"
+    }
+    dict set values cmfb.w [format %.2f [expr {sqrt([dict get $sizes cmfb unit_fF] / 2.0) - 0.15}]]
     return $values
 }
 

@@ -13,6 +13,11 @@ namespace eval bazis::size {
     variable pair_gm_id {13 14 15 16 17 18}
     variable plate_scales {1 1.5 2 3 4}
     variable output_scales {1 1.5 2 3}
+
+    # MIM units of the CMFB in fF, the least of which keeps the common-mode
+    # loop at 40 dB or more at every corner
+    variable cmfb_units {25 50 75 100}
+    variable common_loop 40
 }
 
 # LIMITS
@@ -38,10 +43,11 @@ proc bazis::size::limits {spec} {
 }
 
 # SIZES OF A CANDIDATE
-proc bazis::size::candidate {tail gm_id plate output} {
+proc bazis::size::candidate {tail gm_id plate output {cmfb 50}} {
     variable rules
     set side [expr {$tail * 5.0}]
-    set sizes [dict create tail [dict create m $tail] plate [dict create scale $plate] output [dict create scale $output]]
+    set sizes [dict create tail [dict create m $tail] plate [dict create scale $plate] output [dict create scale $output] \
+        cmfb [dict create unit_fF $cmfb]]
     set table [bazis::amplifier::table nfet_01v8_lvt tt]
     set row [bazis::gmid::lookup $table L 0.15 VDS 0.15 VSB 0.18 gm/ID $gm_id]
     dict set sizes pair [dict create m [fingers $side 3 [dict get $row ID/W]] gm_id $gm_id]
@@ -92,6 +98,14 @@ proc bazis::size::misses {figures limits} {
     return $misses
 }
 
+proc bazis::size::common_met {figures} {
+    variable common_loop
+    dict for {corner result} $figures {
+        if {[dict get $result common_loop] < $common_loop} { return 0 }
+    }
+    return [dict size $figures]
+}
+
 # How far the worst figure of a candidate lies past its limit, for ranking
 # the candidates that miss.
 proc bazis::size::shortfall {figures limits} {
@@ -114,6 +128,7 @@ proc bazis::size::search {spec parasitics} {
     variable pair_gm_id
     variable plate_scales
     variable output_scales
+    variable cmfb_units
     set limits [limits $spec]
     set best ""
     set nearest ""
@@ -122,8 +137,11 @@ proc bazis::size::search {spec parasitics} {
         foreach plate $plate_scales {
             foreach output $output_scales {
                 for {set tail $first} {$tail <= $last} {incr tail} {
-                    set sizes [candidate $tail $gm_id $plate $output]
-                    lassign [evaluate $spec $sizes $parasitics $limits] figures misses
+                    foreach cmfb $cmfb_units {
+                        set sizes [candidate $tail $gm_id $plate $output $cmfb]
+                        lassign [evaluate $spec $sizes $parasitics $limits] figures misses
+                        if {[common_met $figures]} { break }
+                    }
                     if {![llength $misses]} {
                         set current [bazis::amplifier::current $sizes]
                         set width [expr {$plate + $output}]
@@ -181,19 +199,20 @@ proc bazis::size::report {result} {
         set entry [dict get $sizes $role]
         lappend lines "| $role | [dict get $entry m] | [expr {[dict exists $entry gm_id] ? [dict get $entry gm_id] : "-"}] |"
     }
-    lappend lines "" "Plate switch [dict get $sizes plate scale] and output switch [dict get $sizes output scale] times the bank's widths."
+    lappend lines "" "Plate switch [dict get $sizes plate scale] and output switch [dict get $sizes output scale] times the bank's widths,\
+        and CMFB capacitors of [dict get $sizes cmfb unit_fF] fF."
     set bridge [dict get $sizes bridge]
     lappend lines "Bridge C_b of [dict get $bridge units] units and C_d of [dict get $bridge dac_fF] fF for a = 1/8,\
         with C_X = [dict get $bridge x_fF] fF and C_Y = [dict get $bridge y_fF] fF from the extracted bank." ""
-    lappend lines "| corner | gain (dB) | settling (%) | noise (uV) | current (uA) | current margin (uA) | beta | C_L,eff (fF) | unity (MHz) | switch pole (MHz) | plate switch (ohm) | output switch (ohm) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| corner | gain (dB) | settling (%) | noise (uV) | current (uA) | current margin (uA) | beta | C_L,eff (fF) | unity (MHz) | switch pole (MHz) | plate switch (ohm) | output switch (ohm) | CM loop (dB) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set pi [expr {acos(-1)}]
     dict for {corner figures} [dict get $result figures] {
-        lappend lines [format "| %s | %.1f | %.3f | %.1f | %.0f | %.0f | %.3f | %.0f | %.0f | %.0f | %.0f | %.0f |" $corner \
+        lappend lines [format "| %s | %.1f | %.3f | %.1f | %.0f | %.0f | %.3f | %.0f | %.0f | %.0f | %.0f | %.0f | %.1f |" $corner \
             [dict get $figures gain] [dict get $figures settling] [dict get $figures noise] [dict get $figures current] \
             [expr {[dict get $result current_limit] - [dict get $figures current]}] [dict get $figures beta] [expr {[dict get $figures load] * 1e15}] \
             [expr {[dict get $figures unity] / 2 / $pi / 1e6}] [expr {[dict get $figures pole] / 2 / $pi / 1e6}] \
-            [dict get $figures plate] [dict get $figures output]]
+            [dict get $figures plate] [dict get $figures output] [dict get $figures common_loop]]
     }
     if {![dict get $result met]} {
         lappend lines "" "Not met by any candidate. The nearest one misses"

@@ -70,13 +70,25 @@ xbnn vdd vss d1n vrn g2n pbias iref vbpc vbnc booster_n
 xbpp vdd vss pp vrp g3p pbias iref vbpc vbnc booster_p
 xbpn vdd vss pn vrp g3n pbias iref vbpc vbnc booster_p
 
+* BOOSTER CLAMPS
+* A follower from vdd keeps each NMOS cascode gate above vbnc less a
+* threshold, and one to vss keeps each PMOS cascode gate below vbpc plus a
+* threshold, so that a booster driven to its rail comes back within the
+* non-overlap time. In normal operation the NMOS followers have 0.13 V or
+* more of reverse gate drive and the PMOS ones at most 0.05 V forward, well
+* short of a threshold.
+xclamp_np vdd vbnc g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1
+xclamp_nn vdd vbnc g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1
+xclamp_pp vss vbpc g3p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
+xclamp_pn vss vbpc g3n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
+
 * COMMON-MODE FEEDBACK
 xcm_sink cmbias iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5 m=1
 xcm_diode cmbias cmbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=1
-xhold_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
-xhold_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
-xshare_p share_top_p share_bottom_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
-xshare_n share_top_n share_bottom_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
+xhold_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
+xhold_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
+xshare_p share_top_p share_bottom_p sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
+xshare_n share_top_n share_bottom_n sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
 xs1 share_top_p vocm phi1 phi1_b vdd vss cmfb_switch
 xs2 share_bottom_p cmbias phi1 phi1_b vdd vss cmfb_switch
 xs3 share_top_p outp phi2 phi2_b vdd vss cmfb_switch

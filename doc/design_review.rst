@@ -113,8 +113,11 @@ Findings
        towards triode. ``bazis predict`` states the expected drop, and if the
        patched block still clears 66 dB at every corner the fault stays a
        listed miss.
-     - Not built yet: the booster_quarter fault, ``bazis predict`` and the
-       openloop bench.
+     - The openloop bench takes the lowest gain at 0 and ±0.6 V. ``bazis
+       predict`` states that the quarter-width sense device of the NMOS-cascode
+       booster pulls the input drains 102 to 143 mV down, below the 0.1 V the
+       tables reach, so a large drop is expected. Not built yet: the
+       booster_quarter fault, which needs the layout.
 
    * - R7. Neither first booster candidate drives the NMOS cascode
      - A plain PMOS-input booster sensing 0.3 V tops out at 0.6 to 0.92 V,
@@ -203,7 +206,9 @@ Findings
      - A clock booster inside the block drives the NMOS gates of the output,
        hold and short switches to about 1.8 V, with no device seeing more than
        1.8 V.
-     - Not built yet: the clock booster in the gates leaf, and the settle case
+     - The settling model of ``bazis size`` measures the output gate with its
+       NMOS gate at 1.8 V: 249 Ω to 1.15 kΩ over 0.52 to 1.12 V at ss_cold.
+       Not built yet: the clock booster in the gates leaf, and the settle case
        at ss_cold that ends with one side near 0.70 V.
 
    * - R14. The gain at the ends of the swing needs boosters of about 40 dB
@@ -273,7 +278,7 @@ Findings
        from the extracted bank and reports the current that settling needs at
        the hot corners, and nothing is eased where it exceeds 400 uA.
      - ``bazis size`` takes the load from the extracted bank and predicts
-       0.017 % at ss_hot and 0.080 % at ff_hot at 338 uA. Not built yet: the
+       0.034 % at ss_hot and 0.074 % at ff_hot at 338 uA. Not built yet: the
        settle and current rows at ss_hot and ff_hot.
 
    * - R20. The S-side plate switches sit in the feedback loop at 3 to 12 kΩ
@@ -284,8 +289,8 @@ Findings
      - Every switch in the feedback path is sized inside the settling model of
        ``bazis size``, with its resistance and capacitance at every corner.
      - The settling model of ``bazis size`` has the plate and output switches
-       as a second pole, and asks for them at 1.5 and 2 times the bank's
-       widths. tests/amplifier.test places that pole just past the crossover
+       as a second pole, measured by ngspice at every corner, and asks for the
+       plate switch at 1.5 times the bank's width. tests/amplifier.test places that pole just past the crossover
        and must see 0.1 % missed. Not built yet: the settle row on the stage
        with the bank's switches.
 

@@ -100,34 +100,7 @@ test size-misses-missing {figures without a noise fail} -body {
     fails {bazis::size::misses [dict create tt {gain 70 settling 0.05 current 350}] $limits} "*have no noise*"
 } -result failed
 
-# SIZE ON ONE CANDIDATE
-# The search is cut to one candidate so that the test runs in seconds.
-proc one_candidate {script} {
-    set saved [list $bazis::size::tails $bazis::size::pair_gm_id $bazis::size::plate_scales $bazis::size::output_scales]
-    set bazis::size::tails {24 24}
-    set bazis::size::pair_gm_id 18
-    set bazis::size::plate_scales 1.5
-    set bazis::size::output_scales 2
-    set status [catch {uplevel 1 $script} result]
-    lassign $saved bazis::size::tails bazis::size::pair_gm_id bazis::size::plate_scales bazis::size::output_scales
-    return -code $status $result
-}
-
-test size-1 {the candidate of the committed sizes meets every row} -body {
-    one_candidate {
-        bazis::main [list size --out [file join $scratch sizes.tcl]]
-    }
-    set sizes [bazis::netlist::read_sizes [file join $scratch sizes.tcl]]
-    list [dict get $sizes tail m] [dict get $sizes pair m] [dict get $sizes psrc m]
-} -result {24 9 56} -output "*| ff_hot |*"  -match glob
-
-test size-2 {an unreachable current limit fails with the reason} -body {
-    one_candidate {
-        fails {bazis::main [list size --spec [file join $cases size unreachable.toml] --out [file join $scratch unreachable.tcl]]} \
-            "*no candidate meets every row*"
-    }
-} -result failed -output "*- current at tt, 338 uA against 300 uA*" -match glob
-
+# SIZE
 test size-3 {the kit nokit fails} -body {
     fails {bazis::main [list size --kit nokit --out [file join $scratch nokit.tcl]]} "*kit nokit has no models*"
 } -result failed

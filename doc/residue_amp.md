@@ -30,12 +30,16 @@ All devices are lvt. Widths are per finger, and m counts the fingers. `bazis siz
 | booster input pair | pfet or nfet | 8/1 | 1 | | about 2.5 uA each side |
 | booster folding sources and sinks | | 4/1 pfet, 0.75/0.5 nfet | 2 | | about 5 uA |
 | bias diode | nfet | 3/0.5 | 1 | | iref |
+| booster clamps | nfet and pfet | 0.42/1 | 1 each | | off in normal operation |
+| CMFB capacitors | MIM | 3.39 x 3.39 | 4 | | 25 fF each |
 
 The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.12 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.40 V of ss_cold to the 0.96 V of ff_hot. These levels are read from the openloop decks of the sign-off run at ±0.6 V. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
 
 The replica is a copy of one input device at the pair's current density, with a resistor under its source that stands for the tail level of 0.18 V. Its gate and drain are vcm. Two further resistors make the references of the boosters, 0.33 V for the input drains and vdd less 0.165 V for the PMOS drains. The cascode biases of the boosters each hang a diode on a resistor, so that the mirror devices keep about 0.15 to 0.2 V across them.
 
-The CMFB has a 50 fF holding capacitor from each output to cmfb and a 50 fF sharing capacitor on each side, charged between vocm and the bias of the PMOS sources in φ1 and laid across the holding capacitor in φ2.
+The CMFB has a holding capacitor from each output to cmfb and a sharing capacitor on each side, charged between vocm and the bias of the PMOS sources in φ1 and laid across the holding capacitor in φ2. `bazis size` takes the least of 25, 50, 75 and 100 fF that keeps the common-mode loop at 40 dB or more at every corner, and counts both capacitors in the output load.
+
+Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate above vbnc less a threshold, and a follower to vss keeps the PMOS cascode gate below vbpc plus a threshold. In the operating points of the sign-off run the NMOS followers have 0.13 V or more of reverse gate drive and the PMOS ones at most 0.05 V forward, and they cost 0.15 dB of gain at ff_hot and nothing elsewhere.
 
 ## Sizing
 
@@ -43,20 +47,23 @@ The CMFB has a 50 fF holding capacitor from each output to cmfb and a 50 fF shar
 
 - β = C_12 / (C_12 + C_in + C_S,par + C_gg of the pair), with C_S,par the summing node and the summing plate of the feedback capacitor,
 - the load in φ2, C_L,eff, from the load capacitor with X and its plate, the bridge, both output plates, the output wiring and switches, and the feedback capacitor in series with the summing side,
-- the settling error after 15 ns of a loop with its unity-gain frequency β gm / C_L,eff and a second pole from the S-side plate switch and the output switch, whose resistances it reads from the tables at vcm and vocm, after slewing the 1.2 V that the load capacitor brings back,
+- the settling error after 15 ns of a loop with its unity-gain frequency β gm / C_L,eff and a second pole from the S-side plate switch and the output switch, after slewing the 1.2 V that the load capacitor brings back,
 - the sampled noise 2 kT F / (β C_L,eff) of the amplifier and 2 kT / C_L,eff of the switches, over G, with F of the pair and the PMOS sources from the tables,
 - the gain at 0 and ±0.6 V from the output resistances of both cascodes, each device at its own VDS, with the booster gains worked out from their devices,
-- the supply current from the tail and the fixed parts.
+- the supply current from the tail and the fixed parts,
+- the gain of the common-mode loop, whose capacitors divide against the gates of the PMOS sources.
 
-It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 42 s on one core.
+The switch resistances come from one ngspice run for each corner, with each device's body where the bank puts it. The plate switch is measured at vcm levels of 0.7 to 1.1 V with its gate at 0 V, and the output transmission gate at 0.52, 0.7, 0.82 and 1.12 V with its NMOS gate at the 1.8 V of the clock booster, of which the worst counts. The tables can't serve here, because they stop at 1.4 V of gate and at a VSB of 0.15 V for the pfet.
 
-The result asks for the plate switches at 1.5 times and the output switches at twice the widths of the present bank, and for a bridge of two units of C_b with C_d of 115.6 fF, from C_X = 350.4 fF and C_Y = 11.9 fF. Both belong to the redrawn bank.
+It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 89 s on one core.
+
+The result asks for the plate switches at 1.5 times the widths of the present bank and keeps its output switches, once their NMOS gates are boosted, and for a bridge of two units of C_b with C_d of 115.6 fF, from C_X = 350.4 fF and C_Y = 11.9 fF. These belong to the redrawn bank.
 
 ## Switch resistance and area
 
-The settling model reads the switch resistances from the gm/ID tables at 0.1 V across, with the body at the source, because the tables stop at a VSB of 0.15 V for the pfet. An .op run of the plate switch at tt (tests/sim/switch.test) gives 2,444 Ω with the body at the source, 1.6 % from the tables' 2,484 Ω, and 2,937 Ω with the body at vdd as drawn. The model therefore reads the plate switch 15 % low.
+tests/sim/switch.test holds the gm/ID tables against an .op run of the plate switch at tt. With the body at the source, as in the tables, the .op run gives 2,444 Ω against the tables' 2,484 Ω, 1.6 % apart. With the body at vdd, as drawn, it gives 2,937 Ω, 15 % above the tables, which is why the settling model measures the switches with ngspice instead.
 
-`bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,350 um2 and 19,889 um2 for the stage against the 30,000 um2 of the area row, without the phase gating and the clock booster.
+`bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,170 um2 and 19,702 um2 for the stage against the 30,000 um2 of the area row, without the phase gating and the clock booster.
 
 ## Open-loop bench
 
@@ -66,15 +73,16 @@ benches/openloop.sp holds φ2, closes a DC servo on the differential output and 
 
 `bazis predict` evaluates the same model for the committed sizes. The simulated figures are those of `signoff run signoff/residue.toml` on the schematic at the commit that added the sizing step (benches/openloop.sp, lowest of 0 and ±0.6 V).
 
-| corner | predicted gain (dB) | simulated gain (dB) | predicted settling (%) | predicted noise (uV) | predicted current (uA) | simulated supply (uA) |
-|---|---|---|---|---|---|---|
-| tt | 72.8 | 78.2 | 0.005 | 97.2 | 338 | 308.1 |
-| ss_hot | 69.2 | 67.3 | 0.017 | 111.0 | 338 | 312.8 |
-| ss_cold | 80.0 | 82.0 | 0.059 | 83.5 | 338 | 296.0 |
-| ff_cold | 76.9 | 79.6 | 0.001 | 80.6 | 338 | 297.4 |
-| ff_hot | 66.6 | 70.8 | 0.080 | 107.6 | 338 | 313.3 |
+| corner | predicted gain (dB) | simulated gain (dB) | predicted settling (%) | predicted noise (uV) | predicted current (uA) | simulated supply (uA) | predicted CM loop (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 72.8 | 78.2 | 0.010 | 96.2 | 338 | 308.1 | 58.9 |
+| ss_hot | 69.2 | 67.3 | 0.034 | 109.9 | 338 | 312.8 | 55.9 |
+| ss_cold | 80.0 | 82.0 | 0.052 | 82.7 | 338 | 296.0 | 66.0 |
+| ff_cold | 76.9 | 79.6 | 0.002 | 79.8 | 338 | 297.4 | 62.7 |
+| ff_hot | 66.6 | 70.6 | 0.074 | 106.5 | 338 | 313.3 | 52.9 |
 
 - The gain row holds on the schematic at all five corners, with 1.3 dB to spare at ss_hot.
+- The predicted current leaves 62 uA to the 400 uA of the current row, and the predicted noise 10.1 uV to the 120 uV of the noise row at ss_hot.
 - The gain model is 2 to 5 dB low at four corners and 1.9 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
 - The predicted current is 8 to 14 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, without the phase gating and the clock booster of the stage.
 - Settling and noise are predictions only. Their benches come with residue_stage.
@@ -112,6 +120,6 @@ The devices without a booster keep 18 mV or more. The PMOS cascode on the side a
 
 ## Not built yet
 
-- The clamps of the booster outputs, the settling, noise and current benches of the stage, and the booster study.
-- The sizing of the replica and the CMFB capacitors by `bazis size`, a search over the lengths of the roles, and the body effect of the switches in its settling model.
+- The settling, noise and current benches of the stage, which also show whether the clamps bring the boosters back within the non-overlap time.
+- A search over the lengths of the roles in `bazis size`.
 - A layout. Until it exists, the gain row holds only the schematic.
