@@ -5,6 +5,12 @@ namespace eval bazis::amplifier {
         gain 4 phase 15e-9 iref 10e-6 kelvin 273.15
     }
 
+    # Output range of the boosters: the NMOS-cascode booster tops out where
+    # its PMOS load and cascode keep about 0.18 and 0.07 V, and the
+    # PMOS-cascode booster bottoms out above its NMOS load and cascode. The
+    # schematic has reached 1.12 and 0.325 V at ss_cold.
+    variable booster_range {top 1.15 bottom 0.30}
+
     # Devices of the main branch. The tail unit copies the bias diode, so the
     # tail carries m times iref. Widths are per finger.
     variable roles {
@@ -119,7 +125,8 @@ proc bazis::amplifier::role {corner sizes name current vds vsb} {
     if {$vds < 0.1 || $vds > 0.9} {
         error "amplifier: $name at $corner would see VDS = [format %.3f $vds] V, outside the tables"
     }
-    return [device $corner [dict get $role device] [dict get $role w] [dict get $role l] \
+    set length [expr {[dict exists $sizes $name l] ? [dict get $sizes $name l] : [dict get $role l]}]
+    return [device $corner [dict get $role device] [dict get $role w] $length \
         [dict get $sizes $name m] $current $vds $vsb]
 }
 
@@ -367,6 +374,13 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
     set high [expr {[dict get $plan vocm] + [dict get $plan swing]}]
     set middle [gain $corner_name $sizes [dict get $plan vocm] [dict get $plan vocm]]
 
+    # Cascode gates that the boosters must reach, at the ends of the swing
+    # where each cascode needs the most drive
+    set ncasc [role $corner_name $sizes ncasc $side [expr {$low - [dict get $plan drain]}] [dict get $plan drain]]
+    set pcasc [role $corner_name $sizes pcasc $side [expr {[dict get $plan top] - $high}] 0.15]
+    set gate_n [expr {[dict get $plan drain] + [dict get $ncasc vgs]}]
+    set gate_p [expr {[dict get $plan top] - [dict get $pcasc vgs]}]
+
     # The CMFB reaches the gates of the PMOS sources through its capacitors,
     # which divide against the gate capacitance of both sources.
     set coupling [expr {4 * [dict get $sizes cmfb unit_fF] * 1e-15}]
@@ -378,7 +392,7 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
         gm_id [dict get $pair gm_id] unity $unity pole $pole plate $plate output $output slew $slew \
         settling [expr {100 * $error}] noise [expr {$noise * 1e6}] excess $excess \
         gain_middle [decibels $middle] gain_ends [decibels $ends] gain [decibels $lowest] \
-        common_loop [decibels $common_loop] \
+        common_loop [decibels $common_loop] gate_n $gate_n gate_p $gate_p \
         booster_n [decibels [booster_gain $corner_name booster_n]] booster_p [decibels [booster_gain $corner_name booster_p]] \
         current [expr {[current $sizes] * 1e6}]]
 }

@@ -38,6 +38,12 @@ proc bazis::netlist::values {sizes} {
     foreach role {tail pair ncasc pcasc psrc} {
         dict set values $role.m [dict get $sizes $role m]
     }
+    foreach role {ncasc pcasc psrc} {
+        if {![dict exists $sizes $role l] || ![string is double -strict [dict get $sizes $role l]]} {
+            error "netlist: the sizes give no length of $role"
+        }
+        dict set values $role.l [dict get $sizes $role l]
+    }
     set pair_width [expr {3.0 * [dict get $sizes pair m]}]
     dict set values replica.w [format %.2f [expr {$pair_width * 2.0 / [dict get $sizes tail m]}]]
 

@@ -18,6 +18,13 @@ namespace eval bazis::size {
     # loop at 40 dB or more at every corner
     variable cmfb_units {25 50 75 100}
     variable common_loop 40
+
+    # Lengths tried for the cascodes and the PMOS sources once the currents
+    # are found. The smallest gate area that keeps 3 dB over the gain row at
+    # every corner wins, because the gain model reads a few dB off and longer
+    # devices load the output and the boosted nodes.
+    variable lengths {ncasc {0.25 0.35 0.5} pcasc {0.35 0.5} psrc {0.5 0.75}}
+    variable length_margin 3.0
 }
 
 # LIMITS
@@ -43,7 +50,7 @@ proc bazis::size::limits {spec} {
 }
 
 # SIZES OF A CANDIDATE
-proc bazis::size::candidate {tail gm_id plate output {cmfb 50}} {
+proc bazis::size::candidate {tail gm_id plate output {cmfb 50} {lengths {}}} {
     variable rules
     set side [expr {$tail * 5.0}]
     set sizes [dict create tail [dict create m $tail] plate [dict create scale $plate] output [dict create scale $output] \
@@ -53,10 +60,11 @@ proc bazis::size::candidate {tail gm_id plate output {cmfb 50}} {
     dict set sizes pair [dict create m [fingers $side 3 [dict get $row ID/W]] gm_id $gm_id]
     dict for {role rule} $rules {
         lassign $rule length vds vsb target
+        if {[dict exists $lengths $role]} { set length [dict get $lengths $role] }
         set device [dict get $bazis::amplifier::roles $role device]
         set width [dict get $bazis::amplifier::roles $role w]
         set row [bazis::gmid::lookup [bazis::amplifier::table $device tt] L $length VDS $vds VSB $vsb gm/ID $target]
-        dict set sizes $role [dict create m [fingers $side $width [dict get $row ID/W]] gm_id $target]
+        dict set sizes $role [dict create m [fingers $side $width [dict get $row ID/W]] gm_id $target l $length]
     }
     return $sizes
 }
@@ -80,10 +88,20 @@ proc bazis::size::evaluate {spec sizes parasitics limits} {
     return [list $figures [concat $failures [misses $figures $limits]]]
 }
 
-# Rows that the figures of each corner miss, each with its figure and limit.
+# Rows that the figures of each corner miss, each with its figure and limit,
+# and cascode gates beyond the reach of their boosters.
 proc bazis::size::misses {figures limits} {
     set misses {}
+    set range $bazis::amplifier::booster_range
     dict for {name result} $figures {
+        if {[dict exists $result gate_n] && [dict get $result gate_n] > [dict get $range top]} {
+            lappend misses [list booster $name [format "NMOS cascode gate %.3f V above the booster's %s V" \
+                [dict get $result gate_n] [dict get $range top]]]
+        }
+        if {[dict exists $result gate_p] && [dict get $result gate_p] < [dict get $range bottom]} {
+            lappend misses [list booster $name [format "PMOS cascode gate %.3f V below the booster's %s V" \
+                [dict get $result gate_p] [dict get $range bottom]]]
+        }
         foreach {row sense unit format} {gain min dB %.2f settling max % %.3f noise max uV %.1f current max uA %.0f} {
             if {![dict exists $result $row] || ![string is double -strict [dict get $result $row]]} {
                 error "size: the figures of $name have no $row"
@@ -161,7 +179,7 @@ proc bazis::size::search {spec parasitics} {
         }
     }
     if {$best ne ""} {
-        return [dict create met 1 sizes [dict get $best sizes] figures [dict get $best figures] misses {}]
+        return [refine $spec $parasitics $limits $best]
     }
     if {$nearest eq ""} {
         error "size: the model could not evaluate any candidate"
@@ -190,14 +208,68 @@ proc bazis::size::bridge {parasitics} {
     return [dict create units $units dac_fF [format %.1f $dac] x_fF [format %.1f $x] y_fF [format %.1f $y]]
 }
 
+# LENGTHS
+# The found candidate again with every combination of lengths, each role
+# resized to its gm/ID at that length.
+proc bazis::size::refine {spec parasitics limits best} {
+    variable lengths
+    variable length_margin
+    set sizes [dict get $best sizes]
+    set kept [dict create sizes $sizes figures [dict get $best figures] margin [margin [dict get $best figures] $limits] \
+        area [gate_area $sizes]]
+    set combinations {{}}
+    dict for {role options} $lengths {
+        set next {}
+        foreach combination $combinations {
+            foreach length $options { lappend next [dict merge $combination [dict create $role $length]] }
+        }
+        set combinations $next
+    }
+    foreach combination $combinations {
+        set trial [candidate [dict get $sizes tail m] [dict get $sizes pair gm_id] [dict get $sizes plate scale] \
+            [dict get $sizes output scale] [dict get $sizes cmfb unit_fF] $combination]
+        lassign [evaluate $spec $trial $parasitics $limits] figures misses
+        if {[llength $misses] || ![common_met $figures]} { continue }
+        set value [margin $figures $limits]
+        set area [gate_area $trial]
+        set enough [expr {$value >= $length_margin}]
+        set kept_enough [expr {[dict get $kept margin] >= $length_margin}]
+        if {($enough && (!$kept_enough || $area < [dict get $kept area]))
+                || (!$enough && !$kept_enough && $value > [dict get $kept margin])} {
+            set kept [dict create sizes $trial figures $figures margin $value area $area]
+        }
+    }
+    return [dict create met 1 sizes [dict get $kept sizes] figures [dict get $kept figures] misses {}]
+}
+
+proc bazis::size::gate_area {sizes} {
+    set area 0.0
+    foreach role {ncasc pcasc psrc} {
+        set width [dict get $bazis::amplifier::roles $role w]
+        set length [expr {[dict exists $sizes $role l] ? [dict get $sizes $role l] : [dict get $bazis::amplifier::roles $role l]}]
+        set area [expr {$area + $width * $length * [dict get $sizes $role m]}]
+    }
+    return $area
+}
+
+proc bazis::size::margin {figures limits} {
+    set least ""
+    dict for {corner result} $figures {
+        set value [expr {[dict get $result gain] - [dict get $limits gain]}]
+        if {$least eq "" || $value < $least} { set least $value }
+    }
+    return $least
+}
+
 # REPORT
 proc bazis::size::report {result} {
     set sizes [dict get $result sizes]
     set lines {}
-    lappend lines "| role | fingers | gm/ID at tt |" "|---|---|---|"
+    lappend lines "| role | fingers | L (um) | gm/ID at tt |" "|---|---|---|---|"
     foreach role {tail pair ncasc pcasc psrc} {
         set entry [dict get $sizes $role]
-        lappend lines "| $role | [dict get $entry m] | [expr {[dict exists $entry gm_id] ? [dict get $entry gm_id] : "-"}] |"
+        set length [expr {[dict exists $entry l] ? [dict get $entry l] : [dict get $bazis::amplifier::roles $role l]}]
+        lappend lines "| $role | [dict get $entry m] | $length | [expr {[dict exists $entry gm_id] ? [dict get $entry gm_id] : "-"}] |"
     }
     lappend lines "" "Plate switch [dict get $sizes plate scale] and output switch [dict get $sizes output scale] times the bank's widths,\
         and CMFB capacitors of [dict get $sizes cmfb unit_fF] fF."

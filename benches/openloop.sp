@@ -20,7 +20,9 @@ einp inp 0 vol='v(vcm) + v(drive) / 2'
 einn inn 0 vol='v(vcm) - v(drive) / 2'
 
 * COMMON-MODE SERVO
-ecommon common 0 vol='0.9 + 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))'
+* Its output stays within the rails, so that .op can't settle on a state
+* with cmfb far outside them.
+ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
 ccommon cmfb 0 1
 

@@ -58,10 +58,10 @@ xrp_r vdd vrp vss sky130_fd_pr__res_xhigh_po_0p35 l=2.1
 xtail tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=24
 xp1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
 xn1 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
-xp2 outn g2p d1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 m=6
-xn2 outp g2n d1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 m=6
-xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=9
-xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=9
+xp2 outn g2p d1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=9
+xn2 outp g2n d1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=9
+xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12
+xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12
 xp4 pp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=56
 xn4 pn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=56
 * BOOSTERS
@@ -74,9 +74,8 @@ xbpn vdd vss pn vrp g3n pbias iref vbpc vbnc booster_p
 * A follower from vdd keeps each NMOS cascode gate above vbnc less a
 * threshold, and one to vss keeps each PMOS cascode gate below vbpc plus a
 * threshold, so that a booster driven to its rail comes back within the
-* non-overlap time. In normal operation the NMOS followers have 0.13 V or
-* more of reverse gate drive and the PMOS ones at most 0.05 V forward, well
-* short of a threshold.
+* non-overlap time. In normal operation all four have 0.07 V or more of
+* reverse gate drive.
 xclamp_np vdd vbnc g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1
 xclamp_nn vdd vbnc g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1
 xclamp_pp vss vbpc g3p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1

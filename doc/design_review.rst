@@ -130,7 +130,7 @@ Findings
        request at 0.95 um before ngspice starts, and tests/sim/gmid.test fails
        a deck at 0.95 um on its log with the device and length named. The
        booster study in doc/booster_study.md keeps the folded PMOS-input
-       booster, which gives 9 to 12 dB more booster gain than the nvt-input
+       booster, which gives 6 to 12 dB more booster gain than the nvt-input
        one at the same current.
 
    * - R8. The noise budget used half the excess noise factor
@@ -222,7 +222,7 @@ Findings
      - The gm/ID tables have VDS of 0.1 to 0.3 V in steps of 25 to 50 mV, and
        doc/gmid/figures.md gives gm/gds at 0.15 V. The openloop bench takes
        the lowest gain at 0 and ±0.6 V, and the residue_amp schematic with
-       folded-cascode boosters holds 68.8 dB or more at every corner. Not
+       folded-cascode boosters holds 71.3 dB or more at every corner. Not
        built yet: ``bazis size`` and the gain row on a layout.
 
    * - R15. A temperature set by ``option temp`` is lost after ``reset``

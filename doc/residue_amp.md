@@ -23,8 +23,8 @@ All devices are lvt. Widths are per finger, and m counts the fingers. `bazis siz
 |---|---|---|---|---|---|
 | tail | nfet | 3/0.5 | 24 | | 24 x iref = 240 uA |
 | input pair | nfet | 3/0.15 | 9 each | 18 | 120 uA each |
-| NMOS cascode | nfet | 4/0.35 | 6 each | 15 | |
-| PMOS cascode | pfet | 5/0.35 | 9 each | 9 | |
+| NMOS cascode | nfet | 4/0.5 | 9 each | 15 | |
+| PMOS cascode | pfet | 5/0.5 | 12 each | 9 | |
 | PMOS source | pfet | 5/0.5 | 56 each | 13 | |
 | replica | nfet | 2.25/0.15 | 1 | 18 | iref |
 | booster input pair | pfet or nfet | 8/1 | 1 | | about 2.5 uA each side |
@@ -33,13 +33,13 @@ All devices are lvt. Widths are per finger, and m counts the fingers. `bazis siz
 | booster clamps | nfet and pfet | 0.42/1 | 1 each | | off in normal operation |
 | CMFB capacitors | MIM | 3.39 x 3.39 | 4 | | 25 fF each |
 
-The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.12 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.40 V of ss_cold to the 0.96 V of ff_hot. These levels are read from the openloop decks of the sign-off run at ±0.6 V. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
+The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.10 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.33 V of ss_cold to the 0.85 V of ff_hot. These levels are read from the openloop decks of the sign-off run at ±0.6 V. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
 
 The replica is a copy of one input device at the pair's current density, with a resistor under its source that stands for the tail level of 0.18 V. Its gate and drain are vcm. Two further resistors make the references of the boosters, 0.33 V for the input drains and vdd less 0.165 V for the PMOS drains. The cascode biases of the boosters each hang a diode on a resistor, so that the mirror devices keep about 0.15 to 0.2 V across them.
 
 The CMFB has a holding capacitor from each output to cmfb and a sharing capacitor on each side, charged between vocm and the bias of the PMOS sources in φ1 and laid across the holding capacitor in φ2. `bazis size` takes the least of 25, 50, 75 and 100 fF that keeps the common-mode loop at 40 dB or more at every corner, and counts both capacitors in the output load.
 
-Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate above vbnc less a threshold, and a follower to vss keeps the PMOS cascode gate below vbpc plus a threshold. In the operating points of the sign-off run the NMOS followers have 0.13 V or more of reverse gate drive and the PMOS ones at most 0.05 V forward, and they cost 0.15 dB of gain at ff_hot and nothing elsewhere.
+Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate above vbnc less a threshold, and a follower to vss keeps the PMOS cascode gate below vbpc plus a threshold. In the operating points of the sign-off run all four have 0.07 V or more of reverse gate drive. In the design before the last sizing they cost 0.15 dB of gain at ff_hot and nothing elsewhere.
 
 ## Sizing
 
@@ -55,7 +55,7 @@ Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate
 
 The switch resistances come from one ngspice run for each corner, with each device's body where the bank puts it. The plate switch is measured at vcm levels of 0.7 to 1.1 V with its gate at 0 V, and the output transmission gate at 0.52, 0.7, 0.82 and 1.12 V with its NMOS gate at the 1.8 V of the clock booster, of which the worst counts. The tables can't serve here, because they stop at 1.4 V of gate and at a VSB of 0.15 V for the pfet.
 
-It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 89 s on one core.
+It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner, with every cascode gate within the reach of its booster. It then tries lengths of 0.25 to 0.5 um for the NMOS cascodes and 0.35 to 0.75 um for the PMOS devices, and keeps the smallest gate area that leaves 3 dB over the gain row at every corner, because the gain model reads a few dB off. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 77 s on one core.
 
 The result asks for the plate switches at 1.5 times the widths of the present bank and keeps its output switches, once their NMOS gates are boosted, and for a bridge of two units of C_b with C_d of 115.6 fF, from C_X = 350.4 fF and C_Y = 11.9 fF. These belong to the redrawn bank.
 
@@ -63,11 +63,11 @@ The result asks for the plate switches at 1.5 times the widths of the present ba
 
 tests/sim/switch.test holds the gm/ID tables against an .op run of the plate switch at tt. With the body at the source, as in the tables, the .op run gives 2,444 Ω against the tables' 2,484 Ω, 1.6 % apart. With the body at vdd, as drawn, it gives 2,937 Ω, 15 % above the tables, which is why the settling model measures the switches with ngspice instead.
 
-`bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,170 um2 and 19,702 um2 for the stage against the 30,000 um2 of the area row, without the phase gating and the clock booster.
+`bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,460 um2 and 19,995 um2 for the stage against the 30,000 um2 of the area row, without the phase gating and the clock booster.
 
 ## Open-loop bench
 
-benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, benches/openloop.tcl, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
+benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, whose output stays within the rails so that .op can't settle on a state with cmfb far outside them, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, benches/openloop.tcl, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
 
 ## Predictions and the schematic
 
@@ -75,15 +75,15 @@ benches/openloop.sp holds φ2, closes a DC servo on the differential output and 
 
 | corner | predicted gain (dB) | simulated gain (dB) | predicted settling (%) | predicted noise (uV) | predicted current (uA) | simulated supply (uA) | predicted CM loop (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 72.8 | 78.2 | 0.010 | 96.2 | 338 | 308.1 | 58.9 |
-| ss_hot | 69.2 | 67.3 | 0.034 | 109.9 | 338 | 312.8 | 55.9 |
-| ss_cold | 80.0 | 82.0 | 0.052 | 82.7 | 338 | 296.0 | 66.0 |
-| ff_cold | 76.9 | 79.6 | 0.002 | 79.8 | 338 | 297.4 | 62.7 |
-| ff_hot | 66.6 | 70.6 | 0.074 | 106.5 | 338 | 313.3 | 52.9 |
+| tt | 75.8 | 82.6 | 0.010 | 96.2 | 338 | 308.1 | 62.8 |
+| ss_hot | 72.0 | 71.3 | 0.034 | 109.9 | 338 | 312.8 | 59.6 |
+| ss_cold | 83.1 | 85.7 | 0.052 | 82.7 | 338 | 296.0 | 70.0 |
+| ff_cold | 80.0 | 84.3 | 0.002 | 79.8 | 338 | 297.4 | 66.7 |
+| ff_hot | 69.4 | 77.1 | 0.074 | 106.5 | 338 | 313.4 | 56.5 |
 
-- The gain row holds on the schematic at all five corners, with 1.3 dB to spare at ss_hot.
+- The gain row holds on the schematic at all five corners, with 5.3 dB to spare at ss_hot.
 - The predicted current leaves 62 uA to the 400 uA of the current row, and the predicted noise 10.1 uV to the 120 uV of the noise row at ss_hot.
-- The gain model is 2 to 5 dB low at four corners and 1.9 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
+- The gain model is 2.6 to 7.7 dB low at four corners and 0.7 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
 - The predicted current is 8 to 14 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, without the phase gating and the clock booster of the stage.
 - Settling and noise are predictions only. Their benches come with residue_stage.
 
@@ -110,11 +110,11 @@ The operating points of the same decks at zero differential output, against the 
 
 | corner | tail | pair | PMOS sources | NMOS cascodes | PMOS cascodes |
 |---|---|---|---|---|---|
-| tt | 63 | 87 | 67 | 58 | -121 |
-| ss_hot | 77 | 78 | 76 | -18 | -202 |
-| ss_cold | 93 | 123 | 116 | 56 | -97 |
-| ff_cold | 43 | 104 | 61 | 135 | -48 |
-| ff_hot | 26 | 52 | 18 | 74 | -136 |
+| tt | 63 | 87 | 66 | 58 | -116 |
+| ss_hot | 77 | 78 | 75 | -16 | -199 |
+| ss_cold | 93 | 123 | 115 | 55 | -92 |
+| ff_cold | 43 | 104 | 60 | 134 | -42 |
+| ff_hot | 26 | 53 | 18 | 74 | -130 |
 
 The devices without a booster keep 18 mV or more. The PMOS cascode on the side at 1.12 V runs in triode at every corner and the NMOS cascode on the side at 0.52 V at ss_hot, and the gain row, which their boosters hold, is met there.
 
