@@ -340,6 +340,9 @@ Findings
      - medium
      - The block isolates the held capacitor when φ1 falls. sel changes only
        between then and the rise of φ2, and DAC2 resets only after φ2 rises.
-     - benches/bank.sp drives this order on the extracted alc_bank. Not built
-       yet: the phase gating of residue_stage that enforces it, and the
-       coupling bench, which must run with it.
+     - benches/bank.sp drives this order on the extracted alc_bank. The
+       gates schematic enforces it with a latch of the last phase and a role
+       latch that passes sel only in the hand-over after φ1, and
+       benches/gating.sp holds it at five corners with a sel change inside
+       φ1. Not built yet: residue_stage and the coupling bench, which must
+       run with it.
