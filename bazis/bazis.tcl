@@ -2,7 +2,7 @@ namespace eval bazis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec ngspice gmid budget bank parasitics openloop amplifier size netlist headroom predict} {
+foreach part {spec ngspice gmid budget bank parasitics openloop bench amplifier size netlist headroom predict} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

@@ -82,8 +82,11 @@ xclamp_pp vss vbpc g3p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
 xclamp_pn vss vbpc g3n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
 
 * COMMON-MODE FEEDBACK
+* The reference diode is narrower than the PMOS sources' density would say,
+* because they run at 0.165 V across and need more gate drive for their
+* current; the width gives the same VSG at every corner.
 xcm_sink cmbias iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5 m=1
-xcm_diode cmbias cmbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=1
+xcm_diode cmbias cmbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.5 m=1
 xhold_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
 xhold_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
 xshare_p share_top_p share_bottom_p sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1

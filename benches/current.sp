@@ -1,0 +1,28 @@
+* supply current of residue_stage over four clock cycles
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vvocm vocm 0 0.82
+vdac dac 0 0.7
+vphi2 phi2 0 pulse(0 {vdd} 1n 0.1n 0.1n 14.9n 50n)
+vphi1 phi1 0 pulse(0 {vdd} 17n 0.1n 0.1n 32.9n 50n)
+vsel sel 0 pulse(0 {vdd} 50.5n 0.1n 0.1n 49.9n 100n)
+vrst rst 0 pulse(0 {vdd} 17n 0.1n 0.1n 10n 50n)
+* The residue inputs sit at the level of vcm, so the stage amplifies zero.
+evresp vresp 0 vol='v(vcm)'
+evresn vresn 0 vol='v(vcm)'
+xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref phi1 phi2 sel rst residue_stage
+* The operating point starts near the working levels.
+.nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
+
+.control
+set num_threads=1
+tran 0.05n 800n
+meas tran supply avg i(vdd) from=600n to=800n
+let idd_ua = -1e6 * supply
+echo idd_ua = $&idd_ua
+meas tran common avg v(voutp) from=764n to=765n
+meas tran common_n avg v(voutn) from=764n to=765n
+let common_mv = 1000 * ((common + common_n) / 2 - 0.82)
+echo common_mv = $&common_mv
+.endc
+.end

@@ -1,0 +1,44 @@
+# Residue stage
+
+residue_stage joins alc_bank, residue_amp and the gates of the phase gating, with the ports of the plan. It exists as a schematic, cells/residue_stage.spice, and uses the bank as drawn today and the gates without their clock booster.
+
+## Ports
+
+| port | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.4 V and ground |
+| vresp, vresn | input | bottom plates of C_in |
+| sump, sumn | inout | summing nodes S |
+| voutp, voutn | output | amplifier outputs |
+| xp, xn | output | node X |
+| dacp, dacn | input | bottom plates of C_d |
+| vcm | output | input common-mode level of the replica |
+| vocm | input | output common-mode reference |
+| cmfb | inout | CMFB control node, for DC benches only |
+| iref | input | bias reference, 10 uA into the block |
+| phi1, phi2, sel | input | phases and ALC select |
+| rst | input | S reset |
+
+S of each side drives the amplifier input that turns the output of the same side down, so the feedback capacitor closes a negative loop.
+
+## Supply current
+
+benches/current.sp clocks the stage at 20 MS/s with sel toggling in every hand-over and the residue inputs at vcm, and averages the current from vdd, iref included, over the last four of sixteen cycles. Its post step fails the run when the output common mode at the end of φ2 lies more than 10 mV from vocm.
+
+Figures of `signoff run signoff/residue.toml` on the schematic, at the commit that added the stage:
+
+| corner | current (uA) | output common mode (mV from vocm) |
+|---|---|---|
+| tt | 322.5 | 2.9 |
+| ss_hot | 327.2 | 9.1 |
+| ss_cold | 309.0 | -15.9, the run fails |
+| ff_cold | 312.1 | -1.3 |
+| ff_hot | 341.9 | -35.2, the run fails |
+
+- The current stays 58 uA or more under the 400 uA row at every corner, without the clock booster.
+- The switched-capacitor CMFB settles where cmfb less its reference equals the output common mode less vocm. Its reference is a PMOS diode sized to need the gate drive of the PMOS sources at 0.165 V across, but the resistor corners move the drain level of those sources, and at ss_cold and ff_hot the difference exceeds 10 mV. At ff_hot cmfb sits at 1.130 V against a reference of 1.094 V.
+
+## Not built yet
+
+- The clock booster, the settle, noise and s_swing benches, and the bank redrawn to the sizes of `bazis size`.
+- A layout.
