@@ -142,8 +142,12 @@ Findings
      - The tool reads F from .noise at each table point. The effective load
        grows to about 760 fF and gm to about 2.2 mS each side, the φ1 output
        short leaves room for τ ≤ 2.0 ns, and the hot corners move to 85 °C.
-     - Not built yet: the noise bench at ss_hot, and ``bazis compare`` of the
-       predicted noise within 20 %.
+     - The tables carry F from .noise at every point (1.2 to 2.1 for
+       nfet_01v8_lvt and 0.4 to 1.0 for pfet_01v8_lvt over the design
+       region). The noise bench on the stage schematic reads 316 to 493 uV,
+       where the boosters and cascodes, which the budget leaves out, add
+       most of it; the row stands in signoff/pending. Not built yet:
+       ``bazis compare`` of the predicted noise.
 
    * - R9. The supply current does not close
      - A PMOS-cascode booster needs about 31 uA to drive a 400 fF cascode gate

@@ -1,0 +1,47 @@
+* input-referred noise of residue_stage in the phi2 configuration
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vvocm vocm 0 0.82
+vdac dac 0 0.7
+* phi2 held with C_12 in feedback and C_n1 as the load; rst low, so S floats
+vphi2 phi2 0 {vdd}
+vphi1 phi1 0 0
+vsel sel 0 0
+vrst rst 0 0
+evresp vresp 0 vol='v(vcm)'
+vstimulus vresn stimulus_n 0 ac 1
+evresn stimulus_n 0 vol='v(vcm)'
+xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref phi1 phi2 sel rst residue_stage
+
+* SERVOS
+* Inductors hold S at vcm and cmfb at its working level at DC only. They
+* are noiseless, so S keeps no reset noise here; the kT/C budget reports it.
+ecopy copy 0 vol='v(vcm)'
+lsump sump copy 1e9
+lsumn sumn copy 1e9
+ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
+lcommon common cmfb 1e9
+ccommon cmfb 0 1
+
+.nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
+.option rshunt=1e15
+
+.control
+set num_threads=1
+op
+let common_mv = 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))
+echo common_mv = $&common_mv
+noise v(voutp, voutn) vstimulus dec 20 1 1e11 1
+setplot noise2
+let vin_uv = 1e6 * onoise_total / 4
+echo vin_uv = $&vin_uv
+* The pair and the PMOS sources alone, referred to the input, for the hand
+* calculation of the noise budget
+let pair_n = onoise_total.m.xstage.xamp.xn1.msky130_fd_pr__nfet_01v8_lvt
+let pair_p = onoise_total.m.xstage.xamp.xp1.msky130_fd_pr__nfet_01v8_lvt
+let source_n = onoise_total.m.xstage.xamp.xn4.msky130_fd_pr__pfet_01v8_lvt
+let source_p = onoise_total.m.xstage.xamp.xp4.msky130_fd_pr__pfet_01v8_lvt
+let branch_uv = 1e6 * sqrt(pair_n^2 + pair_p^2 + source_n^2 + source_p^2) / 4
+echo branch_uv = $&branch_uv
+.endc
+.end

@@ -38,7 +38,24 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 - The current stays 58 uA or more under the 400 uA row at every corner, without the clock booster.
 - The switched-capacitor CMFB settles where cmfb less its reference equals the output common mode less vocm. Its reference is a PMOS diode sized to need the gate drive of the PMOS sources at 0.165 V across, but the resistor corners move the drain level of those sources, and at ss_cold and ff_hot the difference exceeds 10 mV. At ff_hot cmfb sits at 1.130 V against a reference of 1.094 V.
 
+## Noise
+
+benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and integrates the differential output noise from 1 Hz to 100 GHz with .noise. It divides by G = 4 and prints noise.vin_uv, and prints apart the share of the pair and the PMOS sources. The reset noise of S is not in it; the kT/C budget reports it.
+
+Figures of `signoff run signoff/residue.toml` on the schematic, at the commit that added the bench:
+
+| corner | noise (uV rms) | pair and PMOS sources (uV rms) |
+|---|---|---|
+| tt | 332.2 | 147.6 |
+| ss_hot | 338.9 | 162.6 |
+| ss_cold | 315.7 | 186.5 |
+| ff_cold | 326.3 | 129.3 |
+| ff_hot | 493.4 | 153.8 |
+
+- The noise row misses by 2.6 to 4.1 times. At ff_hot the folding sinks of the NMOS-cascode boosters carry 0.76 and 0.68 mV each of the 1.97 mV at the output, the pair 0.41 mV each and the NMOS cascodes 0.30 mV each. The boosters and cascodes add thermal noise up to high frequency, and the noise budget leaves them out.
+- The pair and the PMOS sources alone read 1.59 times the budget formula 2 kT F / (β C_L,eff) over G at tt (tests/run/noise_hand.test allows 1 to 2). The switch poles near the crossover raise the noise bandwidth above that of a single-pole loop.
+
 ## Not built yet
 
-- The clock booster, the settle, noise and s_swing benches, and the bank redrawn to the sizes of `bazis size`.
+- The clock booster, the settle and s_swing benches, a booster design with less noise, and the bank redrawn to the sizes of `bazis size`.
 - A layout.
