@@ -1,5 +1,6 @@
 namespace eval bazis::bench {
     variable common_limit 10
+    variable settle_targets {600 600 260 260}
 }
 
 # OUTPUT COMMON MODE
@@ -29,4 +30,64 @@ proc bazis::bench::check_common {path} {
         error "bench: the run printed no common_mv"
     }
     return $values
+}
+
+# SETTLING
+# The settle bench prints, for each case, the differential voltage on the
+# load capacitor and on X when phi2 falls, the same after a long phi2, and
+# the final output. The error of a case is the larger of the two
+# differences, in percent of the final output, and the bench's figure is the
+# worst case. A final output more than 5 % from its target means the step
+# went wrong, and the run fails.
+proc bazis::bench::settle_figures {path} {
+    if {![file readable $path]} {
+        error "bench: no run log at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^(load_mv|x_mv|settled_load_mv|settled_x_mv|final_mv)_(\d+) = ?(.*)$} [string trim $line] -> name case value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "bench: ${name}_$case is '$value', not a number"
+        }
+        dict set figures $case $name $value
+    }
+    return $figures
+}
+
+proc bazis::bench::settle_error {figures} {
+    variable settle_targets
+    set worst ""
+    set where ""
+    foreach {case target} $settle_targets {
+        foreach name {load_mv x_mv settled_load_mv settled_x_mv final_mv} {
+            if {![dict exists $figures $case $name]} {
+                error "bench: the run printed no ${name}_$case"
+            }
+        }
+    }
+    foreach case [lsort -unique [dict keys $figures]] {
+        if {![dict exists $settle_targets $case]} {
+            error "bench: the run printed a case $case that the bench does not have"
+        }
+        set final [expr {abs([dict get $figures $case final_mv])}]
+        set target [dict get $settle_targets $case]
+        if {abs($final - $target) > 0.05 * $target} {
+            error "bench: the final output of case $case is [format %.1f $final] mV, more than 5 % from $target mV"
+        }
+        foreach node {load x} {
+            set held [dict get $figures $case ${node}_mv]
+            set settled [dict get $figures $case settled_${node}_mv]
+            set value [expr {100.0 * abs($held - $settled) / $final}]
+            if {$worst eq "" || $value > $worst} {
+                set worst $value
+                set where "$node $case"
+            }
+        }
+    }
+    return [list $worst $where]
 }

@@ -212,8 +212,9 @@ Findings
        1.8 V.
      - The settling model of ``bazis size`` measures the output gate with its
        NMOS gate at 1.8 V: 249 Ω to 1.15 kΩ over 0.52 to 1.12 V at ss_cold.
-       Not built yet: the clock booster in the gates leaf, and the settle case
-       at ss_cold that ends with one side near 0.70 V.
+       The settle bench's second case ends with one side near 0.69 V and
+       leaves 3.6 % on X at ss_cold on the stage schematic, which has no
+       clock booster yet. Not built yet: the clock booster in the gates leaf.
 
    * - R14. The gain at the ends of the swing needs boosters of about 40 dB
      - With about 0.15 V across each stacked device at the ends of the ±0.3 V
@@ -321,8 +322,11 @@ Findings
      - In the φ1 before the measured step the bench forces xp and xn to vocm
        and releases them, and it requires a final output near 600 mV. The
        settling budget counts slewing from the -600 mV of the idle capacitor.
-     - Not built yet: the settle bench, and the settling budget of ``bazis
-       budget``.
+     - benches/settle.sp forces xp and xn to vocm in the φ1 before the step
+       and releases them, and fails its run when the final output lies more
+       than 5 % from 600 mV; tests/run/settle_release.test runs it without
+       the release and must see it fail. The settling model of ``bazis
+       size`` slews the 1.2 V that the load capacitor brings back.
 
    * - S2. S held at vcm through φ1
      - If S stays at vcm through the whole of φ1, the reset wipes out the

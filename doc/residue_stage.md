@@ -38,6 +38,25 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 - The current stays 58 uA or more under the 400 uA row at every corner, without the clock booster.
 - The switched-capacitor CMFB settles where cmfb less its reference equals the output common mode less vocm. Its reference is a PMOS diode sized to need the gate drive of the PMOS sources at 0.165 V across, but the resistor corners move the drain level of those sources, and at ss_cold and ff_hot the difference exceeds 10 mV. At ff_hot cmfb sits at 1.130 V against a reference of 1.094 V.
 
+## Settling
+
+benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In φ1 of cycle A it forces X and the plate that holds it to vocm and releases them, and holds S at vcm for 20 ns. Cycle B steps vres by +150 mV at the rise of φ2. The bench reads the differential voltage on the load capacitor of cycle B and on X when φ2 falls, and again after a φ2 of 215 ns, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, benches/settle.tcl, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct.
+
+Figures of `signoff run signoff/residue.toml` on the schematic, at the commit that added the bench:
+
+| corner | error, 600 mV case (%) | error, 260 mV case (%) | final output (mV) | output common mode (mV) | settle.error_pct |
+|---|---|---|---|---|---|
+| tt | 1.02 | 0.55 | 601.3 | 2.5 | 1.02 |
+| ss_hot | 1.99 | 0.91 | 603.5 | 2.3 to 9.6 | 1.99 |
+| ss_cold | 0.30 | 3.58 | 603.8 | -16.8 | the run fails |
+| ff_cold | 0.12 | 0.24 | 600.3 | 0.5 to -1.7 | 0.24 |
+| ff_hot | 0.96 | 1.22 | 600.4 | -32.4 | the run fails |
+
+- The settling row of 0.1 % is missed by 2.4 to 20 times. The bank is the one drawn before `bazis size` asked for wider plate switches, and its transmission gates see 1.4 V, not the 1.8 V of the clock booster.
+- At ss_cold the 260 mV case leaves 3.6 % on X, where one output sits near 0.69 V in the dead band of the transmission gates (finding R13).
+- At ss_cold and ff_hot the output common mode lies outside 10 mV, as in the current bench.
+- Without the release of X the output can't reach its step, and tests/run/settle_release.test must see the run fail.
+
 ## Noise
 
 benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and integrates the differential output noise from 1 Hz to 100 GHz with .noise. It divides by G = 4 and prints noise.vin_uv, and prints apart the share of the pair and the PMOS sources. The reset noise of S is not in it; the kT/C budget reports it.
@@ -57,5 +76,5 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 
 ## Not built yet
 
-- The clock booster, the settle and s_swing benches, a booster design with less noise, and the bank redrawn to the sizes of `bazis size`.
+- The clock booster, the s_swing bench, a booster design with less noise, a CMFB reference that follows the PMOS sources' drain level, and the bank redrawn to the sizes of `bazis size`.
 - A layout.
