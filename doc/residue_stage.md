@@ -74,6 +74,18 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 - The noise row misses by 2.6 to 4.1 times. At ff_hot the folding sinks of the NMOS-cascode boosters carry 0.76 and 0.68 mV each of the 1.97 mV at the output, the pair 0.41 mV each and the NMOS cascodes 0.30 mV each. The boosters and cascodes add thermal noise up to high frequency, and the noise budget leaves them out.
 - The pair and the PMOS sources alone read 1.59 times the budget formula 2 kT F / (β C_L,eff) over G at tt (tests/run/noise_hand.test allows 1 to 2). The switch poles near the crossover raise the noise bandwidth above that of a single-pole loop.
 
+## Predictions against the schematic
+
+`bazis predict` for the committed sizes, beside the schematic figures above. Settling and noise are far from their predictions, because the model has a single pole and a switch pole, the switches at the sizes that `bazis size` asked for and at a boosted gate, and no booster or cascode noise.
+
+| corner | settling predicted (%) | settling on the schematic (%) | noise predicted (uV) | noise on the schematic (uV) | current predicted (uA) | current on the schematic (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.010 | 1.02 | 96.2 | 332.2 | 338 | 322.5 |
+| ss_hot | 0.034 | 1.99 | 109.9 | 338.9 | 338 | 327.2 |
+| ss_cold | 0.052 | run fails | 82.7 | 315.7 | 338 | run fails |
+| ff_cold | 0.002 | 0.24 | 79.8 | 326.3 | 338 | 312.1 |
+| ff_hot | 0.074 | run fails | 106.5 | 493.4 | 338 | run fails |
+
 ## Not built yet
 
 - The clock booster, the s_swing bench, a booster design with less noise, a CMFB reference that follows the PMOS sources' drain level, and the bank redrawn to the sizes of `bazis size`.
