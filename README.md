@@ -15,7 +15,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | gates | schematic of the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with its order bench benches/gating.sp (doc/gates.md); no clock booster and no layout yet |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
 | `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, and the headroom of the sign-off run's operating points (doc/residue_amp.md) |
-| residue_stage | schematic of the bank, the amplifier and the gating, with the current bench benches/current.sp (doc/residue_stage.md); no layout yet |
+| residue_stage | schematic of the bank, the amplifier and the gating, with the current, settle and noise benches benches/current.sp, benches/settle.sp and benches/noise.sp (doc/residue_stage.md); no clock booster and no layout yet |
 | comparator and the other `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
@@ -49,7 +49,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | sizing | `tests/sizing`, which runs `bazis size` and compares its sizes with the committed ones |
 | layouts | `make layout` |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo and the headroom |
+| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the noise hand calculation and the headroom |
 | predictions | `bin/bazis predict` |
 
 ## Tools
