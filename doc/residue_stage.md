@@ -37,7 +37,7 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 
 - The current stays 58 uA or more under the 400 uA row at every corner, without the clock booster.
 - The switched-capacitor CMFB settles where cmfb less its reference equals the output common mode less vocm. Its reference is a PMOS diode sized to need the gate drive of the PMOS sources at 0.165 V across, and at ss_cold and ff_hot the difference exceeds 10 mV. At ff_hot cmfb sits at 1.130 V against a reference of 1.094 V in the openloop bench.
-- A copy of one PMOS source at the sources' current density, with its drain held at vrp by a copy of the cascode and a booster, gave the same 1.094 V at ff_hot. The gap therefore comes from the main branch current, which differs from its 24 units of iref once the tail has only 0.155 V across, and a fix must follow the tail.
+- The tail carries 210 to 213 uA at tt, ss_cold and ff_hot, where its 24 units of iref would give 240 uA, with 0.15 to 0.18 V across it. A copy of one PMOS source at the density that 240 uA would give, with its drain held at vrp by a copy of the cascode and a booster, gave the same 1.094 V at ff_hot, so a reference built from ratios of iref misses the branch as it runs, and a fix must follow the branch current.
 
 ## Settling
 
@@ -89,5 +89,5 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 
 ## Not built yet
 
-- The clock booster, the s_swing bench, a booster design with less noise, a CMFB reference that follows the tail current, and the bank redrawn to the sizes of `bazis size`.
+- The clock booster, the s_swing bench, a booster design with less noise, a CMFB reference that follows the branch current, and the bank redrawn to the sizes of `bazis size`.
 - A layout.
