@@ -1,6 +1,6 @@
 namespace eval bazis::amplifier {
     # Levels of the stack and the phase, as the node table has them
-    variable plan {
+    variable stage {
         vdd 1.4 vocm 0.82 swing 0.3 tail 0.18 drain 0.33 top 1.235
         gain 4 phase 15e-9 iref 10e-6 kelvin 273.15
     }
@@ -97,21 +97,21 @@ proc bazis::amplifier::booster_gain {corner kind} {
 # Differential gain with the two outputs at their own levels, from the
 # half-circuit output resistances at each.
 proc bazis::amplifier::gain {corner sizes output_p output_n {pair_vds ""}} {
-    variable plan
+    variable stage
     # The PMOS cascode's body sits 0.165 V above its source. The table has
     # 0.15 V, which stands in for it.
     set pmos_body 0.15
     set a_n [booster_gain $corner booster_n]
     set a_p [booster_gain $corner booster_p]
-    set side [expr {[dict get $sizes tail m] * [dict get $plan iref] / 2}]
-    if {$pair_vds eq ""} { set pair_vds [expr {[dict get $plan drain] - [dict get $plan tail]}] }
-    set drain [expr {[dict get $plan tail] + $pair_vds}]
+    set side [expr {[dict get $sizes tail m] * [dict get $stage iref] / 2}]
+    if {$pair_vds eq ""} { set pair_vds [expr {[dict get $stage drain] - [dict get $stage tail]}] }
+    set drain [expr {[dict get $stage tail] + $pair_vds}]
     set sum 0.0
     foreach output [list $output_p $output_n] {
-        set pair [role $corner $sizes pair $side $pair_vds [dict get $plan tail]]
-        set ncasc [role $corner $sizes ncasc $side [expr {$output - $drain}] [dict get $plan drain]]
-        set pcasc [role $corner $sizes pcasc $side [expr {[dict get $plan top] - $output}] $pmos_body]
-        set psrc [role $corner $sizes psrc $side [expr {[dict get $plan vdd] - [dict get $plan top]}] 0]
+        set pair [role $corner $sizes pair $side $pair_vds [dict get $stage tail]]
+        set ncasc [role $corner $sizes ncasc $side [expr {$output - $drain}] [dict get $stage drain]]
+        set pcasc [role $corner $sizes pcasc $side [expr {[dict get $stage top] - $output}] $pmos_body]
+        set psrc [role $corner $sizes psrc $side [expr {[dict get $stage vdd] - [dict get $stage top]}] 0]
         set down [cascode [dict get $ncasc gm] [dict get $ncasc gds] [dict get $pair gds] $a_n]
         set up [cascode [dict get $pcasc gm] [dict get $pcasc gds] [dict get $psrc gds] $a_p]
         set sum [expr {$sum + [dict get $pair gm] * [parallel $down $up]}]
@@ -200,9 +200,9 @@ proc bazis::amplifier::switch_deck {corner library} {
     variable plate_levels
     variable output_levels
     variable booster_gate
-    variable plan
+    variable stage
     set lines [list "* bazis switch resistance at [dict get $corner name]" ".lib \"$library\" [dict get $corner process]" \
-        ".temp [dict get $corner temp]" "vsupply supply 0 [dict get $plan vdd]" "vboost boost 0 $booster_gate"]
+        ".temp [dict get $corner temp]" "vsupply supply 0 [dict get $stage vdd]" "vboost boost 0 $booster_gate"]
     set prints {}
     set index 0
     foreach level $plate_levels {
@@ -285,7 +285,7 @@ proc bazis::amplifier::plate_resistance {table level} {
 # Switch resistance at 0.1 V across, from the table: a device whose gate
 # sits at gate and whose channel at level.
 proc bazis::amplifier::switch_resistance {corner device width length gate level} {
-    variable plan
+    variable stage
     if {[string match pfet* $device]} {
         set vgs [expr {$level - $gate}]
     } else {
@@ -301,13 +301,13 @@ proc bazis::amplifier::switch_resistance {corner device width length gate level}
 # amplifier and 2 kT / C_L,eff from the switches in the loop, referred to the
 # input through G. F counts the pair and the PMOS sources.
 proc bazis::amplifier::noise {temperature excess beta load gain} {
-    variable plan
+    variable stage
     foreach {name value} [list "excess noise factor" $excess beta $beta load $load gain $gain] {
         if {![string is double -strict $value] || $value <= 0} {
             error "amplifier: the $name of the noise must be positive, not '$value'"
         }
     }
-    set kt [expr {$bazis::budget::boltzmann * ($temperature + [dict get $plan kelvin])}]
+    set kt [expr {$bazis::budget::boltzmann * ($temperature + [dict get $stage kelvin])}]
     set amplifier [expr {2 * $kt * $excess / ($beta * $load)}]
     set switches [expr {2 * $kt / $load}]
     return [expr {sqrt($amplifier + $switches) / $gain}]
@@ -315,12 +315,12 @@ proc bazis::amplifier::noise {temperature excess beta load gain} {
 
 # FIGURES OF ONE CORNER
 proc bazis::amplifier::corner {corner sizes parasitics} {
-    variable plan
+    variable stage
     set corner_name [dict get $corner name]
-    set iref [dict get $plan iref]
+    set iref [dict get $stage iref]
     set side [expr {[dict get $sizes tail m] * $iref / 2}]
-    set pair [role $corner_name $sizes pair $side [expr {[dict get $plan drain] - [dict get $plan tail]}] [dict get $plan tail]]
-    set psrc [role $corner_name $sizes psrc $side [expr {[dict get $plan vdd] - [dict get $plan top]}] 0]
+    set pair [role $corner_name $sizes pair $side [expr {[dict get $stage drain] - [dict get $stage tail]}] [dict get $stage tail]]
+    set psrc [role $corner_name $sizes psrc $side [expr {[dict get $stage vdd] - [dict get $stage top]}] 0]
     set temperature [dict get $corner temp]
     set plate_scale [dict get $sizes plate scale]
     set output_scale [dict get $sizes output scale]
@@ -345,7 +345,7 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
 
     # Switches in the loop: the PMOS plate switch at vcm and the output
     # transmission gate at the worst of its levels.
-    set vcm [expr {[dict get $plan tail] + [dict get $pair vgs]}]
+    set vcm [expr {[dict get $stage tail] + [dict get $pair vgs]}]
     set switches [switch_table $corner]
     set plate [expr {[plate_resistance $switches $vcm] / $plate_scale}]
     set output [expr {[tcl::mathfunc::max {*}[dict values [dict get $switches output]]] / $output_scale}]
@@ -360,7 +360,7 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
     # and the pair is linear for about 2 ID/gm at its input.
     set linear [expr {2.0 / [dict get $pair gm_id] / $worst_beta}]
     set slew [expr {max(0.0, (1.2 - $linear) / 2) * $worst_load / $side}]
-    set linear_time [expr {[dict get $plan phase] - $slew}]
+    set linear_time [expr {[dict get $stage phase] - $slew}]
     if {$linear_time <= 0} {
         set error 1.0
     } else {
@@ -368,18 +368,18 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
     }
 
     set excess [expr {[dict get $pair F] + [dict get $psrc F] * [dict get $psrc gm] / [dict get $pair gm]}]
-    set noise [noise $temperature $excess $worst_beta $worst_load [dict get $plan gain]]
+    set noise [noise $temperature $excess $worst_beta $worst_load [dict get $stage gain]]
 
-    set low [expr {[dict get $plan vocm] - [dict get $plan swing]}]
-    set high [expr {[dict get $plan vocm] + [dict get $plan swing]}]
-    set middle [gain $corner_name $sizes [dict get $plan vocm] [dict get $plan vocm]]
+    set low [expr {[dict get $stage vocm] - [dict get $stage swing]}]
+    set high [expr {[dict get $stage vocm] + [dict get $stage swing]}]
+    set middle [gain $corner_name $sizes [dict get $stage vocm] [dict get $stage vocm]]
 
     # Cascode gates that the boosters must reach, at the ends of the swing
     # where each cascode needs the most drive
-    set ncasc [role $corner_name $sizes ncasc $side [expr {$low - [dict get $plan drain]}] [dict get $plan drain]]
-    set pcasc [role $corner_name $sizes pcasc $side [expr {[dict get $plan top] - $high}] 0.15]
-    set gate_n [expr {[dict get $plan drain] + [dict get $ncasc vgs]}]
-    set gate_p [expr {[dict get $plan top] - [dict get $pcasc vgs]}]
+    set ncasc [role $corner_name $sizes ncasc $side [expr {$low - [dict get $stage drain]}] [dict get $stage drain]]
+    set pcasc [role $corner_name $sizes pcasc $side [expr {[dict get $stage top] - $high}] 0.15]
+    set gate_n [expr {[dict get $stage drain] + [dict get $ncasc vgs]}]
+    set gate_p [expr {[dict get $stage top] - [dict get $pcasc vgs]}]
 
     # The CMFB reaches the gates of the PMOS sources through its capacitors,
     # which divide against the gate capacitance of both sources.
@@ -398,9 +398,9 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
 }
 
 proc bazis::amplifier::current {sizes} {
-    variable plan
+    variable stage
     variable fixed_currents
     set units [dict get $sizes tail m]
     dict for {part count} $fixed_currents { set units [expr {$units + $count}] }
-    return [expr {$units * [dict get $plan iref]}]
+    return [expr {$units * [dict get $stage iref]}]
 }

@@ -10,7 +10,7 @@ namespace eval bazis::budget {
     # count leaves an error far below 1e-6 dB.
     variable intervals 2000
 
-    # Baseline of the plan
+    # Baseline inputs
     variable baseline {
         unit_fF 50 dac_units 16 temperature 27 gain 4 bridge_units 2 x_fF 370 y_fF 0
         k 1 osr 8 sndr 77.1 bandwidth 12.5e6 power 4.5e-3

@@ -17,15 +17,15 @@ proc bazis::predict::booster_shift {corner} {
 }
 
 proc bazis::predict::quarter_gain {corner sizes} {
-    set plan $bazis::amplifier::plan
+    set stage $bazis::amplifier::stage
     set shift [booster_shift $corner]
-    set vds [expr {[dict get $plan drain] - [dict get $plan tail] - $shift}]
+    set vds [expr {[dict get $stage drain] - [dict get $stage tail] - $shift}]
     if {$vds < 0.1} {
         return [list $shift ""]
     }
-    set low [expr {[dict get $plan vocm] - [dict get $plan swing]}]
-    set high [expr {[dict get $plan vocm] + [dict get $plan swing]}]
-    set middle [bazis::amplifier::gain $corner $sizes [dict get $plan vocm] [dict get $plan vocm] $vds]
+    set low [expr {[dict get $stage vocm] - [dict get $stage swing]}]
+    set high [expr {[dict get $stage vocm] + [dict get $stage swing]}]
+    set middle [bazis::amplifier::gain $corner $sizes [dict get $stage vocm] [dict get $stage vocm] $vds]
     set ends [bazis::amplifier::gain $corner $sizes $high $low $vds]
     return [list $shift [bazis::amplifier::decibels [expr {min($middle, $ends)}]]]
 }

@@ -191,7 +191,7 @@ proc bazis::size::search {spec parasitics} {
 # C_b in whole units and C_d for a = G/2^5 on the side with the larger X,
 # where C_X is the load capacitor with X and its plate, as extracted.
 proc bazis::size::bridge {parasitics} {
-    set target [dict get [bazis::budget::gain [dict get $bazis::amplifier::plan gain]] attenuation]
+    set target [dict get [bazis::budget::gain [dict get $bazis::amplifier::stage gain]] attenuation]
     set unit [expr {[dict get $parasitics mim p c_n1] / 4.0}]
     set x 0.0
     set y 0.0

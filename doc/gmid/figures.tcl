@@ -65,7 +65,7 @@ foreach name {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
 # INPUT PAIR BIAS
 lappend lines "" "## Gate of the input pair" ""
 lappend lines "nfet_01v8_lvt with its source at the tail level of 0.18 V (VSB 0.18 V) and VDS 0.15 V."
-lappend lines "The gate is VGS plus 0.18 V, to be read against the node table of the plan."
+lappend lines "The gate is VGS plus 0.18 V, to be read against the node table of \"BAZIS residue stage architecture\", section \"Amplifier\"."
 lappend lines "" "| corner | L (um) | gate at gm/ID 12 | gate at gm/ID 15 | gate at gm/ID 18 |" "|---|---|---|---|---|"
 foreach corner {tt ss_cold ff_hot} {
     set table [table nfet_01v8_lvt $corner]

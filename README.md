@@ -9,7 +9,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | alc_bank | capacitor array of both sides with its dummy ring, ALC and reset switches and the φ1 output short, drawn by `layout/alc_bank.tcl` from the leaves `unit_cap` and `switch` |
 | benches/bank.sp | attenuation `a` and `k_ratio` of the extracted bank, and S floating through a conversion, at the five corners |
 | `bazis gmid` | gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the five corners in `tests/cases/gmid`, with the lookup `bazis::gmid::lookup` (doc/gmid.md) |
-| `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of the plan (doc/budget.md) |
+| `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of "BAZIS residue stage architecture" (doc/budget.md) |
 | residue_amp | schematic of the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md); no layout yet |
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step benches/openloop.tcl |
 | gates | schematic of the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with its order bench benches/gating.sp (doc/gates.md); no clock booster and no layout yet |

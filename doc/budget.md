@@ -1,6 +1,6 @@
 # Budget equations
 
-bazis/budget.tcl holds the budget equations of the residue stage that do not need sizes yet. `bazis budget` evaluates them at the baseline of the plan and prints the table below. Any input can be changed on the command line, for example `bin/bazis budget --x_fF 400 --bridge_units 3`.
+bazis/budget.tcl holds the budget equations of the residue stage that do not need sizes yet. `bazis budget` evaluates them at the baseline of "BAZIS residue stage architecture", section "Budgets", and prints the table below. Any input can be changed on the command line, for example `bin/bazis budget --x_fF 400 --bridge_units 3`.
 
 ## Equations
 
@@ -19,7 +19,7 @@ Every input must be a number, and a zero or negative capacitance, bandwidth or p
 
 ## Baseline
 
-The inputs are those of the plan: C_u = 50 fF, C_dac1 = 16 C_u at 27 °C, G = 4, C_b = 2 C_u, C_X = 370 fF as the first alc_bank extracts it at tt, C_Y = 0, k = 1 at OSR 8, and the reference's 77.1 dB SNDR, 12.5 MHz bandwidth and 4.5 mW. `bin/bazis budget` gives
+The inputs are those of that section: C_u = 50 fF, C_dac1 = 16 C_u at 27 °C, G = 4, C_b = 2 C_u, C_X = 370 fF as the first alc_bank extracts it at tt, C_Y = 0, k = 1 at OSR 8, and the reference's 77.1 dB SNDR, 12.5 MHz bandwidth and 4.5 mW. `bin/bazis budget` gives
 
 | budget | value | unit | for |
 |---|---|---|---|

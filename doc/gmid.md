@@ -58,4 +58,4 @@ CI regenerates nfet_01v8_lvt at tt and compares it row for row with the committe
 
 figures.md in doc/gmid gives the ranges of gm/gds and F over the design region, gm/gds at VDS 0.15 V for gm/ID of 15 to 18, and the gate of the input pair at gm/ID of 12, 15 and 18. The PNG files there plot ID/W, gm/gds and fT against gm/ID for each device at tt, ss_cold and ff_hot, at VDS 0.3 V and VSB 0. `make plots` writes both from the committed tables, with gnuplot for the plots.
 
-With the source at 0.18 V and L = 0.15 um, the pair's gate at gm/ID of 15 to 12 lies at 0.90 to 0.94 V at tt, 1.00 to 1.03 V at ss_cold and 0.80 to 0.85 V at ff_hot, as the node table of the plan has it.
+With the source at 0.18 V and L = 0.15 um, the pair's gate at gm/ID of 15 to 12 lies at 0.90 to 0.94 V at tt, 1.00 to 1.03 V at ss_cold and 0.80 to 0.85 V at ff_hot, as the node table of "BAZIS residue stage architecture" (section "Amplifier") has it.

@@ -91,9 +91,9 @@ A booster sense device at a quarter of its width needs 102 to 143 mV more gate d
 
 ## Node levels
 
-The operating points of the same decks at zero differential output, against the node table of the plan. The sign-off corners take the resistors high at ss and low at ff.
+The operating points of the same decks at zero differential output, against the node table of "BAZIS residue stage architecture", section "Amplifier". The sign-off corners take the resistors high at ss and low at ff.
 
-| node | plan at tt | tt | plan at ss_cold | ss_cold | plan at ff_hot | ff_hot | ss_hot | ff_cold |
+| node | node table at tt | tt | node table at ss_cold | ss_cold | node table at ff_hot | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
 | tail | 0.18 V | 0.174 V | 0.18 V | 0.182 V | 0.18 V | 0.155 V | 0.209 V | 0.129 V |
 | vcm | 0.92 V | 0.854 V | 1.02 V | 0.953 V | 0.82 V | 0.741 V | 0.906 V | 0.802 V |
@@ -101,7 +101,7 @@ The operating points of the same decks at zero differential output, against the 
 | PMOS drains | 1.25 V | 1.230 V | 1.25 V | 1.207 V | 1.25 V | 1.253 V | 1.209 V | 1.252 V |
 | output common mode | 0.82 V | 0.820 V | 0.82 V | 0.820 V | 0.82 V | 0.820 V | 0.820 V | 0.820 V |
 
-- vcm lies 70 to 80 mV below the plan's, because the pair runs at gm/ID 18 where the plan took 12 to 15.
+- vcm lies 70 to 80 mV below the node table's, because the pair runs at gm/ID 18 where the table took 12 to 15.
 - The tail, the input drains and the PMOS drains follow the resistors of the replica and the references, so they move by up to 50 mV with the resistor corner. The input drains sit higher than 0.33 V at ss and lower at ff for that reason.
 
 ## Headroom

@@ -1,6 +1,6 @@
 # Residue stage
 
-residue_stage joins alc_bank, residue_amp and the gates of the phase gating, with the ports of the plan. It exists as a schematic, cells/residue_stage.spice, and uses the bank as drawn today and the gates without their clock booster.
+residue_stage joins alc_bank, residue_amp and the gates of the phase gating, with the ports that "BAZIS residue stage architecture" lists for it (section "Ports of residue_stage"). It exists as a schematic, cells/residue_stage.spice, and uses the bank as drawn today and the gates without their clock booster.
 
 ## Ports
 

@@ -42,7 +42,7 @@ VSB 0. nfet_03v3_nvt has no model at 0.35 and 1 um and is shown at 0.5, 0.7 and 
 ## Gate of the input pair
 
 nfet_01v8_lvt with its source at the tail level of 0.18 V (VSB 0.18 V) and VDS 0.15 V.
-The gate is VGS plus 0.18 V, to be read against the node table of the plan.
+The gate is VGS plus 0.18 V, to be read against the node table of "BAZIS residue stage architecture", section "Amplifier".
 
 | corner | L (um) | gate at gm/ID 12 | gate at gm/ID 15 | gate at gm/ID 18 |
 |---|---|---|---|---|
