@@ -7,6 +7,16 @@ foreach part {spec ngspice gmid budget bank parasitics openloop bench amplifier 
 }
 unset part
 
+proc bazis::read_text {path complaint} {
+    if {![file readable $path]} {
+        error $complaint
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # COMMAND LINE
 proc bazis::usage {} {
     return "usage: bazis gmid \[--device NAME ...\] \[--corner NAME ...\] \[--lengths LIST\] \[--spec FILE\] \[--kit NAME\] \[--out DIR\] \[--jobs N\]
@@ -15,7 +25,7 @@ proc bazis::usage {} {
        bazis parasitics \[--run DIR\] \[--out FILE\] \[--check\]
        bazis size \[--spec FILE\] \[--parasitics FILE\] \[--out FILE\] \[--kit NAME\]
        bazis netlist \[--template FILE\] \[--sizes FILE\] \[--out FILE\]
-       bazis headroom \[--run DIR\] \[--work DIR\]
+       bazis headroom \[--run DIR\] \[--work DIR\] \[--spec FILE\]
        bazis predict \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\]
        bazis compare-table FILE FILE"
 }

@@ -9,12 +9,7 @@ namespace eval bazis::bench {
 # none is printed, or when one is not a number.
 proc bazis::bench::check_common {path} {
     variable common_limit
-    if {![file readable $path]} {
-        error "bench: no run log at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $path "bench: no run log at $path"]
     set values {}
     foreach line [split $text "\n"] {
         if {![regexp {^common_mv(_\w+)? = ?(.*)$} [string trim $line] -> case value]} { continue }
@@ -40,12 +35,7 @@ proc bazis::bench::check_common {path} {
 # worst case. A final output more than 5 % from its target means the step
 # went wrong, and the run fails.
 proc bazis::bench::settle_figures {path} {
-    if {![file readable $path]} {
-        error "bench: no run log at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $path "bench: no run log at $path"]
     set figures {}
     foreach line [split $text "\n"] {
         if {![regexp {^(load_mv|x_mv|settled_load_mv|settled_x_mv|final_mv)_(\d+) = ?(.*)$} [string trim $line] -> name case value]} {
@@ -90,4 +80,28 @@ proc bazis::bench::settle_error {figures} {
         }
     }
     return [list $worst $where]
+}
+
+# POST STEP
+# Every bench's log must show its corner's temperature on each analysis,
+# since the settle bench resets the circuit between its runs. Then the step
+# of the bench reads its figures.
+proc bazis::bench::post {step log temperature} {
+    if {$step ni {temperature common settle openloop}} {
+        error "bench: no post step '$step' (temperature, common, settle, openloop)"
+    }
+    if {![string is double -strict $temperature]} {
+        error "bench: the corner's temperature '$temperature' is not a number"
+    }
+    set text [bazis::read_text $log "bench: no run log at $log"]
+    bazis::ngspice::check_temperature $text $temperature
+    switch -- $step {
+        common { check_common $log }
+        settle {
+            check_common $log
+            lassign [settle_error [settle_figures $log]] worst where
+            puts "error_pct = $worst"
+        }
+        openloop { bazis::openloop::post $log }
+    }
 }

@@ -15,12 +15,7 @@ namespace eval bazis::headroom {
 # .op at each end of the swing and a listing of every device.
 proc bazis::headroom::deck {source} {
     variable targets
-    if {![file readable $source]} {
-        error "headroom: no openloop deck at $source"
-    }
-    set channel [open $source]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $source "headroom: no openloop deck at $source"]
     set start [string first "\n.control" $text]
     if {$start < 0} {
         error "headroom: $source has no control block"
@@ -120,13 +115,15 @@ proc bazis::headroom::judge {margins} {
 
 proc bazis::headroom::command {arguments} {
     set root $::bazis::root
-    set options [dict create run [file join $root build signoff residue spec openloop] work [file join $root build headroom]]
+    set options [dict create run [file join $root build signoff residue spec openloop] work [file join $root build headroom] \
+        spec [file join $root signoff residue.limits.toml]]
     foreach {option value} $arguments {
-        if {![regexp {^--(run|work)$} $option -> key] || $value eq ""} {
-            error "headroom: '$option' is not an option with a value (--run, --work)"
+        if {![regexp {^--(run|work|spec)$} $option -> key] || $value eq ""} {
+            error "headroom: '$option' is not an option with a value (--run, --work, --spec)"
         }
         dict set options $key $value
     }
+    set spec [bazis::spec::read [dict get $options spec]]
     set corners [lsort [glob -nocomplain -type d -directory [dict get $options run] *]]
     if {![llength $corners]} {
         error "headroom: no openloop runs in [dict get $options run]"
@@ -144,9 +141,8 @@ proc bazis::headroom::command {arguments} {
         puts -nonewline $channel [deck [file join $folder run.sp]]
         close $channel
         catch {exec env -C $work OMP_NUM_THREADS=1 ngspice -b headroom.sp > [file join $work headroom.log] 2> [file join $work headroom.err]}
-        set channel [open [file join $work headroom.log]]
-        set text [read $channel]
-        close $channel
+        set text [bazis::read_text [file join $work headroom.log] "headroom: the run at $corner left no log"]
+        bazis::ngspice::check_temperature $text [dict get [bazis::spec::corner $spec $corner] temp]
         lassign [judge [margins [parse $text]]] least misses
         lappend lines "| $corner | [join [lmap device [dict keys $devices] {format %.0f [expr {[dict get $least $device] * 1000}]}] { | }] |"
         foreach miss $misses { lappend failed "$corner: $miss" }

@@ -74,4 +74,33 @@ foreach {name pattern} {
     } -result failed
 }
 
+# POST STEP
+proc post {step name temperature} {
+    return [bazis::bench::post $step [file join $::cases $name.txt] $temperature]
+}
+
+test bench-post-1 {the settle step at the corner's temperature prints the worst error} -body {
+    post settle post_settle -40
+} -output "error_pct = 1.0261*\n" -match glob
+
+test bench-post-2 {an analysis that fell back to 27 C after a reset fails} -body {
+    fails {post settle post_reset_lost -40} "*ran at 27.000000 C where the corner needs -40 C*"
+} -result failed
+
+test bench-post-3 {the same log at another corner's temperature fails} -body {
+    fails {post temperature post_settle 85} "*ran at -40.000000 C where the corner needs 85 C*"
+} -result failed
+
+test bench-post-4 {a log without temperature lines fails} -body {
+    fails {post common inside -40} "*no temperature line*"
+} -result failed
+
+test bench-post-5 {an unknown step fails} -body {
+    fails {post noise post_settle -40} "*no post step 'noise'*"
+} -result failed
+
+test bench-post-6 {a temperature that is not a number fails} -body {
+    fails {post temperature post_settle cold} "*temperature 'cold' is not a number*"
+} -result failed
+
 cleanupTests

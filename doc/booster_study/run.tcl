@@ -1,6 +1,9 @@
 # Prints the tables of the booster study from the openloop decks of the last
 # sign-off run; run from the repository root with tclsh.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root bazis]
+package require bazis
+set spec [bazis::spec::read [file join $root signoff residue.limits.toml]]
 set here [file dirname [file normalize [info script]]]
 set runs [file join $root build signoff residue spec openloop]
 set work [file join $root build booster_study]
@@ -57,6 +60,7 @@ proc run {corner candidate} {
     set text [read $channel]
     close $channel
     if {![string match "*study done*" $text]} { error "the $candidate run at $corner did not finish" }
+    bazis::ngspice::check_temperature $text [dict get [bazis::spec::corner $::spec $corner] temp]
     set figures {}
     foreach {-> name value} [regexp -all -inline -line {^study_(\w+) = (\S+)$} $text] {
         if {![string is double -strict $value]} { error "$name of $candidate at $corner is '$value'" }

@@ -29,6 +29,11 @@ test openloop-servo-removed {the openloop bench without its cmfb servo fails its
     if {![catch {bazis::openloop::post [file join $work run.log]} message]} {
         return "the run gave a gain without the servo"
     }
+    puts "openloop without the cmfb servo: $message"
+    bazis::ngspice::check_temperature [bazis::read_text [file join $work run.log] "the run left no log"] 27
+    if {![string match "*output common mode*from vocm*" $message]} {
+        return "the run failed for another reason"
+    }
     return failed
 } -result failed
 

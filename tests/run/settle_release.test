@@ -28,6 +28,7 @@ test settle-release-removed {the settle bench without the release of X fails its
     puts -nonewline $channel $text
     close $channel
     catch {exec env -C $work ngspice -b run.sp > [file join $work run.log] 2> [file join $work run.err]}
+    bazis::ngspice::check_temperature [bazis::read_text [file join $work run.log] "the forced run left no log"] 27
     set figures [bazis::bench::settle_figures [file join $work run.log]]
     foreach name {load_mv x_mv settled_load_mv settled_x_mv final_mv} {
         if {![dict exists $figures 600 $name]} { error "the forced run printed no ${name}_600" }

@@ -11,7 +11,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | `bazis gmid` | gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the five corners in `tests/cases/gmid`, with the lookup `bazis::gmid::lookup` (doc/gmid.md) |
 | `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of "BAZIS residue stage architecture" (doc/budget.md) |
 | residue_amp | schematic of the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md); no layout yet |
-| benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step benches/openloop.tcl |
+| benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step in benches/post.tcl |
 | gates | schematic of the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with its order bench benches/gating.sp (doc/gates.md); no clock booster and no layout yet |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
 | `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, and the headroom of the sign-off run's operating points (doc/residue_amp.md) |

@@ -41,7 +41,7 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 
 ## Settling
 
-benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In φ1 of cycle A it forces X and the plate that holds it to vocm and releases them, and holds S at vcm for 20 ns. Cycle B steps vres by +150 mV at the rise of φ2. The bench reads the differential voltage on the load capacitor of cycle B and on X when φ2 falls, and again after a φ2 of 215 ns, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, benches/settle.tcl, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct.
+benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In φ1 of cycle A it forces X and the plate that holds it to vocm and releases them, and holds S at vcm for 20 ns. Cycle B steps vres by +150 mV at the rise of φ2. The bench reads the differential voltage on the load capacitor of cycle B and on X when φ2 falls, and again after a φ2 of 215 ns, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, `benches/post.tcl settle`, checks that every analysis, after each reset of the circuit, ran at the corner's temperature, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct.
 
 Figures of `signoff run signoff/residue.toml` on the schematic, at the commit that added the bench:
 
