@@ -31,12 +31,7 @@ namespace eval bazis::bank {
 # Reads the flat netlist that signoff extracts: X lines for devices, C lines
 # for wiring. Any other element, or a line that does not parse, is an error.
 proc bazis::bank::read_netlist {path} {
-    if {![file readable $path]} {
-        error "bank: no extracted netlist at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $path "bank: no extracted netlist at $path"]
     set text [string map {"\n+" " "} $text]
 
     set devices {}

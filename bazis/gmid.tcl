@@ -97,6 +97,13 @@ proc bazis::gmid::grid {name lengths} {
 }
 
 # DECK
+# Sign of the terminal voltages, grid of L, VDS and VSB, and kit model name
+proc bazis::gmid::sweep {name lengths} {
+    set device [device $name]
+    set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
+    return [list $sign [grid $name $lengths] sky130_fd_pr__$name]
+}
+
 # One deck holds a device for each L, VDS and VSB of the table. All gates hang
 # on one source through their own ammeters, and every drain sits on its own
 # source above a shared AC node, so that one .ac run gives gm and Cgg of every
@@ -109,10 +116,7 @@ proc bazis::gmid::deck {name corner lengths library} {
     variable width
     variable ac_frequency
     variable noise_frequency
-    set device [device $name]
-    set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
-    set grid [grid $name $lengths]
-    set model sky130_fd_pr__$name
+    lassign [sweep $name $lengths] sign grid model
 
     set lines [list "* bazis gmid $name [dict get $corner name]"]
     lappend lines ".lib \"$library\" [dict get $corner process]"
@@ -234,10 +238,7 @@ proc bazis::gmid::rows {name corner lengths points} {
     variable width
     variable ac_frequency
     variable boltzmann
-    set device [device $name]
-    set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
-    set grid [grid $name $lengths]
-    set model sky130_fd_pr__$name
+    lassign [sweep $name $lengths] sign grid model
     set four_kt [expr {4 * $boltzmann * ([dict get $corner temp] + 273.15)}]
 
     set expected [gate_points $name]

@@ -4,12 +4,7 @@ namespace eval bazis::netlist {}
 # sizing/residue_stage.tcl is read in a safe interpreter, where it may only
 # set the variable sizes.
 proc bazis::netlist::read_sizes {path} {
-    if {![file readable $path]} {
-        error "netlist: no sizes at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $path "netlist: no sizes at $path"]
     set safe [interp create -safe]
     set status [catch {$safe eval $text} message]
     if {!$status && ![$safe eval {info exists sizes}]} {
@@ -58,12 +53,7 @@ proc bazis::netlist::values {sizes} {
 
 # EMIT
 proc bazis::netlist::emit {template sizes_path out} {
-    if {![file readable $template]} {
-        error "netlist: no template at $template"
-    }
-    set channel [open $template]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $template "netlist: no template at $template"]
     set values [values [read_sizes $sizes_path]]
     set used {}
     foreach token [regexp -all -inline {@[A-Za-z_.]+@} $text] {

@@ -12,12 +12,7 @@ namespace eval bazis::openloop {
 # stops the run.
 proc bazis::openloop::read_log {path} {
     variable cases
-    if {![file readable $path]} {
-        error "openloop: no run log at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $path "openloop: no run log at $path"]
     set figures {}
     foreach line [split $text "\n"] {
         if {![regexp {^(output_mv|common_mv|gain_db)_(zero|plus|minus) = ?(.*)$} [string trim $line] -> name case value]} {

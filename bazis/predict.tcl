@@ -39,12 +39,7 @@ proc bazis::predict::quarter_gain {corner sizes} {
 
 proc bazis::predict::amplifier_area {netlist} {
     variable routing
-    if {![file readable $netlist]} {
-        error "predict: no amplifier netlist at $netlist"
-    }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $netlist "predict: no amplifier netlist at $netlist"]
     set area 0.0
     set count 0
     foreach line [split $text "\n"] {
@@ -74,12 +69,7 @@ proc bazis::predict::amplifier_area {netlist} {
 
 proc bazis::predict::bank_area {report} {
     package require json
-    if {![file readable $report]} {
-        error "predict: no sign-off report at $report, so no extracted bank area"
-    }
-    set channel [open $report]
-    set text [read $channel]
-    close $channel
+    set text [bazis::read_text $report "predict: no sign-off report at $report, so no extracted bank area"]
     if {[catch {json::json2dict $text} data] || ![dict exists $data figures alc_bank.area_um2]} {
         error "predict: $report gives no alc_bank.area_um2"
     }
