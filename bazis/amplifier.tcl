@@ -282,20 +282,6 @@ proc bazis::amplifier::plate_resistance {table level} {
     }
 }
 
-# Switch resistance at 0.1 V across, from the table: a device whose gate
-# sits at gate and whose channel at level.
-proc bazis::amplifier::switch_resistance {corner device width length gate level} {
-    variable stage
-    if {[string match pfet* $device]} {
-        set vgs [expr {$level - $gate}]
-    } else {
-        set vgs [expr {$gate - $level}]
-    }
-    set table [table $device $corner]
-    set row [bazis::gmid::lookup $table L $length VDS 0.1 VSB 0 VGS $vgs]
-    return [expr {0.1 / ([dict get $row ID/W] * 1e-6 * $width)}]
-}
-
 # NOISE
 # Sampled noise of the differential output, 2 kT F / (beta C_L,eff) from the
 # amplifier and 2 kT / C_L,eff from the switches in the loop, referred to the

@@ -72,6 +72,57 @@ test amplifier-noise-2 {noise with a zero load fails} -body {
     fails {bazis::amplifier::noise 27 2.6 0.175 0 4} "*load of the noise must be positive*"
 } -result failed
 
+# SWITCH TABLE
+proc switches {name} {
+    set channel [open [file join $::cases amplifier $name.txt]]
+    set text [read $channel]
+    close $channel
+    return [bazis::amplifier::switch_parse $text]
+}
+
+test amplifier-switch-1 {a complete switch run gives every level} -body {
+    set table [switches switches]
+    list [dict get $table plate 0.9] [dict get $table output 1.12] [dict size [dict get $table plate]] [dict size [dict get $table output]]
+} -result {3624.52 892.006 5 4}
+
+foreach {name case pattern} {
+    2 switches_missing "*no plate switch at 0.9 V*"
+    3 switches_nan "*output switch at 0.82 V gives 'nan'*"
+    4 switches_early "*ended early*"
+    5 switches_negative "*plate switch at 1.0 V gives '-2754.74'*"
+    6 switches_empty "*ended early*"
+} {
+    test amplifier-switch-$name "a switch run of $case fails" -body {
+        fails [list switches $case] $pattern
+    } -result failed
+}
+
+# By hand at 0.854 V: 0.46 x 5196.39 + 0.54 x 3624.52 = 4347.58 ohm.
+test amplifier-plate-1 {the plate switch between two levels against the hand value} -body {
+    near [bazis::amplifier::plate_resistance [switches switches] 0.854] 4347.58 0.01
+} -result 1
+
+test amplifier-plate-2 {the plate switch at both ends of its levels} -body {
+    set table [switches switches]
+    list [bazis::amplifier::plate_resistance $table 0.7] [bazis::amplifier::plate_resistance $table 1.1]
+} -result {8642.92 2214.17}
+
+test amplifier-plate-3 {levels in either order give the same resistance} -body {
+    set table [switches switches]
+    set backward {}
+    foreach level [lreverse [dict keys [dict get $table plate]]] {
+        dict set backward plate $level [dict get $table plate $level]
+    }
+    list [expr {[dict keys [dict get $backward plate]] ne [dict keys [dict get $table plate]]}] \
+        [expr {[bazis::amplifier::plate_resistance $table 0.954] == [bazis::amplifier::plate_resistance $backward 0.954]}]
+} -result {1 1}
+
+foreach {name level} {4 0.699 5 1.101} {
+    test amplifier-plate-$name "vcm of $level V, just outside the levels, fails" -body {
+        fails [list bazis::amplifier::plate_resistance [switches switches] $level] "*lies outside the plate switch levels 0.7 to 1.1 V*"
+    } -result failed
+}
+
 # CURRENT
 # By hand: 24 tail units, four boosters of one unit, 4.75 units of bias and
 # iref itself make 33.75 x 10 uA.

@@ -55,6 +55,14 @@ test spec-6 {a corner the specification lacks fails} -body {
     fails {bazis::spec::corner $spec ss_warm} "*no corner ss_warm*"
 } -result failed
 
+test spec-7 {a row without a name fails} -body {
+    fails {bazis::spec::read [file join $cases spec row_no_name.toml]} "*a row of * has no name*"
+} -result failed
+
+test spec-8 {a row whose min is text fails} -body {
+    fails {bazis::spec::read [file join $cases spec row_text_min.toml]} "*the min of row gain in * is not a number*"
+} -result failed
+
 # DEVICES, LENGTHS AND KIT
 test gmid-kit-1 {the kit nokit has no models} -body {
     fails {bazis::gmid::models nokit} "*kit nokit has no models*"

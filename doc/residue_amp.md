@@ -61,13 +61,13 @@ The result asks for the plate switches at 1.5 times the widths of the present ba
 
 ## Switch resistance and area
 
-tests/sim/switch.test holds the gm/ID tables against an .op run of the plate switch at tt. With the body at the source, as in the tables, the .op run gives 2,444 Ω against the tables' 2,484 Ω, 1.6 % apart. With the body at vdd, as drawn, it gives 2,937 Ω, 15 % above the tables, which is why the settling model measures the switches with ngspice instead.
+tests/sim/switch.test holds the gm/ID tables against an .op run of the plate switch at tt. With the body at the source, as in the tables, the .op run gives 2,444 Ω against the tables' 2,484 Ω, 1.6 % apart. With the body at vdd, as drawn, it gives 2,937 Ω, 15 % above the tables, which is why the settling model measures the switches with ngspice instead. The same test holds that switch run, read at 0.854 V between its levels, against a separate .op run of the bank's plate switch at tt. It gives 4,348 Ω against 4,221 Ω, 3.0 % apart, which is the error of the straight line between the 0.1 V steps of the run.
 
 `bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,460 um2 and 19,995 um2 for the stage against the 30,000 um2 of the area row, without the phase gating and the clock booster.
 
 ## Open-loop bench
 
-benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, whose output stays within the rails so that .op can't settle on a state with cmfb far outside them, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, benches/openloop.tcl, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
+benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, whose output stays within the rails so that .op can't settle on a state with cmfb far outside them, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, `benches/post.tcl openloop`, checks that every analysis ran at the corner's temperature, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
 
 ## Predictions and the schematic
 
