@@ -84,7 +84,9 @@ xclamp_pn vss vbpc g3n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
 * COMMON-MODE FEEDBACK
 * The reference diode is narrower than the PMOS sources' density would say,
 * because they run at 0.165 V across and need more gate drive for their
-* current; the width gives the same VSG at every corner.
+* current. Its width comes from the gm/ID tables for that VSG, and the match
+* holds within 10 mV at tt, ss_hot and ff_cold but leaves the output common
+* mode 16 to 35 mV low at ss_cold and ff_hot.
 xcm_sink cmbias iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5 m=1
 xcm_diode cmbias cmbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.5 m=1
 xhold_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1

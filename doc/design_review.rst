@@ -57,9 +57,10 @@ Findings
        settling, beta and attenuation budgets. S and P_s sit at vcm with
        PMOS-only switches, and settling is read on the load capacitor when φ2
        falls.
-     - Not built yet: the settle bench on the extracted residue_stage at
-       ss_cold, and the switch-resistance table of ``bazis size`` against one
-       .op point.
+     - tests/sim/switch.test holds the switch table of ``bazis size`` against
+       a separate .op run of the plate switch at 0.854 V and tt, 3.0 % apart.
+       Not built yet: the settle bench on the extracted residue_stage at
+       ss_cold.
 
    * - R3. The amplifier runs open loop through φ1 and rails
      - With S at vcm and nothing on vout in φ1, each output sits at A0 times
@@ -71,8 +72,8 @@ Findings
      - voutp is shorted to voutn during φ1 and the booster outputs are
        clamped. The settle bench runs a cycle with the opposite full-scale
        output before the measured step.
-     - Not built yet: the settle bench, and its own run over Monte Carlo
-       seeds.
+     - benches/settle.sp runs that cycle on the stage schematic. Not built
+       yet: its own run over Monte Carlo seeds.
 
    * - R4. The switched-capacitor CMFB leaves DC benches without an operating
        point
@@ -88,8 +89,8 @@ Findings
      - residue_amp brings cmfb out as a port, and benches/openloop.sp holds it
        with a servo. Its post step fails the run when the output common mode
        lies more than 10 mV from vocm, and tests/run/openloop_servo.test runs
-       the bench without the servo and must see it fail. Not built yet: the
-       noise bench.
+       the bench without the servo and must see it fail. benches/noise.sp
+       holds cmfb the same way, and its post step makes the same check.
 
    * - R5. Tied role clocks pass the coupling row
      - When k was taken as the ratio of the X LSBs of two cycles, tied roles
@@ -160,8 +161,10 @@ Findings
        current and headroom together and fails when they can't all be met.
      - ``bazis size`` checks gain, settling, noise and current together, and
        tests/amplifier.test runs it with a current limit of 300 uA, which must
-       fail with its figures. Not built yet: the current bench at five
-       corners.
+       fail with its figures. The current bench runs the stage schematic
+       at five corners and draws 312 to 327 uA at three of them. Its runs at
+       ss_cold and ff_hot fail the common-mode check and stand in
+       signoff/pending.
 
    * - R10. Monte Carlo in CI was under-costed
      - Each ngspice process spends 9 s loading the sky130A models, and a 400 ns
@@ -227,8 +230,9 @@ Findings
      - The gm/ID tables have VDS of 0.1 to 0.3 V in steps of 25 to 50 mV, and
        doc/gmid/figures.md gives gm/gds at 0.15 V. The openloop bench takes
        the lowest gain at 0 and ±0.6 V, and the residue_amp schematic with
-       folded-cascode boosters holds 71.3 dB or more at every corner. Not
-       built yet: ``bazis size`` and the gain row on a layout.
+       folded-cascode boosters holds 71.3 dB or more at every corner.
+       ``bazis size`` picks the lengths from gm/gds at the ends of the swing.
+       Not built yet: the gain row on a layout.
 
    * - R15. A temperature set by ``option temp`` is lost after ``reset``
      - In an ngspice 45 control block, ``option temp=-40`` followed by
@@ -240,7 +244,11 @@ Findings
      - ``bazis gmid`` checks every temperature line of each log.
        tests/sim/gmid.test runs a deck that loses its temperature after
        ``reset`` and must see it fail, and tests/gmid.test does the same on
-       written logs.
+       written logs. The post step of every bench, the switch run of
+       ``bazis size``, ``bazis headroom`` and the booster study check the
+       temperature lines of their logs against the corner, and
+       tests/bench.test feeds the post step a written log that fell back to
+       27 °C after a reset.
 
    * - R16. fT from the operating-point listing is 1.6 times too high
      - For nfet_01v8_lvt at L = 0.15 um and gm/ID 15, gm/(2π cgg) from the .op
@@ -264,7 +272,8 @@ Findings
        read from the extracted bank plus the pair's gate.
      - ``bazis size`` keeps the pair at gm/ID of 18 or less and adds the pair's
        gate to C_S,par from the extracted bank. It reaches 338 uA predicted.
-       Not built yet: the current row at every corner.
+       The current row is met on the stage schematic at three corners only,
+       and stands in signoff/pending.
 
    * - R18. The area budget ignored the built bank
      - The first budget put the whole block near 12,000 um2, while the bank
@@ -272,7 +281,9 @@ Findings
      - low
      - The area budget starts from the extracted bank, and ``bazis budget``
        fails above the 30,000 um2 of the area row.
-     - Not built yet: the area budget, and the area row on residue_stage.
+     - ``bazis predict`` adds an estimate of the amplifier to the extracted
+       bank and gives 19,995 um2. Not built yet: the phase gating and the
+       clock booster in that estimate, and the area row on residue_stage.
 
    * - R19. Settling at the hot corners does not close at about 345 uA
      - A probe with ideal switches settles to 0.037 % at tt but to 0.17 % at
@@ -283,8 +294,9 @@ Findings
        from the extracted bank and reports the current that settling needs at
        the hot corners, and nothing is eased where it exceeds 400 uA.
      - ``bazis size`` takes the load from the extracted bank and predicts
-       0.034 % at ss_hot and 0.074 % at ff_hot at 338 uA. Not built yet: the
-       settle and current rows at ss_hot and ff_hot.
+       0.034 % at ss_hot and 0.074 % at ff_hot at 338 uA. The stage
+       schematic settles to 1.99 % at ss_hot, and its runs at ff_hot fail the
+       common-mode check. Both rows stand in signoff/pending.
 
    * - R20. The S-side plate switches sit in the feedback loop at 3 to 12 kΩ
      - The PMOS plate switch of alc_bank (4/0.35 um) puts a pole at 180 to
@@ -296,8 +308,9 @@ Findings
      - The settling model of ``bazis size`` has the plate and output switches
        as a second pole, measured by ngspice at every corner, and asks for the
        plate switch at 1.5 times the bank's width. tests/amplifier.test places that pole just past the crossover
-       and must see 0.1 % missed. Not built yet: the settle row on the stage
-       with the bank's switches.
+       and must see 0.1 % missed. The settle bench on the stage schematic,
+       with the bank's switches as drawn, misses 0.1 % and stands in
+       signoff/pending.
 
    * - R21. The 50 mV headroom rule cannot hold at the hot corners
      - At ff_hot the PMOS cascode sits 36 mV into triode at the ends of the
@@ -309,7 +322,9 @@ Findings
      - doc/residue_amp.md gives the margins read from the schematic's
        operating points at ±0.6 V: the unboosted devices keep 20 mV or more at
        every corner, and the PMOS cascode runs in triode with the gain row
-       still met. Not built yet: the headroom table of ``bazis size``.
+       still met. ``bazis headroom`` prints these margins from the decks of
+       the sign-off run. Not built yet: headroom inside the model of
+       ``bazis size``.
 
    * - S1. The settle bench cancels its own step
      - Cycle n leaves -600 mV on the load capacitor, which becomes the feedback
@@ -337,9 +352,9 @@ Findings
        phi1, so the first-stage DAC can convert with S floating.
      - The bank rows s_step_p, s_step_n, s_droop_p and s_droop_n at five
        corners: with the reset released in φ1, S must follow a step of vres
-       and hold it to the end of the conversion. Not built yet: residue_stage,
-       which checks the S switches and the amplifier input over the
-       conversion swing.
+       and hold it to the end of the conversion. Not built yet: the s_swing
+       bench on residue_stage, which checks the S switches and the amplifier
+       input over the conversion swing.
 
    * - S3. The order of the hand-over was open
      - The order in which the held capacitor is isolated, sel changes and DAC2
@@ -352,5 +367,5 @@ Findings
        gates schematic enforces it with a latch of the last phase and a role
        latch that passes sel only in the hand-over after φ1, and
        benches/gating.sp holds it at five corners with a sel change inside
-       φ1. Not built yet: residue_stage and the coupling bench, which must
-       run with it.
+       φ1. Not built yet: the coupling bench, which must run with it on
+       residue_stage.
