@@ -7,6 +7,9 @@ proc bazis::ngspice::check_temperature {log temperature} {
     foreach line [split $log "\n"] {
         if {[regexp {^Doing analysis at TEMP = (\S+)} $line -> logged]} {
             incr seen
+            if {![string is double -strict $logged]} {
+                error "ngspice: the temperature line '$line' does not parse"
+            }
             if {abs($logged - $temperature) > 1e-6} {
                 error "ngspice: ngspice ran at $logged C where the corner needs $temperature C"
             }

@@ -248,6 +248,21 @@ test gmid-log-3 {a log without a temperature line fails} -body {
     fails {bazis::ngspice::check_temperature "Circuit: x\nNo. of Data Rows : 1" 27} "*no temperature line*"
 } -result failed
 
+test gmid-log-7 {a cold analysis after one at 27 C fails as well} -body {
+    fails {bazis::ngspice::check_temperature "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000" -40} \
+        "*ran at 27.000000 C where the corner needs -40 C*"
+} -result failed
+
+test gmid-log-8 {an analysis 0.01 C off the corner fails} -body {
+    fails {bazis::ngspice::check_temperature "Doing analysis at TEMP = -39.990000 and TNOM = 27.000000" -40} \
+        "*ran at -39.990000 C where the corner needs -40 C*"
+} -result failed
+
+test gmid-log-9 {a garbled temperature line fails} -body {
+    fails {bazis::ngspice::check_temperature "Doing analysis at TEMP = -4O.000000 and TNOM = 27.000000" -40} \
+        "*temperature line * does not parse*"
+} -result failed
+
 test gmid-log-4 {a missing model names the device and its length} -body {
     set log "m.x1.msky130_fd_pr__nfet_03v3_nvt d g 0 0 xm1:ntvnative_model l=    9.500000000000000e-01     w=    5.0e+00\ncould not find a valid modelname"
     fails {bazis::ngspice::check_errors $log nfet_03v3_nvt} "*no model of nfet_03v3_nvt at L = 0.95 um*"
