@@ -2,7 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bazis bank.tcl]
+lappend auto_path [file join $root bazis]
+package require bazis
 set cases [file join $root tests cases bank]
 
 proc netlist {name} {

@@ -2,9 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-namespace eval bazis { variable root [set ::root] }
-source [file join $root bazis bank.tcl]
-source [file join $root bazis parasitics.tcl]
+lappend auto_path [file join $root bazis]
+package require bazis
 set cases [file join $root tests cases parasitics]
 set fixture [file join $root tests fixtures parasitics alc_bank.spice]
 

@@ -2,7 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root bazis bank.tcl]
+lappend auto_path [file join $root bazis]
+package require bazis
 set run [file join $root build signoff residue]
 set netlist_path [file join $run netlists alc_bank.spice]
 set values_path [file join $run spec values.csv]

@@ -2,8 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root bazis bank.tcl]
-source [file join $root bazis parasitics.tcl]
+lappend auto_path [file join $root bazis]
+package require bazis
 set run [file join $root build signoff residue]
 set committed_path [file join $root sizing bank_parasitics.tsv]
 
