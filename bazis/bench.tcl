@@ -1,6 +1,7 @@
 namespace eval bazis::bench {
     variable common_limit 10
     variable settle_targets {600 600 260 260}
+    variable boosted_lines {short output load12 loadn1}
 }
 
 # OUTPUT COMMON MODE
@@ -82,13 +83,61 @@ proc bazis::bench::settle_error {figures} {
     return [list $worst $where]
 }
 
+# CLOCK BOOSTER
+# The gating bench prints the highest level of each boosted line and the
+# highest voltage between two terminals of each booster device. The figures
+# are the highest of each kind, and every line must have both.
+proc bazis::bench::booster_figures {path} {
+    variable boosted_lines
+    set text [bazis::read_text $path "bench: no run log at $path"]
+    set levels {}
+    set devices {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^boost_(line|device)_v_([a-z0-9]+)(_\w+)? = ?(.*)$} [string trim $line] -> kind name part value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "bench: boost_${kind}_v_$name$part is '$value', not a number"
+        }
+        if {$name ni $boosted_lines} {
+            error "bench: boost_${kind}_v_$name$part names no boosted line"
+        }
+        if {$kind eq "line"} {
+            dict set levels $name $value
+        } else {
+            dict set devices $name$part $value
+        }
+    }
+    foreach name $boosted_lines {
+        if {![dict exists $levels $name]} {
+            error "bench: the run printed no boost_line_v_$name"
+        }
+        if {![llength [dict keys $devices ${name}_*]]} {
+            error "bench: the run printed no boost_device_v_${name}_*"
+        }
+    }
+    return [list [highest $levels] [highest $devices]]
+}
+
+proc bazis::bench::highest {values} {
+    set best ""
+    set where ""
+    dict for {name value} $values {
+        if {$best eq "" || $value > $best} {
+            set best $value
+            set where $name
+        }
+    }
+    return [list $best $where]
+}
+
 # POST STEP
 # Every bench's log must show its corner's temperature on each analysis,
 # since the settle bench resets the circuit between its runs. Then the step
 # of the bench reads its figures.
 proc bazis::bench::post {step log temperature} {
-    if {$step ni {temperature common settle openloop}} {
-        error "bench: no post step '$step' (temperature, common, settle, openloop)"
+    if {$step ni {temperature common settle openloop booster}} {
+        error "bench: no post step '$step' (temperature, common, settle, openloop, booster)"
     }
     if {![string is double -strict $temperature]} {
         error "bench: the corner's temperature '$temperature' is not a number"
@@ -103,5 +152,10 @@ proc bazis::bench::post {step log temperature} {
             puts "error_pct = $worst"
         }
         openloop { bazis::openloop::post $log }
+        booster {
+            lassign [booster_figures $log] gate device
+            puts "boost_gate_v = [lindex $gate 0]"
+            puts "boost_device_v = [lindex $device 0]"
+        }
     }
 }

@@ -30,5 +30,69 @@ let hold_droop_mv = 1000 * (load_high - held_low)
 echo hold_droop_mv = $&hold_droop_mv
 let swap_mv = 1000 * swapped
 echo swap_mv = $&swap_mv
+
+* BOOSTER VOLTAGES
+* Each booster prints the highest level of its line and the highest voltage between each pair of
+* terminals of its devices. They are read from 20 ns on, after the first
+* cycle, because the run starts with every inner node at 0 V and vdd at
+* 1.4 V, which no power-up does.
+foreach line short output load12 loadn1
+  let y = v($line)
+  let a_b = v({$line}_b)
+  let top = v(xgates.x{$line}.top)
+  let bottom = v(xgates.x{$line}.bottom)
+  let rail = v(vdd)
+  let ground = 0 * rail
+  meas tran level max y from=20n
+  echo boost_line_v_$line = $&level
+  let pair = abs(bottom - a_b)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_kick_pmos_bottom_a_b = $&across
+  let pair = abs(bottom - rail)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_kick_pmos_bottom_rail = $&across
+  let pair = abs(a_b - rail)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_kick_pmos_a_b_rail = $&across
+  let pair = abs(bottom - a_b)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_kick_nmos_bottom_a_b = $&across
+  let pair = abs(bottom - ground)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_kick_nmos_bottom_ground = $&across
+  let pair = abs(a_b - ground)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_kick_nmos_a_b_ground = $&across
+  let pair = abs(top - bottom)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_cap_top_bottom = $&across
+  let pair = abs(top - y)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_precharge_top_y = $&across
+  let pair = abs(top - rail)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_precharge_top_rail = $&across
+  let pair = abs(y - rail)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_precharge_y_rail = $&across
+  let pair = abs(y - a_b)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_pass_y_a_b = $&across
+  let pair = abs(y - top)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_pass_y_top = $&across
+  let pair = abs(a_b - top)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_pass_a_b_top = $&across
+  let pair = abs(y - a_b)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_pull_y_a_b = $&across
+  let pair = abs(y - ground)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_pull_y_ground = $&across
+  let pair = abs(a_b - ground)
+  meas tran across max pair from=20n
+  echo boost_device_v_{$line}_pull_a_b_ground = $&across
+end
 .endc
 .end

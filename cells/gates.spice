@@ -10,6 +10,12 @@ xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
 .ends gate_driver
 
+* slow inverter for the delays of the booster
+.subckt gate_slow a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=1
+.ends gate_slow
+
 * two-input NAND
 .subckt gate_nand a b y vdd vss
 xna y a middle vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=1
@@ -17,6 +23,43 @@ xnb middle b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=1
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
 .ends gate_nand
+
+* clock booster: a capacitor precharged to vdd is stacked on the line once
+* it has risen, which lifts the line to about 1.7 V
+.subckt gate_boost a_b y vdd vss size=2.3 pass=4
+* SEQUENCE
+* The kick rises and falls a chain of slow inverters after the line is
+* released or pulled down, so the line is up before it is boosted and down
+* before the kick lets top fall.
+xearly a_b early_b vdd vss gate_slow
+xearly_out early_b early vdd vss gate_slow
+xlate early late_b vdd vss gate_slow
+xlate_out late_b late vdd vss gate_slow
+* The kick falls slowly, so that the precharge holds top near vdd as it
+* goes and top never swings below ground.
+xkick_p bottom late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+xkick_n bottom late vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1
+
+* BOOST
+xcap top bottom sky130_fd_pr__cap_mim_m3_1 w={size} l={size} m=1
+xpull y a_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1
+* The lift takes the line to vdd before the kick, so the boosted level is
+* vdd plus a capacitive share of vdd, whatever the threshold at the corner.
+* Its gate returns to vdd at the kick, which leaves it off by a threshold
+* less the boost.
+xa a_b a vdd vss gate_inv
+xwindow a late lift_b vdd vss gate_nand
+xlift y lift_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=1
+* The precharge takes its gate from the line, so it is off while the line
+* sits at the boosted level and no charge returns to vdd. It and the pull-down
+* are standard-threshold devices because lvt ones leak the boosted line down
+* by 150 mV over a phase at ff_hot.
+* Both PMOS sit in the vdd well. Top rises at most 0.4 V above vdd, which
+* leaves their drain junctions far from conduction, while a well tied to top
+* would be forward-biased by vdd whenever the line draws top down.
+xprecharge top y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=1
+xpass y a_b top vdd sky130_fd_pr__pfet_01v8_lvt w={pass} l=0.35 m=1
+.ends gate_boost
 
 .subckt gates vdd vss phi1 phi2 sel rst short short_b output output_b load12 load12_b loadn1 loadn1_b
 + feed12 feed12_b feedn1 feedn1_b reset reset_b phi1_b phi2_b
@@ -64,13 +107,14 @@ xfn1_out fn1_b feedn1 vdd vss gate_driver
 xr_b rst reset_b vdd vss gate_driver
 xr reset_b reset vdd vss gate_driver
 
-* NMOS GATES OF THE TRANSMISSION GATES
-* These lines are to be boosted to about 1.8 V, which the gating does not do
-* yet.
+* BOOSTED NMOS GATES
 xshort_b phi1 short_b vdd vss gate_driver
 xoutput_b phi2 output_b vdd vss gate_driver
-xshort short_b short vdd vss gate_driver
-xoutput output_b output vdd vss gate_driver
-xload12 load12_b load12 vdd vss gate_driver
-xloadn1 loadn1_b loadn1 vdd vss gate_driver
+* The short switch alone is a light load, on which the pass device's gate
+* kicks the line past 1.8 V at turn-off, so the line carries a ballast.
+xballast short vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
+xshort short_b short vdd vss gate_boost size=1.5
+xoutput output_b output vdd vss gate_boost size=2
+xload12 load12_b load12 vdd vss gate_boost size=1.7
+xloadn1 loadn1_b loadn1 vdd vss gate_boost size=1.7
 .ends gates

@@ -103,4 +103,29 @@ test bench-post-6 {a temperature that is not a number fails} -body {
     fails {post temperature post_settle cold} "*temperature 'cold' is not a number*"
 } -result failed
 
+# CLOCK BOOSTER
+test bench-booster-1 {the highest line and device are found when they come first} -body {
+    bazis::bench::booster_figures [file join $cases booster_first.txt]
+} -result {{1.7523 short} {1.7523 short_pull_y_ground}}
+
+test bench-booster-2 {the highest line and device are found when they come last} -body {
+    bazis::bench::booster_figures [file join $cases booster_last.txt]
+} -result {{1.7523 loadn1} {1.8012 loadn1_kick_pmos_bottom_rail}}
+
+foreach {name pattern} {
+    booster_no_line "*printed no boost_line_v_loadn1*"
+    booster_no_devices "*printed no boost_device_v_loadn1_*"
+    booster_nan "*boost_line_v_output is 'nan', not a number*"
+    booster_other_line "*boost_line_v_reset names no boosted line*"
+    booster_missing "*no run log*"
+} {
+    test bench-booster-$name "the booster figures fail on $name" -body {
+        fails {bazis::bench::booster_figures [file join $cases $name.txt]} $pattern
+    } -result failed
+}
+
+test bench-booster-post {the booster step prints both figures} -body {
+    post booster booster_last 85
+} -output "boost_gate_v = 1.7523\nboost_device_v = 1.8012\n"
+
 cleanupTests
