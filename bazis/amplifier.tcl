@@ -196,11 +196,41 @@ namespace eval bazis::amplifier {
     variable switch_cache {}
 }
 
+# SWITCH WIDTHS
+# The main devices of the plate and output switches as the bank draws them.
+# The settling model scales these, so it always starts from the bank of the
+# extraction it reads.
+proc bazis::amplifier::bank_widths {path} {
+    set text [bazis::read_text $path "amplifier: no bank schematic at $path"]
+    set widths {}
+    foreach {cell device key} {switch_plate XMP plate_p switch_output XMN output_n switch_output XMP output_p} {
+        if {![regexp "\\.subckt $cell \[^\n\]*\n(.*?)\\.ends" $text -> body]} {
+            error "amplifier: the bank schematic has no subcircuit $cell"
+        }
+        if {![regexp -line "^$device \[^\n\]* w=(\\S+)" $body -> width]
+                || ![string is double -strict $width] || $width <= 0} {
+            error "amplifier: the $cell of the bank schematic has no width for $device"
+        }
+        dict set widths $key $width
+    }
+    return $widths
+}
+
+# Read once a run, because the search calls the model many thousand times.
+proc bazis::amplifier::drawn_widths {} {
+    variable drawn
+    if {![info exists drawn]} {
+        set drawn [bank_widths [file join $::bazis::root cells alc_bank.spice]]
+    }
+    return $drawn
+}
+
 proc bazis::amplifier::switch_deck {corner library} {
     variable plate_levels
     variable output_levels
     variable booster_gate
     variable stage
+    set widths [drawn_widths]
     set lines [list "* bazis switch resistance at [dict get $corner name]" ".lib \"$library\" [dict get $corner process]" \
         ".temp [dict get $corner temp]" "vsupply supply 0 [dict get $stage vdd]" "vboost boost 0 $booster_gate"]
     set prints {}
@@ -208,15 +238,15 @@ proc bazis::amplifier::switch_deck {corner library} {
     foreach level $plate_levels {
         incr index
         lappend lines "vplate_s$index plate_s$index 0 $level" "vplate_d$index plate_d$index 0 [expr {$level - 0.05}]"
-        lappend lines "xplate$index plate_d$index 0 plate_s$index supply sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1"
+        lappend lines "xplate$index plate_d$index 0 plate_s$index supply sky130_fd_pr__pfet_01v8_lvt w=[dict get $widths plate_p] l=0.35 m=1"
         lappend prints "let plate_$index = 0.05 / abs(i(vplate_d$index))" "echo plate $level = \$&plate_$index"
     }
     set index 0
     foreach level $output_levels {
         incr index
         lappend lines "voutput_s$index output_s$index 0 $level" "voutput_d$index output_d$index 0 [expr {$level - 0.05}]"
-        lappend lines "xoutput_n$index output_d$index boost output_s$index 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=1"
-        lappend lines "xoutput_p$index output_d$index 0 output_s$index supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=1"
+        lappend lines "xoutput_n$index output_d$index boost output_s$index 0 sky130_fd_pr__nfet_01v8_lvt w=[dict get $widths output_n] l=0.15 m=1"
+        lappend lines "xoutput_p$index output_d$index 0 output_s$index supply sky130_fd_pr__pfet_01v8_lvt w=[dict get $widths output_p] l=0.35 m=1"
         lappend prints "let output_$index = 0.05 / abs(i(voutput_d$index))" "echo output $level = \$&output_$index"
     }
     lappend lines ".control" "set num_threads=1" "op" {*}$prints "echo bazis done" ".endc" ".end"
@@ -316,8 +346,10 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
     set parts {}
     # Wider switches than the bank's add junction and overlap capacitance,
     # about 0.66 fF per um of pfet and 0.83 fF per um of nfet on each side.
-    set extra_summing [expr {($plate_scale - 1) * 4 * 0.66e-15}]
-    set extra_output [expr {($output_scale - 1) * (4 * 0.83e-15 + 8 * 0.66e-15)}]
+    set widths [drawn_widths]
+    set extra_summing [expr {($plate_scale - 1) * [dict get $widths plate_p] * 0.66e-15}]
+    set extra_output [expr {($output_scale - 1) * ([dict get $widths output_n] * 0.83e-15
+        + [dict get $widths output_p] * 0.66e-15)}]
     foreach bank_side {p n} {
         set load [loads $parasitics $bank_side [dict get $pair cgg] $extra_summing $extra_output \
             [expr {2 * [dict get $sizes cmfb unit_fF] * 1e-15}]]

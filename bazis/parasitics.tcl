@@ -31,6 +31,7 @@ namespace eval bazis::parasitics {
     variable columns {
         node {kind side node wiring_fF device_fF parasitic_fF}
         mim {kind side group value_fF}
+        bridge {kind side attenuation}
     }
 }
 
@@ -104,6 +105,14 @@ proc bazis::parasitics::figures {netlist} {
                 error "parasitics: the netlist has no $group on side $side"
             }
         }
+    }
+
+    # Bridge
+    # The attenuation of the whole network, with C_n1 holding X, keeps the
+    # couplings of X and Y to the DAC2 nets that the closed form leaves out.
+    dict set result bridge {}
+    foreach side $sides {
+        dict set result bridge $side [bazis::bank::attenuation $netlist $side cn1 $corner]
     }
     return $result
 }
@@ -188,6 +197,10 @@ proc bazis::parasitics::format_table {figures} {
             lappend lines [join [list mim $side $group [format %.3f [dict get $figures mim $side $group]]] "\t"]
         }
     }
+    lappend lines [join [dict get $columns bridge] "\t"]
+    foreach side $sides {
+        lappend lines [join [list bridge $side [format %.5f [dict get $figures bridge $side]]] "\t"]
+    }
     return [join $lines "\n"]\n
 }
 
@@ -222,7 +235,7 @@ proc bazis::parasitics::parse {text path} {
 
     set source {}
     set headers {}
-    set result [dict create node {} mim {}]
+    set result [dict create node {} mim {} bridge {}]
     set number 0
     foreach line [split $text "\n"] {
         incr number
@@ -243,7 +256,13 @@ proc bazis::parasitics::parse {text path} {
 
         # Header
         if {[lindex $fields 0] eq "kind"} {
-            set kind [expr {"group" in $fields || "value_fF" in $fields ? "mim" : "node"}]
+            if {"group" in $fields || "value_fF" in $fields} {
+                set kind mim
+            } elseif {"attenuation" in $fields} {
+                set kind bridge
+            } else {
+                set kind node
+            }
             foreach column [dict get $columns $kind] {
                 if {$column ni $fields} {
                     error "parasitics: $path line $number has no column '$column'"
@@ -261,8 +280,8 @@ proc bazis::parasitics::parse {text path} {
 
         # Row
         set kind [lindex $fields 0]
-        if {$kind ni {node mim}} {
-            error "parasitics: $path line $number is garbled: no kind node or mim: $line"
+        if {$kind ni {node mim bridge}} {
+            error "parasitics: $path line $number is garbled: no kind node, mim or bridge: $line"
         }
         if {![dict exists $headers $kind]} {
             error "parasitics: $path line $number comes ahead of the header of the $kind rows"
@@ -279,12 +298,17 @@ proc bazis::parasitics::parse {text path} {
         if {$side ni $sides} {
             error "parasitics: $path line $number is garbled: no side '$side'"
         }
-        foreach name [lrange $names 3 end] {
+        foreach name [lrange $names [expr {$kind eq "bridge" ? 2 : 3}] end] {
             if {![string is double -strict [dict get $record $name]]} {
                 error "parasitics: $path line $number is garbled: $name '[dict get $record $name]' is not a number"
             }
         }
-        if {$kind eq "node"} {
+        if {$kind eq "bridge"} {
+            if {[dict exists $result bridge $side]} {
+                error "parasitics: $path line $number repeats the bridge of side $side"
+            }
+            dict set result bridge $side [dict get $record attenuation]
+        } elseif {$kind eq "node"} {
             set node [dict get $record node]
             if {$node ni $nodes} {
                 error "parasitics: $path line $number is garbled: no node '$node'"
@@ -329,6 +353,9 @@ proc bazis::parasitics::parse {text path} {
                 error "parasitics: $path has no group $group of side $side"
             }
         }
+        if {![dict exists $result bridge $side]} {
+            error "parasitics: $path has no bridge of side $side"
+        }
     }
     dict set result source $source
     return $result
@@ -354,6 +381,7 @@ proc bazis::parasitics::compare {committed fresh} {
             lappend pairs "group $group of side $side" \
                 [dict get $committed mim $side $group] [dict get $fresh mim $side $group]
         }
+        lappend pairs "bridge of side $side" [dict get $committed bridge $side] [dict get $fresh bridge $side]
     }
 
     set moved {}
@@ -366,7 +394,8 @@ proc bazis::parasitics::compare {committed fresh} {
             set change [expr {($new - $old) / $old}]
         }
         if {abs($change) > $tolerance} {
-            lappend moved [format "%s is %.3f fF in the committed file and %.3f fF now (%+.2f %%)" \
+            set shown [expr {[string match bridge* $name] ? "%.5f" : "%.3f fF"}]
+            lappend moved [format "%s is $shown in the committed file and $shown now (%+.2f %%)" \
                 $name $old $new [expr {100.0 * $change}]]
         }
         if {abs($change) >= abs($largest)} {

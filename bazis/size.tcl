@@ -189,22 +189,47 @@ proc bazis::size::search {spec parasitics} {
 
 # BRIDGE
 # C_b in whole units and C_d for a = G/2^5 on the side with the larger X,
-# where C_X is the load capacitor with X and its plate, as extracted.
+# with the least C_b + C_d, which loads the DAC2 and takes the area. The
+# least C_b alone can ask for a C_d of many units near its bound.
+# C_X is the effective one that gives the extracted network's attenuation in
+# the closed form with the drawn C_b, C_d and C_Y, so it carries the direct
+# couplings of X and Y to the DAC2 nets.
+proc bazis::size::effective_x {bridge dac y attenuation} {
+    foreach {name value} [list C_b $bridge C_d $dac attenuation $attenuation] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || $value <= 0.0} {
+            error "size: $name '$value' is not a positive number"
+        }
+    }
+    set x [expr {$bridge * ($dac / $attenuation - $dac - $y) / ($bridge + $dac + $y)}]
+    if {$x <= 0.0} {
+        error "size: an attenuation of $attenuation leaves no positive C_X"
+    }
+    return $x
+}
+
 proc bazis::size::bridge {parasitics} {
     set target [dict get [bazis::budget::gain [dict get $bazis::amplifier::stage gain]] attenuation]
     set unit [expr {[dict get $parasitics mim p c_n1] / 4.0}]
     set x 0.0
     set y 0.0
     foreach side {p n} {
-        set side_x [expr {[dict get $parasitics mim $side c_n1] + [dict get $parasitics node $side x parasitic_fF]
-            + [dict get $parasitics node $side pon1 parasitic_fF]}]
+        set side_y [dict get $parasitics node $side y parasitic_fF]
+        set side_x [effective_x [dict get $parasitics mim $side c_b] [dict get $parasitics mim $side c_d] \
+            $side_y [dict get $parasitics bridge $side]]
         if {$side_x > $x} {
             set x $side_x
-            set y [dict get $parasitics node $side y parasitic_fF]
+            set y $side_y
         }
     }
-    set units [bazis::budget::bridge_units $target $unit $x]
-    set dac [bazis::budget::bridge_dac $target $units $unit $x $y]
+    set units ""
+    set dac ""
+    for {set trial [bazis::budget::bridge_units $target $unit $x]} {$trial <= 8} {incr trial} {
+        set trial_dac [bazis::budget::bridge_dac $target $trial $unit $x $y]
+        if {$units eq "" || $trial * $unit + $trial_dac < $units * $unit + $dac} {
+            set units $trial
+            set dac $trial_dac
+        }
+    }
     return [dict create units $units dac_fF [format %.1f $dac] x_fF [format %.1f $x] y_fF [format %.1f $y]]
 }
 

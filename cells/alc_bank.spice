@@ -20,8 +20,8 @@ XMPD b g b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 .ends switch_short
 
 .subckt switch_plate a b g gb vdd vss
-XMP b gb a vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-XMPD b g b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XMP b gb a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
+XMPD b g b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
 .ends switch_plate
 
 .subckt alc_bank vdd vss vresp vresn sump sumn voutp voutn xp xn dacp dacn vcm
@@ -35,10 +35,10 @@ XC12P ps12p po12p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=4
 XCN1P psn1p pon1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=4
 XC12N ps12n po12n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=4
 XCN1N psn1n pon1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=4
-XCBP yp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
-XCBN yn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
-XCDP yp dacp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=2
-XCDN yn dacn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=2
+XCBP yp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2
+XCBN yn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2
+XCDP yp dacp sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77 m=2
+XCDN yn dacn sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77 m=2
 XCRING vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=34
 
 * OUTPUT-SIDE PLATES

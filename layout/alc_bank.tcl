@@ -5,10 +5,10 @@ source [file join $here switch.tcl]
 source [file join $here channels.tcl]
 
 # SIZES
-# C_u is 50 fF. C_d is two halves of 57.2 fF, the bridge budget's value for
-# C_b = C_u, C_X = 4 C_u + 30 fF and C_Y = 8 fF.
+# C_u is 50 fF. C_b is two units, and C_d two halves of 48.4 fF for the
+# 96.7 fF that bazis size asks with the effective C_X of the extracted bank.
 set unit_side 4.85
-set bridge_side 5.2
+set bridge_side 4.77
 set pitch_x 9.2
 set pitch_y 7.0
 
@@ -16,7 +16,7 @@ set switch_sizes {
     output {tg 4 0.15 8 0.35}
     hold {tg 4 0.15 8 0.35}
     short {tg 2 0.15 4 0.35}
-    plate {p 0 0 4 0.35}
+    plate {p 0 0 6 0.35}
 }
 
 source [file join $here bank_map.tcl]
@@ -26,8 +26,11 @@ source [file join $here bank_map.tcl]
 # bus beside it couples the step past C_b.
 set bottom_buses {vss vresp vresn dacp dacn vss xp vss xn vss po12p pon1p vss po12n pon1n vss voutp voutn}
 set top_buses {vss sump sumn vss ps12p psn1p vss ps12n psn1n vcm}
-set bottom_controls {phi2 phi2_b load12 load12_b loadn1 loadn1_b phi1 phi1_b}
-set top_controls {feed12 feed12_b feedn1 feedn1_b load12 load12_b loadn1 loadn1_b reset reset_b}
+# A boosted line floats at its boosted level, so each one runs between its
+# own complement and a vss shield, where no other edge can kick it.
+set bottom_controls {phi2_b phi2 vss load12 load12_b loadn1_b loadn1 vss phi1 phi1_b}
+set top_controls {feed12 feed12_b feedn1 feedn1_b reset reset_b load12_b load12 vss loadn1 loadn1_b}
+set control_ports {phi2 phi2_b load12 load12_b loadn1 loadn1_b phi1 phi1_b feed12 feed12_b feedn1 feedn1_b reset reset_b}
 set joined_controls {load12 load12_b loadn1 loadn1_b}
 set port_nets {vresp vresn dacp dacn xp xn voutp voutn sump sumn vcm}
 set bus_pitch 0.9
@@ -339,14 +342,23 @@ foreach side {bottom top} {
 }
 
 # CONTROL BUSES
-set port_index [expr {[llength $port_nets] + 1}]
+set control_base [expr {[llength $port_nets] + 1}]
 foreach side {bottom top} sign {-1 1} {
     set controls [set ${side}_controls]
     set pins [set ${side}_pins]
     set start [set ${side}_control_y]
+    set row_right [tcl::mathfunc::max {*}[lmap pin $pins {lindex $pin 1}]]
     set index 0
     foreach net $controls {
         set y [expr {$start + $sign * $index * $bus_pitch}]
+        set control_edge($side) $y
+        if {$net eq "vss"} {
+            rect metal2 [expr {$vss_x - 0.4}] [expr {$y - $bus_width / 2.0}] [expr {$row_right + 0.3}] [expr {$y + $bus_width / 2.0}]
+            via2 $vss_x $y
+            via3 $vss_x $y
+            incr index
+            continue
+        }
         set xs {}
         foreach pin $pins {
             lassign $pin pin_net x pin_y name
@@ -364,12 +376,12 @@ foreach side {bottom top} sign {-1 1} {
         }
         set control_y($side,$net) $y
         if {$side eq "bottom" || $net ni $joined_controls} {
-            label_port $net metal2 [expr {$left + 0.3}] $y $port_index
-            incr port_index
+            label_port $net metal2 [expr {$left + 0.3}] $y [expr {$control_base + [lsearch $control_ports $net]}]
         }
         incr index
     }
 }
+set port_index [expr {$control_base + [llength $control_ports]}]
 
 # Selects of both rows
 foreach net $joined_controls {
@@ -384,7 +396,8 @@ set bottom_vss [expr {$bottom_row_y + [frame vss]}]
 set bottom_vdd [expr {$bottom_row_y + [frame vdd]}]
 set top_vss [expr {$top_row_y - [frame vss]}]
 set top_vdd [expr {$top_row_y - [frame vdd]}]
-rect metal4 [expr {$vss_x - 0.4}] $bottom_vss [expr {$vss_x + 0.4}] $top_vss
+rect metal4 [expr {$vss_x - 0.4}] [expr {min($bottom_vss, $control_edge(bottom) - 0.4)}] [expr {$vss_x + 0.4}] \
+    [expr {max($top_vss, $control_edge(top) + 0.4)}]
 rect metal4 [expr {$array_right - 0.8}] $bottom_bus_y [expr {$array_right}] $top_bus_y
 rect metal4 [expr {$vdd_x - 0.4}] $bottom_vdd [expr {$vdd_x + 0.4}] $top_vdd
 

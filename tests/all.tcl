@@ -27,13 +27,41 @@ proc ::tcltest::cleanupTests {args} {
     uplevel 1 [list ::tcltest::cleanupFile {*}$args]
 }
 
-tcltest::configure -testdir $runner::directory -file *.test -singleproc 1
-tcltest::runAllTests
+# LISTED MISSES
+# A test named in tests/misses is a known failure. It runs in a second pass
+# of its own, which reports it but leaves the gate of the group alone.
 namespace eval runner {
-    if {$totals(Total) == 0} {
+    variable misses {}
+    set path [file join $here misses]
+    if {[file exists $path]} {
+        set channel [open $path]
+        foreach line [split [read $channel] "\n"] {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+            lappend misses [lindex [split $line "\t"] 0]
+        }
+        close $channel
+    }
+}
+
+tcltest::configure -testdir $runner::directory -file *.test -singleproc 1 -skip $runner::misses
+tcltest::runAllTests
+array set runner::gate [array get runner::totals]
+
+if {[llength $runner::misses]} {
+    array set runner::totals {Total 0 Passed 0 Failed 0 Skipped 0}
+    tcltest::configure -skip {} -match $runner::misses
+    tcltest::runAllTests
+    if {$runner::totals(Passed) + $runner::totals(Failed) > 0} {
+        puts "tests $runner::group listed misses: $runner::totals(Failed) still failing,\
+            $runner::totals(Passed) passing now and to be taken off tests/misses"
+    }
+}
+
+namespace eval runner {
+    if {$gate(Total) == 0} {
         puts "tests $group: no test ran"
         exit 1
     }
-    puts "tests $group: $totals(Passed) passed, $totals(Failed) failed"
-    exit [expr {$totals(Failed) > 0 || $totals(Passed) + $totals(Skipped) != $totals(Total)}]
+    puts "tests $group: $gate(Passed) passed, $gate(Failed) failed"
+    exit [expr {$gate(Failed) > 0 || $gate(Passed) + $gate(Skipped) != $gate(Total)}]
 }

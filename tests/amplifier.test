@@ -277,4 +277,21 @@ foreach {name script pattern} {
     } -result failed
 }
 
+# BANK SWITCH WIDTHS
+test amplifier-widths-1 {the plate and output switch widths of a bank schematic} -body {
+    bazis::amplifier::bank_widths [file join $root tests cases amplifier bank_widths.spice]
+} -result {plate_p 6 output_n 4 output_p 8}
+
+test amplifier-widths-2 {a bank without the plate switch fails} -body {
+    bazis::amplifier::bank_widths [file join $root tests cases amplifier bank_no_plate.spice]
+} -returnCodes error -match glob -result {*has no subcircuit switch_plate}
+
+test amplifier-widths-3 {a width that is no number fails} -body {
+    bazis::amplifier::bank_widths [file join $root tests cases amplifier bank_garbled_width.spice]
+} -returnCodes error -match glob -result {*switch_plate of the bank schematic has no width for XMP}
+
+test amplifier-widths-4 {a missing bank schematic fails} -body {
+    bazis::amplifier::bank_widths [file join $root tests cases amplifier absent.spice]
+} -returnCodes error -match glob -result {*no bank schematic at*}
+
 cleanupTests

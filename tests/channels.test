@@ -29,14 +29,14 @@ test channels-map-1 {map of the bank reads whole} -body {
 
 test channels-map-2 {unit counts and centroids of the bank} -body {
     lmap group {cinp cinn c12p c12n cn1p cn1n cdp cdn cbp cbn} {centroid $group}
-} -result {{16 2.5 4.0} {16 2.5 4.0} {4 2.5 4.0} {4 2.5 4.0} {4 2.5 4.0} {4 2.5 4.0} {2 2.5 4.0} {2 2.5 4.0} {1 2.0 4.0} {1 3.0 4.0}}
+} -result {{16 3.5 3.0} {16 3.5 3.0} {4 3.5 3.0} {4 3.5 3.0} {4 3.5 3.0} {4 3.5 3.0} {2 3.5 3.0} {2 3.5 3.0} {2 3.5 3.0} {2 3.5 3.0}}
 
 # Column c mirrors column 8 - c with C_12 and C_n1 exchanged and the strap
 # sides swapped, so both see the same wiring.
 test channels-map-3 {map mirrors with C_12 and C_n1 exchanged} -body {
     set faults {}
     for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < 4} {incr column} {
+        for {set column 0} {$column < $columns / 2} {incr column} {
             lassign [map_entry $array_map $groups $row $column] group side
             lassign [map_entry $array_map $groups $row [expr {$columns - 1 - $column}]] mirror mirror_side
             set expected [string map {c12 cn1 cn1 c12} $group]
@@ -70,11 +70,11 @@ test channels-map-7 {side other than L or R fails} -body {
 
 test channels-map-8 {row missing from the map fails} -body {
     check_map [lrange $array_map 0 end-1] $groups $rows $columns
-} -returnCodes error -match glob -result {*5 rows where 6 are drawn*}
+} -returnCodes error -match glob -result {*7 rows where 8 are drawn*}
 
 test channels-map-9 {short row fails} -body {
     check_map [lreplace $array_map 2 2 [lrange [lindex $array_map 2] 0 end-1]] $groups $rows $columns
-} -returnCodes error -match glob -result {*row 2 holds 8 entries*}
+} -returnCodes error -match glob -result {*row 2 holds 6 entries where 7 are drawn*}
 
 # NESTING
 test channels-nest-1 {net above takes the inner track} -body {

@@ -142,6 +142,20 @@ test parasitics-file-7 {missing group fails} -body {
     bazis::parasitics::read [file join $cases no_group.tsv]
 } -returnCodes error -match glob -result {*has no group c_d of side n}
 
+test parasitics-file-7b {missing bridge fails} -body {
+    bazis::parasitics::read [file join $cases no_bridge.tsv]
+} -returnCodes error -match glob -result {*has no bridge of side n}
+
+test parasitics-file-7c {bridge that is no number fails} -body {
+    set text [string map [list "0.34802" "n/a"] [tcltest::viewFile [file join $cases bank.tsv]]\n]
+    bazis::parasitics::parse $text edited
+} -returnCodes error -match glob -result {*is garbled: attenuation 'n/a' is not a number}
+
+test parasitics-figures-bridge {the network attenuation of both sides from the run} -body {
+    set bridge [dict get [figures [file join $cases run netlists alc_bank.spice]] bridge]
+    list [format %.5f [dict get $bridge p]] [format %.5f [dict get $bridge n]]
+} -result {0.20201 0.34802}
+
 test parasitics-file-8 {parasitic that is not the sum of its parts fails} -body {
     set text [string map [list "40.279\n" "41.279\n"] [tcltest::viewFile [file join $cases bank.tsv]]\n]
     bazis::parasitics::parse $text edited

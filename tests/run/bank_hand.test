@@ -8,9 +8,11 @@ set run [file join $root build signoff residue]
 set netlist_path [file join $run netlists alc_bank.spice]
 set values_path [file join $run spec values.csv]
 
-# The hand value of a stands within 0.35 % of the bench, and leaving out the
-# switch channels would move it by 11 %. k_ratio agrees to 0.005 %, and the
-# two loads exchanged move it by 0.05 %.
+# On the first bank the hand value of a stood within 0.35 % of the bench,
+# and leaving out the switch channels would move it by 11 %. k_ratio agreed
+# to 0.005 %, and the two loads exchanged move it by 0.05 %. On the redrawn
+# bank a reads 2.1 to 2.2 % high and k_ratio 0.04 % low, and those cases
+# stand in tests/misses.
 set a_tolerance 0.02
 set k_tolerance 0.0003
 

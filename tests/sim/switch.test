@@ -57,12 +57,14 @@ test switch-table-2 {the plate switch from the tables against an .op run with th
 } -result agreed
 
 # The settling model's own switch run, read between its levels at 0.854 V,
-# against a separate .op run of the bank's plate switch at that level. The
+# against a separate .op run of the bank's plate switch, at the width the
+# bank draws, at that level. The
 # resistance falls along a convex curve between the 0.1 V steps of the run,
 # so the straight line between them reads about 3 % high, and the test allows 5 %.
 test switch-table-3 {the plate switch of the settling model against an .op run at vcm, within 5 %} -body {
     set switches [bazis::amplifier::switch_table [bazis::spec::corner [bazis::spec::read [file join $root signoff residue.limits.toml]] tt]]
-    compare "plate, settling model" [bazis::amplifier::plate_resistance $switches 0.854] [resistance model_vdd 4 0.854 0.05 vdd] 0.05
+    set width [dict get [bazis::amplifier::drawn_widths] plate_p]
+    compare "plate, settling model" [bazis::amplifier::plate_resistance $switches 0.854] [resistance model_vdd $width 0.854 0.05 vdd] 0.05
 } -result agreed
 
 cleanupTests

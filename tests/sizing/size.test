@@ -23,9 +23,9 @@ proc fails {script pattern} {
 proc one_candidate {script} {
     set saved [list $bazis::size::tails $bazis::size::pair_gm_id $bazis::size::plate_scales $bazis::size::output_scales \
         $bazis::size::cmfb_units]
-    set bazis::size::tails {24 24}
+    set bazis::size::tails {25 25}
     set bazis::size::pair_gm_id 18
-    set bazis::size::plate_scales 1.5
+    set bazis::size::plate_scales 1
     set bazis::size::output_scales 1
     set bazis::size::cmfb_units 25
     set status [catch {uplevel 1 $script} result]
@@ -40,14 +40,14 @@ test size-1 {the candidate of the committed sizes meets every row} -body {
     }
     set sizes [bazis::netlist::read_sizes [file join $scratch sizes.tcl]]
     list [dict get $sizes tail m] [dict get $sizes pair m] [dict get $sizes psrc m]
-} -result {24 9 56} -output "*| ff_hot |*"  -match glob
+} -result {25 9 58} -output "*| ff_hot |*"  -match glob
 
 test size-2 {an unreachable current limit fails with the reason} -body {
     one_candidate {
         fails {bazis::main [list size --spec [file join $cases size unreachable.toml] --out [file join $scratch unreachable.tcl]]} \
             "*no candidate meets every row*"
     }
-} -result failed -output "*- current at tt, 338 uA against 300 uA*" -match glob
+} -result failed -output "*- current at tt, 348 uA against 300 uA*" -match glob
 
 
 test sizing-committed {bazis size gives the committed sizes} -body {
