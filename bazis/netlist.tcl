@@ -42,6 +42,12 @@ proc bazis::netlist::values {sizes} {
     set pair_width [expr {3.0 * [dict get $sizes pair m]}]
     dict set values replica.w [format %.2f [expr {$pair_width * 2.0 / [dict get $sizes tail m]}]]
 
+    # The CMFB reference carries one tail finger's current in four fingers
+    # of its PMOS source and cascode, at the density of the main ones.
+    foreach {name role} {cmref.w psrc cmcasc.w pcasc} {
+        dict set values $name [format %.2f [expr {5.0 * [dict get $sizes $role m] * 2.0 / [dict get $sizes tail m] / 4.0}]]
+    }
+
     # A square MIM of the kit holds 2 fF/um2 over (w + 0.15)^2.
     if {![dict exists $sizes cmfb unit_fF] || ![string is double -strict [dict get $sizes cmfb unit_fF]]
             || [dict get $sizes cmfb unit_fF] <= 0} {

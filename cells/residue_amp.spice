@@ -48,22 +48,22 @@ xpc_diode vbpc vbpc pc_head vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=1
 xpc_r vdd pc_head vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 * REPLICA AND REFERENCES
 xrep_source vcm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4
-xrep vcm vcm rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 m=1
+xrep vcm vcm rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=2.16 l=0.15 m=1
 xrep_r rep_tail vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.65
 xrn_source vrn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4
 xrn_r vrn vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.3
 xrp_sink vrp iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=1
 xrp_r vdd vrp vss sky130_fd_pr__res_xhigh_po_0p35 l=2.1
 * MAIN BRANCH
-xtail tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=24
+xtail tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=25
 xp1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
 xn1 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
 xp2 outn g2p d1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=9
 xn2 outp g2n d1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=9
-xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12
-xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12
-xp4 pp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=56
-xn4 pn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=56
+xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=13
+xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=13
+xp4 pp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=58
+xn4 pn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=58
 * BOOSTERS
 xbnp vdd vss d1p vrn g2p pbias iref vbpc vbnc booster_n
 xbnn vdd vss d1n vrn g2n pbias iref vbpc vbnc booster_n
@@ -82,13 +82,18 @@ xclamp_pp vss vbpc g3p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
 xclamp_pn vss vbpc g3n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
 
 * COMMON-MODE FEEDBACK
-* The reference diode is narrower than the PMOS sources' density would say,
-* because they run at 0.165 V across and need more gate drive for their
-* current. Its width comes from the gm/ID tables for that VSG, and the match
-* holds within 10 mV at tt, ss_hot and ff_cold but leaves the output common
-* mode 16 to 35 mV low at ss_cold and ff_hot.
-xcm_sink cmbias iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5 m=1
-xcm_diode cmbias cmbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.5 m=1
+* The reference is one finger of the half branch: a tail finger, an input
+* device at vcm, and a PMOS source and cascode at the density of the main
+* ones. The cascode halves take their gates from the boosters of both sides,
+* so the source sees the VSD of the main branch, and its gate is the level
+* that the PMOS sources need for the current that the tail really carries.
+* A plain diode can't give that, because the tail and the sources run near
+* triode.
+xcm_tail cm_tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=1
+xcm_pair cmbias vcm cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=2.16 l=0.15 m=1
+xcm_cascode_p cmbias g3p cm_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1.30 l=0.5 m=2
+xcm_cascode_n cmbias g3n cm_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1.30 l=0.5 m=2
+xcm_source cm_drain cmbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.80 l=0.5 m=4
 xhold_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
 xhold_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
 xshare_p share_top_p share_bottom_p sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1

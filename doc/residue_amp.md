@@ -21,23 +21,25 @@ All devices are lvt. Widths are per finger, and m counts the fingers. `bazis siz
 
 | role | device | w/l (um) | m | gm/ID at tt | current |
 |---|---|---|---|---|---|
-| tail | nfet | 3/0.5 | 24 | | 24 x iref = 240 uA |
-| input pair | nfet | 3/0.15 | 9 each | 18 | 120 uA each |
+| tail | nfet | 3/0.5 | 25 | | 25 x iref = 250 uA |
+| input pair | nfet | 3/0.15 | 9 each | 18 | 125 uA each |
 | NMOS cascode | nfet | 4/0.5 | 9 each | 15 | |
-| PMOS cascode | pfet | 5/0.5 | 12 each | 9 | |
-| PMOS source | pfet | 5/0.5 | 56 each | 13 | |
-| replica | nfet | 2.25/0.15 | 1 | 18 | iref |
+| PMOS cascode | pfet | 5/0.5 | 13 each | 9 | |
+| PMOS source | pfet | 5/0.5 | 58 each | 13 | |
+| replica | nfet | 2.16/0.15 | 1 | 18 | iref |
 | booster input pair | pfet or nfet | 8/1 | 1 | | about 2.5 uA each side |
 | booster folding sources and sinks | | 4/1 pfet, 0.75/0.5 nfet | 2 | | about 5 uA |
 | bias diode | nfet | 3/0.5 | 1 | | iref |
 | booster clamps | nfet and pfet | 0.42/1 | 1 each | | off in normal operation |
 | CMFB capacitors | MIM | 3.39 x 3.39 | 4 | | 25 fF each |
+| CMFB reference: tail finger, input device | nfet | 3/0.5, 2.16/0.15 | 1 each | | iref at the tail's VDS |
+| CMFB reference: PMOS source, cascode halves | pfet | 5.8/0.5, 1.3/0.5 | 4, 2 + 2 | | the same |
 
 The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.10 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.33 V of ss_cold to the 0.85 V of ff_hot. These levels are read from the openloop decks of the sign-off run at ±0.6 V. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
 
 The replica is a copy of one input device at the pair's current density, with a resistor under its source that stands for the tail level of 0.18 V. Its gate and drain are vcm. Two further resistors make the references of the boosters, 0.33 V for the input drains and vdd less 0.165 V for the PMOS drains. The cascode biases of the boosters each hang a diode on a resistor, so that the mirror devices keep about 0.15 to 0.2 V across them.
 
-The CMFB has a holding capacitor from each output to cmfb and a sharing capacitor on each side, charged between vocm and the bias of the PMOS sources in φ1 and laid across the holding capacitor in φ2. `bazis size` takes the least of 25, 50, 75 and 100 fF that keeps the common-mode loop at 40 dB or more at every corner, and counts both capacitors in the output load.
+The CMFB has a holding capacitor from each output to cmfb and a sharing capacitor on each side, charged between vocm and the reference of the PMOS sources in φ1 and laid across the holding capacitor in φ2. In steady state cmfb less the reference equals the output common mode less vocm, so the reference must be exactly the gate that the PMOS sources need. It is one finger of the half branch: a tail finger, an input device with its gate at vcm, and a PMOS source and cascode at the density of the main ones, the cascode in two halves with their gates on the two PMOS boosters' outputs, and the source's gate on the cascode's drain. The source then sees the VSD of the main branch and carries the current that a tail finger really carries at its VDS, at every corner. A PMOS diode sized from the tables missed by 16 to 35 mV at ss_cold and ff_hot, because the tail and the sources run near triode. `bazis size` takes the least of 25, 50, 75 and 100 fF that keeps the common-mode loop at 40 dB or more at every corner, and counts both capacitors in the output load.
 
 Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate above vbnc less a threshold, and a follower to vss keeps the PMOS cascode gate below vbpc plus a threshold. In the operating points of the sign-off run all four have 0.07 V or more of reverse gate drive. In the design before the last sizing they cost 0.15 dB of gain at ff_hot and nothing elsewhere.
 
@@ -55,15 +57,17 @@ Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate
 
 The switch resistances come from one ngspice run for each corner, with each device's body where the bank puts it. The plate switch is measured at vcm levels of 0.7 to 1.1 V with its gate at 0 V, and the output transmission gate at 0.52, 0.7, 0.82 and 1.12 V with its NMOS gate at the 1.8 V of the clock booster, of which the worst counts. The tables can't serve here, because they stop at 1.4 V of gate and at a VSB of 0.15 V for the pfet.
 
-It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner, with every cascode gate within the reach of its booster. It then tries lengths of 0.25 to 0.5 um for the NMOS cascodes and 0.35 to 0.75 um for the PMOS devices, and keeps the smallest gate area that leaves 3 dB over the gain row at every corner, because the gain model reads a few dB off. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 77 s on one core.
+It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner, with every cascode gate within the reach of its booster. It then tries lengths of 0.25 to 0.5 um for the NMOS cascodes and 0.35 to 0.75 um for the PMOS devices, and keeps the smallest gate area that leaves 3 dB over the gain row at every corner, because the gain model reads a few dB off. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 104 s on one core.
 
-The result asks for the plate switches at 1.5 times the widths of the present bank and keeps its output switches, once their NMOS gates are boosted, and for a bridge of two units of C_b with C_d of 115.6 fF, from C_X = 350.4 fF and C_Y = 11.9 fF. These belong to the redrawn bank.
+The switch widths are read from the bank's schematic, so a scale of 1 means the bank as drawn. On the first bank the model asked for the plate switches at 1.5 times their width, and the redrawn bank has them at 6/0.35 um, where the model now keeps a scale of 1 for both switches.
+
+The bridge takes C_X as the effective value that gives the extracted network's attenuation (`bazis parasitics` writes it for each side) in the closed form with the drawn C_b, C_d and C_Y, so it carries the couplings of X and Y to the DAC2 nets. It keeps the number of units of C_b with the least C_b + C_d, because the least C_b alone asked for 602 fF of C_d near its bound. On the redrawn bank it asks for two units of C_b and 96.3 fF of C_d, from C_X = 310.8 fF and C_Y = 15.6 fF, and the bank draws C_d as two halves of 48.4 fF.
 
 ## Switch resistance and area
 
-tests/sim/switch.test holds the gm/ID tables against an .op run of the plate switch at tt. With the body at the source, as in the tables, the .op run gives 2,444 Ω against the tables' 2,484 Ω, 1.6 % apart. With the body at vdd, as drawn, it gives 2,937 Ω, 15 % above the tables, which is why the settling model measures the switches with ngspice instead. The same test holds that switch run, read at 0.854 V between its levels, against a separate .op run of the bank's plate switch at tt. It gives 4,348 Ω against 4,221 Ω, 3.0 % apart, which is the error of the straight line between the 0.1 V steps of the run.
+tests/sim/switch.test holds the gm/ID tables against an .op run of the plate switch at tt. With the body at the source, as in the tables, the .op run gives 2,444 Ω against the tables' 2,484 Ω, 1.6 % apart. With the body at vdd, as drawn, it gives 2,937 Ω, 15 % above the tables, which is why the settling model measures the switches with ngspice instead. The same test holds that switch run, read at 0.854 V between its levels, against a separate .op run of the bank's plate switch at tt, at the drawn width of 6 um. It gives 2,820 Ω against 2,734 Ω, 3.2 % apart, which is the error of the straight line between the 0.1 V steps of the run.
 
-`bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,460 um2 and 19,995 um2 for the stage against the 30,000 um2 of the area row, without the phase gating and the clock booster.
+`bazis predict` also adds an estimate of the amplifier to the extracted area of the bank: each finger with 0.5 um of diffusion and 0.3 um of poly end around it, each MIM with 1 um around it, the sum tripled for wiring, wells and spacing. That gives about 5,705 um2 and 22,192 um2 for the stage with the redrawn bank of 16,487 um2 against the 30,000 um2 of the area row, without the phase gating and the clock booster.
 
 ## Open-loop bench
 
@@ -71,21 +75,21 @@ benches/openloop.sp holds φ2, closes a DC servo on the differential output and 
 
 ## Predictions and the schematic
 
-`bazis predict` evaluates the same model for the committed sizes. The simulated figures are those of `signoff run signoff/residue.toml` on the schematic at the commit that added the sizing step (benches/openloop.sp, lowest of 0 and ±0.6 V).
+`bazis predict` evaluates the same model for the committed sizes. The simulated figures are those of `signoff run signoff/residue.toml` on the schematic at the commit that added the clock booster and the CMFB reference branch (benches/openloop.sp, lowest of 0 and ±0.6 V).
 
 | corner | predicted gain (dB) | simulated gain (dB) | predicted settling (%) | predicted noise (uV) | predicted current (uA) | simulated supply (uA) | predicted CM loop (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 75.8 | 82.6 | 0.010 | 96.2 | 338 | 308.1 | 62.8 |
-| ss_hot | 72.0 | 71.3 | 0.034 | 109.9 | 338 | 312.8 | 59.6 |
-| ss_cold | 83.1 | 85.7 | 0.052 | 82.7 | 338 | 296.0 | 70.0 |
-| ff_cold | 80.0 | 84.3 | 0.002 | 79.8 | 338 | 297.4 | 66.7 |
-| ff_hot | 69.4 | 77.1 | 0.074 | 106.5 | 338 | 313.4 | 56.5 |
+| tt | 75.6 | 82.4 | 0.008 | 95.2 | 348 | 323.5 | 62.4 |
+| ss_hot | 71.7 | 70.5 | 0.028 | 108.8 | 348 | 328.7 | 59.3 |
+| ss_cold | 83.0 | 85.5 | 0.044 | 81.8 | 348 | 311.7 | 69.7 |
+| ff_cold | 79.9 | 84.2 | 0.001 | 78.9 | 348 | 312.3 | 66.4 |
+| ff_hot | 69.1 | 76.8 | 0.085 | 105.4 | 348 | 328.3 | 56.2 |
 
-- The gain row holds on the schematic at all five corners, with 5.3 dB to spare at ss_hot.
-- The predicted current leaves 62 uA to the 400 uA of the current row, and the predicted noise 10.1 uV to the 120 uV of the noise row at ss_hot.
-- The gain model is 2.6 to 7.7 dB low at four corners and 0.7 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
-- The predicted current is 8 to 14 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, without the phase gating and the clock booster of the stage.
-- Settling and noise are predictions only. Their benches come with residue_stage.
+- The gain row holds on the schematic at all five corners, with 4.5 dB to spare at ss_hot.
+- The predicted current leaves 52 uA to the 400 uA of the current row, and the predicted noise 11.2 uV to the 120 uV of the noise row at ss_hot.
+- The gain model is 2.5 to 7.7 dB low at four corners and 1.2 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
+- The predicted current is 6 to 12 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, the CMFB reference branch included, without the phase gating and the clock booster of the stage.
+- Settling and noise are measured on the stage schematic, in doc/residue_stage.md.
 
 A booster sense device at a quarter of its width needs 102 to 143 mV more gate drive over the corners, which would push the input drains that far down and leave the pair with less than 0.1 V, below the tables. The model then has no gain figure, and the fault should cost far more than the 0.6 to 2.3 dB that a lower booster gain alone gives.
 
