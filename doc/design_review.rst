@@ -215,9 +215,12 @@ Findings
        1.8 V.
      - The settling model of ``bazis size`` measures the output gate with its
        NMOS gate at 1.8 V: 249 Ω to 1.15 kΩ over 0.52 to 1.12 V at ss_cold.
+       The gates leaf boosts the short, output and hold lines to 1.68 to
+       1.77 V, and the rows boost_gate and boost_device hold every booster
+       device and line at or below 1.8 V at five corners on the schematic.
        The settle bench's second case ends with one side near 0.69 V and
-       leaves 3.6 % on X at ss_cold on the stage schematic, which has no
-       clock booster yet. Not built yet: the clock booster in the gates leaf.
+       leaves 0.03 % on X at ss_cold on the stage schematic, where it left
+       3.6 % before the booster.
 
    * - R14. The gain at the ends of the swing needs boosters of about 40 dB
      - With about 0.15 V across each stacked device at the ends of the ±0.3 V
@@ -271,9 +274,10 @@ Findings
      - The pair stays at or below gm/ID of about 18 at ss_hot, and C_S,par is
        read from the extracted bank plus the pair's gate.
      - ``bazis size`` keeps the pair at gm/ID of 18 or less and adds the pair's
-       gate to C_S,par from the extracted bank. It reaches 338 uA predicted.
-       The current row is met on the stage schematic at three corners only,
-       and stands in signoff/pending.
+       gate to C_S,par from the extracted bank. It reaches 348 uA predicted.
+       The current row is met on the stage schematic at five corners, 335 to
+       373 uA, once the CMFB reference follows the branch current, and stands
+       in signoff/pending until the stage is laid out.
 
    * - R18. The area budget ignored the built bank
      - The first budget put the whole block near 12,000 um2, while the bank
@@ -282,7 +286,7 @@ Findings
      - The area budget starts from the extracted bank, and ``bazis budget``
        fails above the 30,000 um2 of the area row.
      - ``bazis predict`` adds an estimate of the amplifier to the extracted
-       bank and gives 19,995 um2. Not built yet: the phase gating and the
+       bank and gives 22,192 um2 with the redrawn bank. Not built yet: the phase gating and the
        clock booster in that estimate, and the area row on residue_stage.
 
    * - R19. Settling at the hot corners does not close at about 345 uA
@@ -294,9 +298,10 @@ Findings
        from the extracted bank and reports the current that settling needs at
        the hot corners, and nothing is eased where it exceeds 400 uA.
      - ``bazis size`` takes the load from the extracted bank and predicts
-       0.034 % at ss_hot and 0.074 % at ff_hot at 338 uA. The stage
-       schematic settles to 1.99 % at ss_hot, and its runs at ff_hot fail the
-       common-mode check. Both rows stand in signoff/pending.
+       0.029 % at ss_hot and 0.085 % at ff_hot at 348 uA. The stage
+       schematic, with the redrawn bank and the clock booster, settles to
+       2.24 % at ss_hot and 1.99 % at ff_hot. Both rows stand in
+       signoff/pending.
 
    * - R20. The S-side plate switches sit in the feedback loop at 3 to 12 kΩ
      - The PMOS plate switch of alc_bank (4/0.35 um) puts a pole at 180 to
@@ -306,11 +311,12 @@ Findings
      - Every switch in the feedback path is sized inside the settling model of
        ``bazis size``, with its resistance and capacitance at every corner.
      - The settling model of ``bazis size`` has the plate and output switches
-       as a second pole, measured by ngspice at every corner, and asks for the
-       plate switch at 1.5 times the bank's width. tests/amplifier.test places that pole just past the crossover
-       and must see 0.1 % missed. The settle bench on the stage schematic,
-       with the bank's switches as drawn, misses 0.1 % and stands in
-       signoff/pending.
+       as a second pole, measured by ngspice at every corner on the widths
+       that the bank's schematic draws. It asked for the plate switch at 1.5
+       times the first bank's width, and the redrawn bank has it (PMOS 6/0.35
+       um). tests/amplifier.test places that pole just past the crossover
+       and must see 0.1 % missed. The settle bench on the stage schematic
+       misses 0.1 % and stands in signoff/pending.
 
    * - R21. The 50 mV headroom rule cannot hold at the hot corners
      - At ff_hot the PMOS cascode sits 36 mV into triode at the ends of the
@@ -352,9 +358,10 @@ Findings
        phi1, so the first-stage DAC can convert with S floating.
      - The bank rows s_step_p, s_step_n, s_droop_p and s_droop_n at five
        corners: with the reset released in φ1, S must follow a step of vres
-       and hold it to the end of the conversion. Not built yet: the s_swing
-       bench on residue_stage, which checks the S switches and the amplifier
-       input over the conversion swing.
+       and hold it to the end of the conversion. The s_swing bench on
+       residue_stage releases rst in φ1 and swings S by up to 0.35 V each
+       side: S follows by 0.90 to 0.94, and the next residue moves by 0.1 to
+       2.5 mV at the input, which stands in signoff/pending.
 
    * - S3. The order of the hand-over was open
      - The order in which the held capacitor is isolated, sel changes and DAC2

@@ -12,10 +12,10 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of "BAZIS residue stage architecture" (doc/budget.md) |
 | residue_amp | schematic of the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md); no layout yet |
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step in benches/post.tcl |
-| gates | schematic of the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with its order bench benches/gating.sp (doc/gates.md); no clock booster and no layout yet |
+| gates | schematic of the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp (doc/gates.md); no layout yet |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
 | `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, and the headroom of the sign-off run's operating points (doc/residue_amp.md) |
-| residue_stage | schematic of the bank, the amplifier and the gating, with the current, settle and noise benches benches/current.sp, benches/settle.sp and benches/noise.sp (doc/residue_stage.md); no clock booster and no layout yet |
+| residue_stage | schematic of the bank, the amplifier and the gating, with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md); no layout yet |
 | comparator and the other `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
