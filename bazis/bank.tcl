@@ -226,31 +226,9 @@ proc bazis::bank::compare {name measured hand tolerance} {
 # Reads the value of one row at one corner from the spec/values.csv that a
 # sign-off run leaves.
 proc bazis::bank::run_value {path row corner} {
-    package require csv
-    if {![file readable $path]} { error "bank: no sign-off values at $path" }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set header [csv::split [lindex $lines 0]]
-    foreach key {row where value} {
-        if {$key ni $header} { error "bank: $path has no column '$key'" }
+    set values [bazis::compare::read_values $path]
+    if {![dict exists $values $row $corner]} {
+        error "bank: $path holds no value of $row at $corner"
     }
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [csv::split $line]
-        if {[llength $fields] != [llength $header]} {
-            error "bank: $path holds a line that does not parse: $line"
-        }
-        set record [dict create]
-        foreach key $header value $fields {
-            dict set record $key $value
-        }
-        if {[dict get $record row] eq $row && [dict get $record where] eq $corner} {
-            lappend found [dict get $record value]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "bank: $path holds [llength $found] values of $row at $corner"
-    }
-    return [lindex $found 0]
+    return [dict get $values $row $corner value]
 }

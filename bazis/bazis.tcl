@@ -2,7 +2,7 @@ namespace eval bazis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec ngspice gmid budget bank parasitics openloop bench amplifier size netlist headroom predict} {
+foreach part {spec ngspice gmid budget bank parasitics openloop bench amplifier size netlist headroom predict compare} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part
@@ -27,6 +27,7 @@ proc bazis::usage {} {
        bazis netlist \[--template FILE\] \[--sizes FILE\] \[--out FILE\]
        bazis headroom \[--run DIR\] \[--work DIR\] \[--spec FILE\]
        bazis predict \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\]
+       bazis compare \[--values FILE\] \[--pending FILE\] \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\]
        bazis compare-table FILE FILE"
 }
 
@@ -41,6 +42,7 @@ proc bazis::main {arguments} {
         netlist { bazis::netlist::command $options }
         headroom { bazis::headroom::command $options }
         predict { bazis::predict::command $options }
+        compare { bazis::compare::command $options }
         compare-table {
             if {[llength $options] != 2} { error [usage] }
             set rows [bazis::gmid::compare_files {*}$options]

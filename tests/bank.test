@@ -138,11 +138,11 @@ test bank-values-2 {missing values file fails} -body {
 
 test bank-values-3 {row not in the run fails} -body {
     bazis::bank::run_value [file join $cases values.csv] bank_an1_p tt
-} -returnCodes error -match glob -result {*0 values of bank_an1_p*}
+} -returnCodes error -match glob -result {*holds no value of bank_an1_p at tt*}
 
 test bank-values-4 {row given twice fails} -body {
     bazis::bank::run_value [file join $cases values_twice.csv] bank_a12_p tt
-} -returnCodes error -match glob -result {*2 values of bank_a12_p*}
+} -returnCodes error -match glob -result {*holds bank_a12_p at tt twice*}
 
 test bank-values-5 {line with fields missing fails} -body {
     bazis::bank::run_value [file join $cases values_garbled.csv] bank_a12_p tt
