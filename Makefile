@@ -9,7 +9,7 @@ LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout check mc tables plots parasitics size netlist predict headroom clean
+.PHONY: all layout check check-ring mc tables plots parasitics size netlist predict compare headroom clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -28,11 +28,20 @@ check:
 	@$(call stage,python checks,python3 tests/python/all.py)
 	@$(call stage,sizing,tclsh tests/all.tcl sizing)
 	@$(call stage,layouts,$(MAKE) --no-print-directory layout)
+	@$(call stage,layout checks,tclsh tests/all.tcl layout)
 	@$(call stage,signoff,signoff run signoff/residue.toml)
 	@$(call stage,run tests,tclsh tests/all.tcl run)
 	@$(call stage,predictions,bin/bazis predict)
+	@$(call stage,compare,bin/bazis compare)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# The ring check reads residue_amp, which has no layout yet, so it stays out
+# of make check until then.
+check-ring:
+	@mkdir -p build/ring
+	cd build/ring && RING_CELL=residue_amp RING_LAYOUT=../gds/residue_amp.gds RING_WORK=. \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/check_ring.tcl </dev/null
 
 mc:
 	@echo "make mc: the coupling bench is not built yet (signoff/pending)"; exit 1
@@ -51,6 +60,9 @@ netlist:
 
 predict:
 	bin/bazis predict
+
+compare:
+	bin/bazis compare
 
 headroom:
 	bin/bazis headroom

@@ -1,0 +1,129 @@
+# Magic passes DRC and LVS with a cut guard ring, because a cut ring still
+# ties the substrate. This check reads the built layout and fails unless the
+# p+ taps around the input pair close one loop around both devices.
+
+proc fail {message} {
+    puts stderr "check_ring: $message"
+    exit 1
+}
+
+foreach name {RING_CELL RING_LAYOUT} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set cell $env(RING_CELL)
+set layout $env(RING_LAYOUT)
+set step 0.1
+set reach [expr {[info exists env(RING_REACH)] ? $env(RING_REACH) : 40.0}]
+
+# LAYOUT
+if {![file readable $layout]} {
+    fail "no layout at $layout"
+}
+if {[file extension $layout] eq ".gds"} {
+    gds readonly true
+    if {[catch {gds read $layout} message]} {
+        fail "$layout does not read: $message"
+    }
+    if {$cell ni [cellname list allcells]} {
+        fail "$layout holds no cell $cell"
+    }
+} else {
+    if {![file readable [file join [file dirname $layout] $cell.mag]]} {
+        fail "$layout holds no cell $cell"
+    }
+    addpath [file dirname [file normalize $layout]]
+}
+load $cell
+flatten ring_check_flat
+load ring_check_flat
+
+# INPUT DEVICES
+# Each input device carries a label on its gate, pair_p and pair_n. Magic
+# finds a label only through a window, so the flat cell is saved and its
+# labels are read from the file, in Magic's 5 nm units.
+set work [expr {[info exists env(RING_WORK)] ? $env(RING_WORK) : [pwd]}]
+save [file join $work ring_check_flat]
+set channel [open [file join $work ring_check_flat.mag]]
+set saved [read $channel]
+close $channel
+if {![regexp -line {^magscale 1 2$} $saved]} {
+    fail "the flat cell is not saved in 5 nm units"
+}
+set starts {}
+foreach label {pair_p pair_n} {
+    set found {}
+    foreach line [split $saved "\n"] {
+        if {[regexp {^[fr]label \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> x1 y1 x2 y2 text] && $text eq $label} {
+            lappend found [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]
+        }
+    }
+    if {[llength $found] != 2} {
+        fail "$cell has [expr {[llength $found] / 2}] labels $label on an input device, where one is needed"
+    }
+    lappend starts $label {*}$found
+}
+
+# TAP QUERY
+# A grid point is blocked when p+ tap or its contact covers any part of a
+# 20 nm square around it. Magic reports an empty selection as 0 0 1 1, so
+# the grid stays 25 nm off the origin.
+proc blocked {x y} {
+    set low_x [expr {round(($x - 0.01) * 200)}]
+    set low_y [expr {round(($y - 0.01) * 200)}]
+    set high_x [expr {round(($x + 0.01) * 200)}]
+    set high_y [expr {round(($y + 0.01) * 200)}]
+    box values ${low_x}i ${low_y}i ${high_x}i ${high_y}i
+    select clear
+    select area psubdiff,psubdiffcont
+    lassign [select bbox] a b c d
+    return [expr {$c > $a && $a >= $low_x && $c <= $high_x && $b >= $low_y && $d <= $high_y}]
+}
+
+# FLOOD FILL
+# From the first device over the grid points that no tap blocks. Reaching
+# further than the reach from it means the ring leaves a way out.
+lassign $starts first origin_x origin_y second other_x other_y
+set origin_x [expr {round($origin_x / $step) * $step + 0.025}]
+set origin_y [expr {round($origin_y / $step) * $step + 0.025}]
+set limit [expr {int(ceil($reach / $step))}]
+array set seen {}
+if {[blocked $origin_x $origin_y]} {
+    fail "$first sits on a tap"
+}
+set queue [list {0 0}]
+set seen(0,0) 1
+set head 0
+while {$head < [llength $queue]} {
+    lassign [lindex $queue $head] i j
+    incr head
+    if {abs($i) >= $limit || abs($j) >= $limit} {
+        fail "the ring around $first is open: its inside reaches [format %.1f $reach] um from the device"
+    }
+    foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        set ni [expr {$i + $di}]
+        set nj [expr {$j + $dj}]
+        if {[info exists seen($ni,$nj)]} { continue }
+        set seen($ni,$nj) 1
+        if {![blocked [expr {$origin_x + $ni * $step}] [expr {$origin_y + $nj * $step}]]} {
+            lappend queue [list $ni $nj]
+        }
+    }
+}
+# SECOND DEVICE
+set other_i [expr {round(($other_x - $origin_x) / $step)}]
+set other_j [expr {round(($other_y - $origin_y) / $step)}]
+set inside 0
+foreach {di dj} {0 0 1 0 -1 0 0 1 0 -1} {
+    set key [expr {$other_i + $di}],[expr {$other_j + $dj}]
+    if {[info exists seen($key)] && ![blocked [expr {$origin_x + ($other_i + $di) * $step}] \
+            [expr {$origin_y + ($other_j + $dj) * $step}]]} {
+        set inside 1
+    }
+}
+if {!$inside} {
+    fail "$second lies outside the ring that closes around $first"
+}
+puts "check_ring: one closed ring around $first and $second in $cell, [llength $queue] grid points inside"
+exit 0

@@ -14,7 +14,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step in benches/post.tcl |
 | gates | schematic of the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp (doc/gates.md); no layout yet |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
-| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, and the headroom of the sign-off run's operating points (doc/residue_amp.md) |
+| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the sign-off run's operating points, and the predictions held against the sign-off run (doc/residue_amp.md) |
 | residue_stage | schematic of the bank, the amplifier and the gating, with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md); no layout yet |
 | comparator and the other `bazis` steps | not built yet |
 
@@ -48,9 +48,11 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
 | sizing | `tests/sizing`, which runs `bazis size` and compares its sizes with the committed ones |
 | layouts | `make layout` |
+| layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell or label |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the noise hand calculation and the headroom |
+| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the noise hand calculation and the headroom. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
 | predictions | `bin/bazis predict` |
+| compare | `bin/bazis compare`, the predictions of gain, noise and current against the figures of the sign-off run, which fails when a prediction more than 20 % off at some corner has no `bazis:predict` row in signoff/pending, or one within 20 % everywhere still has one |
 
 ## Tools
 

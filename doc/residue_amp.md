@@ -127,3 +127,13 @@ The devices without a booster keep 18 mV or more. The PMOS cascode on the side a
 - The settling, noise and current benches of the stage, which also show whether the clamps bring the boosters back within the non-overlap time.
 - A search over the lengths of the roles in `bazis size`.
 - A layout. Until it exists, the gain row holds only the schematic.
+
+## Guard ring check
+
+DRC and LVS both pass with a cut guard ring, so layout/check_ring.tcl reads the built layout in Magic and fails unless the p+ taps close one loop around both input devices. It flattens the cell, finds the input devices by the labels pair_p and pair_n on their gates, and floods a 0.1 um grid from pair_p over every point that no tap or tap contact covers. The ring is open when the flood gets 40 um away from the device, and pair_n must lie in the flooded inside. A missing layout, cell or label fails.
+
+tests/layout/ring.test draws a ring of 20 by 10 um with 0.5 um sides around two labelled gates and holds the check to it: the whole ring passes with 17,100 grid points inside, which is its 19 by 9 um inside at 0.1 um, and a cut of 0.4 um on each side in turn fails, as do a closed ring with pair_n outside and the missing cases. `make check-ring` runs the check on build/gds/residue_amp.gds, which does not exist until the amplifier is laid out.
+
+## Predictions against the sign-off run
+
+`bazis compare` runs the model for the committed sizes and holds its gain, noise and current against spec/values.csv of the last sign-off run at each corner, as predicted over measured, with the gain as a voltage ratio. A figure more than 20 % off at any corner must stand in signoff/pending as a bazis:predict row, and one within 20 % everywhere must not. It fails on a missing figure or corner and on a values file that does not parse. On the sign-off run of the commit that added the clock booster, with every figure from the schematic, the current holds within 7 % at every corner, while gain (ratios 0.41 to 1.14) and noise (0.22 to 0.33) stand in signoff/pending.
