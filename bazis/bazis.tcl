@@ -17,6 +17,19 @@ proc bazis::read_text {path complaint} {
     return $text
 }
 
+# One line of a table as a dictionary of its columns, or an error naming
+# the line when the field count differs.
+proc bazis::record {names fields complaint} {
+    if {[llength $fields] != [llength $names]} {
+        error $complaint
+    }
+    set record [dict create]
+    foreach name $names field $fields {
+        dict set record $name $field
+    }
+    return $record
+}
+
 # COMMAND LINE
 proc bazis::usage {} {
     return "usage: bazis gmid \[--device NAME ...\] \[--corner NAME ...\] \[--lengths LIST\] \[--spec FILE\] \[--kit NAME\] \[--out DIR\] \[--jobs N\]

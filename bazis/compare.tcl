@@ -31,14 +31,7 @@ proc bazis::compare::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != [llength $header]} {
-            error "compare: $path line $number does not parse: $line"
-        }
-        set record [dict create]
-        foreach key $header field $fields {
-            dict set record $key $field
-        }
+        set record [bazis::record $header [csv::split $line] "compare: $path line $number does not parse: $line"]
         set value [dict get $record value]
         if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
             error "compare: $path line $number holds '$value', not a number"

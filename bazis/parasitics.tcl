@@ -287,13 +287,8 @@ proc bazis::parasitics::parse {text path} {
             error "parasitics: $path line $number comes ahead of the header of the $kind rows"
         }
         set names [dict get $headers $kind]
-        if {[llength $fields] != [llength $names]} {
-            error "parasitics: $path line $number is garbled: [llength $fields] fields for [llength $names] columns"
-        }
-        set record [dict create]
-        foreach name $names field $fields {
-            dict set record $name $field
-        }
+        set record [bazis::record $names $fields \
+            "parasitics: $path line $number is garbled: [llength $fields] fields for [llength $names] columns"]
         set side [dict get $record side]
         if {$side ni $sides} {
             error "parasitics: $path line $number is garbled: no side '$side'"

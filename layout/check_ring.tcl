@@ -1,7 +1,3 @@
-# Magic passes DRC and LVS with a cut guard ring, because a cut ring still
-# ties the substrate. This check reads the built layout and fails unless the
-# p+ taps around the input pair close one loop around both devices.
-
 proc fail {message} {
     puts stderr "check_ring: $message"
     exit 1
@@ -15,7 +11,6 @@ foreach name {RING_CELL RING_LAYOUT} {
 set cell $env(RING_CELL)
 set layout $env(RING_LAYOUT)
 set step 0.1
-set reach [expr {[info exists env(RING_REACH)] ? $env(RING_REACH) : 40.0}]
 
 # LAYOUT
 if {![file readable $layout]} {
@@ -81,13 +76,25 @@ proc blocked {x y} {
     return [expr {$c > $a && $a >= $low_x && $c <= $high_x && $b >= $low_y && $d <= $high_y}]
 }
 
+# TAP EXTENT
+select top cell
+lassign [select bbox] cell_x1 cell_y1 cell_x2 cell_y2
+box values ${cell_x1}i ${cell_y1}i ${cell_x2}i ${cell_y2}i
+select clear
+select area psubdiff,psubdiffcont
+set extent [select bbox]
+lassign $extent tap_x1 tap_y1 tap_x2 tap_y2
+if {$extent eq "0 0 1 1" || $tap_x2 <= $tap_x1 || $tap_y2 <= $tap_y1} {
+    fail "$cell has no p+ tap"
+}
+
 # FLOOD FILL
-# From the first device over the grid points that no tap blocks. Reaching
-# further than the reach from it means the ring leaves a way out.
+# From the first device over the grid points that no tap blocks. Passing
+# the outermost tap means the ring leaves a way out. DRC and LVS both pass
+# such a ring, because a cut ring still ties the substrate.
 lassign $starts first origin_x origin_y second other_x other_y
 set origin_x [expr {round($origin_x / $step) * $step + 0.025}]
 set origin_y [expr {round($origin_y / $step) * $step + 0.025}]
-set limit [expr {int(ceil($reach / $step))}]
 array set seen {}
 if {[blocked $origin_x $origin_y]} {
     fail "$first sits on a tap"
@@ -98,8 +105,10 @@ set head 0
 while {$head < [llength $queue]} {
     lassign [lindex $queue $head] i j
     incr head
-    if {abs($i) >= $limit || abs($j) >= $limit} {
-        fail "the ring around $first is open: its inside reaches [format %.1f $reach] um from the device"
+    set x [expr {($origin_x + $i * $step) * 200}]
+    set y [expr {($origin_y + $j * $step) * 200}]
+    if {$x < $tap_x1 || $x > $tap_x2 || $y < $tap_y1 || $y > $tap_y2} {
+        fail "the ring around $first is open: its inside reaches past the outermost tap"
     }
     foreach {di dj} {1 0 -1 0 0 1 0 -1} {
         set ni [expr {$i + $di}]

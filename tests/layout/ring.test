@@ -39,7 +39,7 @@ test ring-1 {a whole ring around both input devices passes, with its inside coun
 foreach side {bottom top left right} {
     test ring-cut-$side "a ring cut on its $side side fails" -body {
         check ring_cut_$side [file join $work ring_cut_$side.mag]
-    } -result {fails {check_ring: the ring around pair_p is open: its inside reaches 40.0 um from the device}}
+    } -result {fails {check_ring: the ring around pair_p is open: its inside reaches past the outermost tap}}
 }
 
 test ring-outside {a closed ring that leaves pair_n outside fails} -body {
@@ -64,5 +64,16 @@ test ring-no-label {a cell without the input device labels fails} -body {
     close $channel
     check ring_unlabelled $path
 } -result {fails {check_ring: ring_unlabelled has 0 labels pair_p on an input device, where one is needed}}
+
+test ring-no-tap {a cell without p+ taps fails} -body {
+    set path [file join $work ring_bare.mag]
+    set channel [open [file join $work ring_intact.mag]]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {<< psubdiff >>\n(rect [^\n]*\n)*} $text ""]
+    close $channel
+    check ring_bare $path
+} -result {fails {check_ring: ring_bare has no p+ tap}}
 
 cleanupTests

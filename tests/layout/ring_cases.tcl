@@ -1,6 +1,3 @@
-# Small layouts for the ring check: a ring of p+ tap around two labelled
-# gates, drawn whole, cut on each side in turn, and closed with one gate
-# left outside. Each is saved as CASE.mag in the folder of OUT.
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] layout draw.tcl]
 
 proc gate {label x y} {
@@ -30,6 +27,8 @@ proc ring {cut} {
     }
 }
 
+# CASES
+# Each is saved as CASE.mag in the folder of OUT.
 set folder [file dirname [file normalize $env(OUT)]]
 foreach {name cut outside} {
     ring_intact none 0

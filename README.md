@@ -48,7 +48,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
 | sizing | `tests/sizing`, which runs `bazis size` and compares its sizes with the committed ones |
 | layouts | `make layout` |
-| layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell or label |
+| layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell, label or tap |
 | signoff | `signoff run signoff/residue.toml` |
 | run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the noise hand calculation and the headroom. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
 | predictions | `bin/bazis predict` |

@@ -130,9 +130,9 @@ The devices without a booster keep 18 mV or more. The PMOS cascode on the side a
 
 ## Guard ring check
 
-DRC and LVS both pass with a cut guard ring, so layout/check_ring.tcl reads the built layout in Magic and fails unless the p+ taps close one loop around both input devices. It flattens the cell, finds the input devices by the labels pair_p and pair_n on their gates, and floods a 0.1 um grid from pair_p over every point that no tap or tap contact covers. The ring is open when the flood gets 40 um away from the device, and pair_n must lie in the flooded inside. A missing layout, cell or label fails.
+DRC and LVS both pass with a cut guard ring, so layout/check_ring.tcl reads the built layout in Magic and fails unless the p+ taps close one loop around both input devices. It flattens the cell, finds the input devices by the labels pair_p and pair_n on their gates, and floods a 0.1 um grid from pair_p over every point that no tap or tap contact covers. The ring is open when the flood passes the outermost tap of the cell, and pair_n must lie in the flooded inside. A missing layout, cell, label or tap fails.
 
-tests/layout/ring.test draws a ring of 20 by 10 um with 0.5 um sides around two labelled gates and holds the check to it: the whole ring passes with 17,100 grid points inside, which is its 19 by 9 um inside at 0.1 um, and a cut of 0.4 um on each side in turn fails, as do a closed ring with pair_n outside and the missing cases. `make check-ring` runs the check on build/gds/residue_amp.gds, which does not exist until the amplifier is laid out.
+tests/layout/ring.test draws a ring of 20 by 10 um with 0.5 um sides around two labelled gates and holds the check to it: the whole ring passes with 17,100 grid points inside, which is its 19 by 9 um inside at 0.1 um, and a cut of 0.4 um on each side in turn fails, as do a closed ring with pair_n outside and the missing cases. The ten cases take about 18 s. `make check-ring` runs the check on build/gds/residue_amp.gds, which does not exist until the amplifier is laid out.
 
 ## Predictions against the sign-off run
 

@@ -53,6 +53,7 @@ Figures of the same run:
 | ff_hot | 2.01 | 1.06 | 599.4 | -5.8 to 0.3 | 2.01 |
 
 - The settling row of 0.1 % is missed by 2.3 to 22 times, worst at ss_hot. The 600 mV case from the opposite full-scale output binds everywhere, and the error is largest at the hot corners.
+- The small-signal loop is not what limits. An .ac run of the noise deck at tt, from vres to the output, stays flat to 109 MHz at -3 dB without peaking, a time constant of 1.5 ns that leaves far less than 0.1 % after 15 ns. In a probe of the ss_hot deck of the 600 mV case, the output that ends near 1.10 V puts its PMOS cascode close to triode, and the booster of that cascode pulls the cascode gate, about 0.3 pF, from a few uA: the gate still moves by 70 mV over the last 6 ns of φ2 while S stays 3 mV apart. The booster slews, which the model of `bazis size` leaves out. The same probe with both PMOS-cascode boosters three times as wide, and so three times the current, settled to 0.93 % and drew 392 uA at ss_hot, so booster current alone does not reach 0.1 % within the current row. That probe changed the deck of the run only, not the cell.
 - At ss_cold the 260 mV case, which parks one output near 0.69 V in the dead band of the transmission gates (finding R13), leaves 0.04 % where it left 3.6 % before the clock booster.
 - Without the release of X the output can't reach its step, and tests/run/settle_release.test must see the run fail.
 
