@@ -43,10 +43,9 @@ xkick_n bottom late vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1
 * BOOST
 xcap top bottom sky130_fd_pr__cap_mim_m3_1 w={size} l={size} m=1
 xpull y a_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1
-* The lift takes the line to vdd before the kick, so the boosted level is
-* vdd plus a capacitive share of vdd, whatever the threshold at the corner.
-* Its gate returns to vdd at the kick, which leaves it off by a threshold
-* less the boost.
+* The lift takes the line towards vdd before the kick, so that the boosted
+* level leans less on the thresholds of the corner. Its gate returns to vdd
+* as the kick rises, which leaves it off by a threshold less the boost.
 xa a_b a vdd vss gate_inv
 xwindow a late lift_b vdd vss gate_nand
 xlift y lift_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=1

@@ -58,7 +58,7 @@ Findings
        PMOS-only switches, and settling is read on the load capacitor when φ2
        falls.
      - tests/sim/switch.test holds the switch table of ``bazis size`` against
-       a separate .op run of the plate switch at 0.854 V and tt, 3.0 % apart.
+       a separate .op run of the drawn plate switch at 0.854 V and tt, 3.2 % apart.
        Not built yet: the settle bench on the extracted residue_stage at
        ss_cold.
 
@@ -215,9 +215,11 @@ Findings
        1.8 V.
      - The settling model of ``bazis size`` measures the output gate with its
        NMOS gate at 1.8 V: 249 Ω to 1.15 kΩ over 0.52 to 1.12 V at ss_cold.
-       The gates leaf boosts the short, output and hold lines to 1.68 to
-       1.77 V, and the rows boost_gate and boost_device hold every booster
-       device and line at or below 1.8 V at five corners on the schematic.
+       The gates leaf boosts the short, output and hold lines with peaks of
+       1.68 to 1.75 V, and the rows boost_gate and boost_device hold every
+       booster device and line at or below 1.8 V at five corners on the
+       schematic. Mid-phase the lines sit at 1.43 to 1.57 V, and loadn1 lower
+       at the cold corners (bazis:gates:boost_level in signoff/pending).
        The settle bench's second case ends with one side near 0.69 V and
        leaves 0.03 % on X at ss_cold on the stage schematic, where it left
        3.6 % before the booster.

@@ -49,7 +49,7 @@ The NMOS gates of the output short (short), the output switches (output) and the
 | lift | pfet_01v8 | takes the line to vdd before the kick, off from the kick on |
 | precharge | pfet_01v8, gate on the line | charges top to vdd while the line is off |
 
-- When the line turns on, pass, pull and lift switch at once, so the line and top come to vdd. Four slow inverters later the kick lifts bottom to vdd, and the line rises to vdd plus vdd C_b / (C_b + C_line + C_top), whatever the thresholds of the corner. The lift's gate returns to vdd at the kick.
+- When the line turns on, pass, pull and lift switch at once, so the line and top come towards vdd. Four slow inverters later the kick lifts bottom to vdd, and the line rises by about vdd C_b / (C_b + C_line + C_top) above the level it reached. The lift's gate returns to vdd as the kick rises.
 - When the line turns off, pass opens and pull takes the line down, which turns the precharge on and returns top to vdd. The kick falls four slow inverters later, and slowly, so that the precharge holds top near vdd and top never swings below ground.
 - Both PMOS on top sit in the vdd well. Top rises at most 0.4 V above vdd, which leaves their drain junctions far from conduction.
 - Pull, lift and precharge are standard-threshold devices. With lvt ones the boosted line leaked 150 mV away over a phase at ff_hot.
@@ -70,7 +70,7 @@ Highest boosted level of each line, from `signoff run signoff/residue.toml` at t
 | ff_cold | 1.73 | 1.66 | 1.65 | 1.47 | 1.73 |
 | ff_hot | 1.71 | 1.68 | 1.71 | 1.70 | 1.71 |
 
-In every run the highest voltage across a booster device is a boosted line against ground, across its pull device. loadn1 reaches only 1.47 V at ff_cold in this bench, against 1.65 to 1.75 V for the other lines, and the cause is not studied yet.
+In every run the highest voltage across a booster device is a boosted line against ground, across its pull device. The rows hold the highest level, which comes at the kick. In a probe of the same decks the lines settle mid-phase at 1.43 to 1.57 V, and loadn1 stays at 1.38 V at ss_cold and 1.23 V at ff_cold, below vdd. The lift turns off as the kick rises, so part of the boost returns to vdd, and at ff_cold the slow inverters leave the lift too little time. A lift window that closes two stages before the kick left loadn1 at 1.19 V at ff_cold and peaked at 1.815 V at ss_hot, so it was not kept, and the fix stands in signoff/pending.
 
 ## Not built yet
 
