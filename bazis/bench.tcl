@@ -102,11 +102,11 @@ proc bazis::bench::booster_figures {path} {
         if {$name ni $boosted_lines} {
             error "bench: boost_${kind}_v_$name$part names no boosted line"
         }
-        if {$kind eq "line"} {
-            dict set levels $name $value
-        } else {
-            dict set devices $name$part $value
+        set table [expr {$kind eq "line" ? "levels" : "devices"}]
+        if {[dict exists [set $table] $name$part]} {
+            error "bench: the run printed boost_${kind}_v_$name$part twice"
         }
+        dict set $table $name$part $value
     }
     foreach name $boosted_lines {
         if {![dict exists $levels $name]} {

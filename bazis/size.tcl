@@ -200,6 +200,9 @@ proc bazis::size::effective_x {bridge dac y attenuation} {
             error "size: $name '$value' is not a positive number"
         }
     }
+    if {![string is double -strict $y] || [string match -nocase *nan* $y] || $y < 0.0} {
+        error "size: C_Y '$y' is not a number of zero or more"
+    }
     set x [expr {$bridge * ($dac / $attenuation - $dac - $y) / ($bridge + $dac + $y)}]
     if {$x <= 0.0} {
         error "size: an attenuation of $attenuation leaves no positive C_X"
@@ -223,12 +226,16 @@ proc bazis::size::bridge {parasitics} {
     }
     set units ""
     set dac ""
-    for {set trial [bazis::budget::bridge_units $target $unit $x]} {$trial <= 8} {incr trial} {
+    set most 8
+    for {set trial [bazis::budget::bridge_units $target $unit $x]} {$trial <= $most} {incr trial} {
         set trial_dac [bazis::budget::bridge_dac $target $trial $unit $x $y]
         if {$units eq "" || $trial * $unit + $trial_dac < $units * $unit + $dac} {
             set units $trial
             set dac $trial_dac
         }
+    }
+    if {$units eq ""} {
+        error "size: C_X of [format %.1f $x] fF needs more than $most units of C_b"
     }
     return [dict create units $units dac_fF [format %.1f $dac] x_fF [format %.1f $x] y_fF [format %.1f $y]]
 }

@@ -28,16 +28,26 @@ proc ::tcltest::cleanupTests {args} {
 }
 
 # LISTED MISSES
-# A test named in tests/misses is a known failure. It runs in a second pass
-# of its own, which reports it but leaves the gate of the group alone.
+# A test named in tests/misses, with its file and reason, is a known
+# failure. It runs in a second pass of its own, which reports it but leaves
+# the gate of the group alone.
 namespace eval runner {
     variable misses {}
+    variable listed_files {}
     set path [file join $here misses]
     if {[file exists $path]} {
         set channel [open $path]
         foreach line [split [read $channel] "\n"] {
             if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
-            lappend misses [lindex [split $line "\t"] 0]
+            lassign [split $line "\t"] name file reason
+            if {$reason eq "" || ![file exists [file join $here $file]]} {
+                puts "tests: tests/misses holds a line without test, file and reason: $line"
+                exit 1
+            }
+            lappend misses $name
+            if {[file dirname [file join $here $file]] eq $directory} {
+                lappend listed_files [file tail $file]
+            }
         }
         close $channel
     }
@@ -47,14 +57,14 @@ tcltest::configure -testdir $runner::directory -file *.test -singleproc 1 -skip 
 tcltest::runAllTests
 array set runner::gate [array get runner::totals]
 
-if {[llength $runner::misses]} {
+# Only the files of this group that hold a listed miss run again, because
+# the files of the run group repeat their sign-off decks at load.
+if {[llength $runner::listed_files]} {
     array set runner::totals {Total 0 Passed 0 Failed 0 Skipped 0}
-    tcltest::configure -skip {} -match $runner::misses
+    tcltest::configure -skip {} -match $runner::misses -file [lsort -unique $runner::listed_files]
     tcltest::runAllTests
-    if {$runner::totals(Passed) + $runner::totals(Failed) > 0} {
-        puts "tests $runner::group listed misses: $runner::totals(Failed) still failing,\
-            $runner::totals(Passed) passing now and to be taken off tests/misses"
-    }
+    puts "tests $runner::group listed misses: $runner::totals(Failed) still failing,\
+        $runner::totals(Passed) passing now and to be taken off tests/misses"
 }
 
 namespace eval runner {

@@ -117,6 +117,7 @@ foreach {name pattern} {
     booster_no_devices "*printed no boost_device_v_loadn1_*"
     booster_nan "*boost_line_v_output is 'nan', not a number*"
     booster_other_line "*boost_line_v_reset names no boosted line*"
+    booster_twice "*printed boost_device_v_output_pass_y_top twice*"
     booster_missing "*no run log*"
 } {
     test bench-booster-$name "the booster figures fail on $name" -body {

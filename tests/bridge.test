@@ -42,6 +42,7 @@ foreach {name arguments pattern} {
     text {100 115.8 16.5 high} "*attenuation 'high' is not a positive number*"
     zero {100 0 16.5 0.125} "*C_d '0' is not a positive number*"
     nan {nan 115.8 16.5 0.125} "*C_b 'nan' is not a positive number*"
+    negative_y {100 115.8 -1 0.125} "*C_Y '-1' is not a number of zero or more*"
 } {
     test bridge-x-$name "the effective C_X fails on $name" -body {
         fails [list bazis::size::effective_x {*}$arguments] $pattern
@@ -75,6 +76,18 @@ test bridge-choice-2 {the side with the lower attenuation sets the bridge, p fir
 test bridge-choice-3 {the side with the lower attenuation sets the bridge, n first} -body {
     dict get [bazis::size::bridge [bank 0.12726 0.12536]] x_fF
 } -result [format %.1f [bazis::size::effective_x 100 96.8 15.6 0.12536]]
+
+# With a of 0.015 the effective C_X is 100 (96.8 / 0.015 - 96.8 - 15.6) / 212.4,
+# about 2,985 fF, and C_b must pass 0.125 x 2,985 / 0.875 = 426 fF, which is
+# 9 units, one more than the choice allows.
+test bridge-choice-5 {a C_X that needs more than eight units fails} -body {
+    fails {bazis::size::bridge [bank 0.015 0.015]} "*needs more than 8 units of C_b*"
+} -result failed
+
+# With a of 0.016 C_X is about 2,795 fF and C_b must pass 399 fF, 8 units.
+test bridge-choice-6 {a C_X that needs exactly eight units passes} -body {
+    dict get [bazis::size::bridge [bank 0.016 0.016]] units
+} -result 8
 
 test bridge-choice-4 {a bank without its attenuation fails} -body {
     set parasitics [bank 0.12726 0.12536]
