@@ -2,9 +2,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := alc_bank
+CELLS := alc_bank gates residue_amp residue_stage
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEAVES := layout/build.tcl layout/draw.tcl layout/unit_cap.tcl layout/switch.tcl layout/channels.tcl
+ROWS := layout/rows.tcl layout/devices.tcl layout/ring.tcl layout/netlist.tcl
 
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -15,6 +16,10 @@ all: layout
 	signoff run signoff/residue.toml
 
 layout: $(LAYOUTS)
+
+build/gds/gates.gds: cells/gates.spice $(ROWS)
+build/gds/residue_amp.gds: cells/residue_amp.spice layout/amp_half.tcl $(ROWS)
+build/gds/residue_stage.gds: build/gds/alc_bank.gds build/gds/gates.gds build/gds/residue_amp.gds
 
 build/gds/%.gds: layout/%.tcl $(LEAVES)
 	@mkdir -p build/mag build/gds
@@ -29,6 +34,7 @@ check:
 	@$(call stage,sizing,tclsh tests/all.tcl sizing)
 	@$(call stage,layouts,$(MAKE) --no-print-directory layout)
 	@$(call stage,layout checks,tclsh tests/all.tcl layout)
+	@$(call stage,ring check,$(MAKE) --no-print-directory check-ring)
 	@$(call stage,signoff,signoff run signoff/residue.toml)
 	@$(call stage,run tests,tclsh tests/all.tcl run)
 	@$(call stage,predictions,bin/bazis predict)
@@ -36,9 +42,7 @@ check:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The ring check reads residue_amp, which has no layout yet, so it stays out
-# of make check until then.
-check-ring:
+check-ring: build/gds/residue_amp.gds
 	@mkdir -p build/ring
 	cd build/ring && RING_CELL=residue_amp RING_LAYOUT=../gds/residue_amp.gds RING_WORK=. \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/check_ring.tcl </dev/null
@@ -65,7 +69,8 @@ compare:
 	bin/bazis compare
 
 headroom:
-	bin/bazis headroom
+	signoff sim signoff/residue.toml openloop --schematic
+	bin/bazis headroom --run build/signoff/residue.sim.openloop/spec/openloop
 
 plots:
 	cd doc/gmid && gnuplot plots.gp

@@ -36,11 +36,21 @@ echo swap_mv = $&swap_mv
 * terminals of its devices. They are read from 20 ns on, after the first
 * cycle, because the run starts with every inner node at 0 V and vdd at
 * 1.4 V, which no power-up does.
+* The inner nodes are named in full, because signoff finds a probe of an
+* inner net of the extracted cell only where the deck spells it out.
+let top_short = v(xgates.xshort.top)
+let bottom_short = v(xgates.xshort.bottom)
+let top_output = v(xgates.xoutput.top)
+let bottom_output = v(xgates.xoutput.bottom)
+let top_load12 = v(xgates.xload12.top)
+let bottom_load12 = v(xgates.xload12.bottom)
+let top_loadn1 = v(xgates.xloadn1.top)
+let bottom_loadn1 = v(xgates.xloadn1.bottom)
 foreach line short output load12 loadn1
   let y = v($line)
   let a_b = v({$line}_b)
-  let top = v(xgates.x{$line}.top)
-  let bottom = v(xgates.x{$line}.bottom)
+  let top = top_{$line}
+  let bottom = bottom_{$line}
   let rail = v(vdd)
   let ground = 0 * rail
   meas tran level max y from=20n

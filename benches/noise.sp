@@ -35,13 +35,5 @@ noise v(voutp, voutn) vstimulus dec 20 1 1e11 1
 setplot noise2
 let vin_uv = 1e6 * onoise_total / 4
 echo vin_uv = $&vin_uv
-* The pair and the PMOS sources alone, referred to the input, for the hand
-* calculation of the noise budget
-let pair_n = onoise_total.m.xstage.xamp.xn1.msky130_fd_pr__nfet_01v8_lvt
-let pair_p = onoise_total.m.xstage.xamp.xp1.msky130_fd_pr__nfet_01v8_lvt
-let source_n = onoise_total.m.xstage.xamp.xn4.msky130_fd_pr__pfet_01v8_lvt
-let source_p = onoise_total.m.xstage.xamp.xp4.msky130_fd_pr__pfet_01v8_lvt
-let branch_uv = 1e6 * sqrt(pair_n^2 + pair_p^2 + source_n^2 + source_p^2) / 4
-echo branch_uv = $&branch_uv
 .endc
 .end

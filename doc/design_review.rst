@@ -117,8 +117,13 @@ Findings
      - The openloop bench takes the lowest gain at 0 and ±0.6 V. ``bazis
        predict`` states that the quarter-width sense device of the NMOS-cascode
        booster pulls the input drains 102 to 143 mV down, below the 0.1 V the
-       tables reach, so a large drop is expected. Not built yet: the
-       booster_quarter fault, which needs the layout.
+       tables reach, so a large drop is expected. The booster_quarter fault
+       patches that device in the amplifier's netlist, from which the layout
+       is drawn, so LVS passes with it. On the extracted amplifier the patched
+       block still keeps 74.0 dB at ff_hot to 86.8 dB at ss_cold, so the fault
+       stays listed as a miss in signoff/pending and the design is not
+       weakened to catch it. The predicted drop did not happen, and the
+       model's drain shift is not yet checked against the bench.
 
    * - R7. Neither first booster candidate drives the NMOS cascode
      - A plain PMOS-input booster sensing 0.3 V tops out at 0.6 to 0.92 V,

@@ -37,21 +37,25 @@ load ring_check_flat
 # INPUT DEVICES
 # Each input device carries a label on its gate, pair_p and pair_n. Magic
 # finds a label only through a window, so the flat cell is saved and its
-# labels are read from the file, in Magic's 5 nm units.
+# labels are read from the file. A label read from GDS is saved with the
+# sticky flag s after its layer.
 set work [expr {[info exists env(RING_WORK)] ? $env(RING_WORK) : [pwd]}]
 save [file join $work ring_check_flat]
 set channel [open [file join $work ring_check_flat.mag]]
 set saved [read $channel]
 close $channel
-if {![regexp -line {^magscale 1 2$} $saved]} {
-    fail "the flat cell is not saved in 5 nm units"
+# A cell saved without magscale is in 10 nm units, and with magscale 1 2
+# in 5 nm units.
+set unit 0.01
+if {[regexp -line {^magscale (\d+) (\d+)$} $saved -> numerator denominator]} {
+    set unit [expr {0.01 * $numerator / $denominator}]
 }
 set starts {}
 foreach label {pair_p pair_n} {
     set found {}
     foreach line [split $saved "\n"] {
-        if {[regexp {^[fr]label \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> x1 y1 x2 y2 text] && $text eq $label} {
-            lappend found [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]
+        if {[regexp {^[fr]label \S+(?: s)? (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> x1 y1 x2 y2 text] && $text eq $label} {
+            lappend found [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]
         }
     }
     if {[llength $found] != 2} {

@@ -49,6 +49,15 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
+# The kit names a generated cell from a sequence that starts afresh in every
+# Magic run, so two builds would write different devices under one name in
+# the shared build folder. Each device cell is renamed after its parameters.
 proc device {kind args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
+    set unique [string map {. p - m} [join [list $kind {*}$args] _]]
+    if {$unique in [cellname list allcells]} {
+        return $unique
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
+    cellname rename $name $unique
+    return $unique
 }

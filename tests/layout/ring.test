@@ -36,6 +36,10 @@ test ring-1 {a whole ring around both input devices passes, with its inside coun
     check ring_intact [file join $work ring_intact.mag]
 } -result {passes {check_ring: one closed ring around pair_p and pair_n in ring_intact, 17100 grid points inside}}
 
+test ring-gds {the whole ring read back from GDS passes} -body {
+    check ring_intact [file join $work ring_intact.gds]
+} -result {passes {check_ring: one closed ring around pair_p and pair_n in ring_intact, 17100 grid points inside}}
+
 foreach side {bottom top left right} {
     test ring-cut-$side "a ring cut on its $side side fails" -body {
         check ring_cut_$side [file join $work ring_cut_$side.mag]

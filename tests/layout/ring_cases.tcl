@@ -45,4 +45,9 @@ foreach {name cut outside} {
     gate pair_n [expr {$outside ? 24 : 14}] 5
     save [file join $folder $name]
 }
+
+# The built cells reach the check as GDS, whose labels Magic reads back as
+# sticky ones.
+load [file join $folder ring_intact]
+gds write [file join $folder ring_intact.gds]
 quit -noprompt

@@ -5,10 +5,14 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root bazis]
 package require bazis
 
-# The openloop decks of the sign-off run at ±0.6 V: every device without a
+# The openloop decks at ±0.6 V on the schematic, whose devices keep their
+# names where the extracted ones are numbered: every device without a
 # booster keeps 10 mV or more at every corner.
-test headroom-signoff {unboosted devices keep 10 mV at every corner of the sign-off run} -body {
-    bazis::main [list headroom --run [file join $root build signoff residue spec openloop] \
+test headroom-schematic {unboosted devices keep 10 mV at every corner of the schematic} -body {
+    if {[catch {exec env -C $root signoff sim signoff/residue.toml openloop --schematic 2>@1} message]} {
+        error "the schematic openloop runs failed: $message"
+    }
+    bazis::main [list headroom --run [file join $root build signoff residue.sim.openloop spec openloop] \
         --work [file join $root build headroom]]
     return met
 } -result met -output "*| tt |*" -match glob

@@ -10,12 +10,12 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | benches/bank.sp | attenuation `a` and `k_ratio` of the extracted bank, and S floating through a conversion, at the five corners |
 | `bazis gmid` | gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the five corners in `tests/cases/gmid`, with the lookup `bazis::gmid::lookup` (doc/gmid.md) |
 | `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of "BAZIS residue stage architecture" (doc/budget.md) |
-| residue_amp | schematic of the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md); no layout yet |
+| residue_amp | the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md), laid out by `layout/residue_amp.tcl` from two mirrored `amp_half` cells with the guard ring of the pair (doc/layout.md) |
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step in benches/post.tcl |
-| gates | schematic of the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp (doc/gates.md); no layout yet |
+| gates | the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp (doc/gates.md), laid out by `layout/gates.tcl` |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
-| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the sign-off run's operating points, and the predictions held against the sign-off run (doc/residue_amp.md) |
-| residue_stage | schematic of the bank, the amplifier and the gating, with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md); no layout yet |
+| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the schematic's operating points, and the predictions held against the sign-off run (doc/residue_amp.md) |
+| residue_stage | the bank, the amplifier and the gating, wired by `layout/residue_stage.tcl` (doc/layout.md), with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md) |
 | comparator and the other `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
@@ -27,11 +27,12 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make` | the main job: builds every layout from its Magic Tcl source and runs `signoff run signoff/residue.toml` |
 | `make check` | the tests: unit tests, the gm/ID table comparison, the second opinions, the sizing, layouts, the whole sign-off run, the tests that read the run, the predictions and `signoff/pending` |
 | `make layout` | the layouts only, into `build/gds/` |
+| `make check-ring` | the guard ring check on the built residue_amp |
 | `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
 | `make size`, `make netlist` | size the amplifier into `sizing/residue_stage.tcl` and emit `cells/residue_amp.spice` from it |
-| `make predict`, `make headroom` | print the predictions, and the headroom of the last sign-off run |
+| `make predict`, `make headroom` | print the predictions, and the headroom of the openloop decks on the schematic |
 | `make clean` | removes `build/` |
 
 `make mc` belongs to a part that is not built yet and stops with that message.
@@ -48,9 +49,10 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
 | sizing | `tests/sizing`, which runs `bazis size` and compares its sizes with the committed ones |
 | layouts | `make layout` |
-| layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell, label or tap |
+| layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, the same read back from GDS, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell, label or tap; and the netlist reader of the layout scripts |
+| ring check | `make check-ring`, the ring check on the built residue_amp |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the noise hand calculation and the headroom. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
+| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the noise hand calculation, the extracted output load by hand, and the headroom, which runs the openloop decks on the schematic because the extracted devices carry no names. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
 | predictions | `bin/bazis predict` |
 | compare | `bin/bazis compare`, the predictions of gain, noise and current against the figures of the sign-off run, which fails when a prediction more than 20 % off at some corner has no `bazis:predict` row in signoff/pending, or one within 20 % everywhere still has one |
 

@@ -72,6 +72,6 @@ Highest boosted level of each line, from `signoff run signoff/residue.toml` at t
 
 In every run the highest voltage across a booster device is a boosted line against ground, across its pull device. The rows hold the highest level, which comes at the kick. In a probe of the same decks the lines settle mid-phase at 1.43 to 1.57 V, and loadn1 stays at 1.38 V at ss_cold and 1.23 V at ff_cold, below vdd. The lift turns off as the kick rises, so part of the boost returns to vdd, and at ff_cold the slow inverters leave the lift too little time. A lift window that closes two stages before the kick left loadn1 at 1.19 V at ff_cold and peaked at 1.815 V at ss_hot, so it was not kept, and the fix stands in signoff/pending.
 
-## Not built yet
+## Layout
 
-- A layout of the gates and the boosters.
+layout/gates.tcl draws every gate as a column, with its NMOS in an upside-down row below and its PMOS in the row above, so that both face one channel (doc/layout.md). The boost capacitors and the ballast stand in the bottom row. Devices wider than 4 um are drawn as fingers of equal width, so the lift, the pull-down and the output drivers sit in rows as low as the rest. The gating rows are measured on the extracted cell.

@@ -110,7 +110,7 @@ The operating points of the same decks at zero differential output, against the 
 
 ## Headroom
 
-`bazis headroom` runs the openloop decks of the sign-off run at differential outputs of ±600 mV and lists VDS - VDSAT of the main devices in mV, the least of the two ends. It fails when a device without a booster keeps less than 10 mV.
+`bazis headroom` runs the openloop decks at differential outputs of ±600 mV on the schematic, where the devices keep their names, and lists VDS - VDSAT of the main devices in mV, the least of the two ends. It fails when a device without a booster keeps less than 10 mV.
 
 | corner | tail | pair | PMOS sources | NMOS cascodes | PMOS cascodes |
 |---|---|---|---|---|---|
@@ -124,15 +124,16 @@ The devices without a booster keep 18 mV or more. The PMOS cascode on the side a
 
 ## Not built yet
 
-- The settling, noise and current benches of the stage, which also show whether the clamps bring the boosters back within the non-overlap time.
+- A record of the booster outputs in the settle bench, which would show whether the clamps bring the boosters back within the non-overlap time.
 - A search over the lengths of the roles in `bazis size`.
-- A layout. Until it exists, the gain row holds only the schematic.
+
+The layout, with the gain row on its extraction, is described in doc/layout.md.
 
 ## Guard ring check
 
 DRC and LVS both pass with a cut guard ring, so layout/check_ring.tcl reads the built layout in Magic and fails unless the p+ taps close one loop around both input devices. It flattens the cell, finds the input devices by the labels pair_p and pair_n on their gates, and floods a 0.1 um grid from pair_p over every point that no tap or tap contact covers. The ring is open when the flood passes the outermost tap of the cell, and pair_n must lie in the flooded inside. A missing layout, cell, label or tap fails.
 
-tests/layout/ring.test draws a ring of 20 by 10 um with 0.5 um sides around two labelled gates and holds the check to it: the whole ring passes with 17,100 grid points inside, which is its 19 by 9 um inside at 0.1 um, and a cut of 0.4 um on each side in turn fails, as do a closed ring with pair_n outside and the missing cases. The ten cases take about 18 s. `make check-ring` runs the check on build/gds/residue_amp.gds, which does not exist until the amplifier is laid out.
+tests/layout/ring.test draws a ring of 20 by 10 um with 0.5 um sides around two labelled gates and holds the check to it: the whole ring passes with 17,100 grid points inside, which is its 19 by 9 um inside at 0.1 um, and a cut of 0.4 um on each side in turn fails, as do a closed ring with pair_n outside and the missing cases. The same intact ring, written to GDS and read back, passes too, because the cells reach the check as GDS and Magic saves a label read from GDS with a sticky flag. The eleven cases take about 20 s. `make check-ring` runs the check on build/gds/residue_amp.gds as a stage of `make check`, and finds one closed ring around both input devices there.
 
 ## Predictions against the sign-off run
 

@@ -1,6 +1,6 @@
 # Residue stage
 
-residue_stage joins alc_bank, residue_amp and the gates of the phase gating, with the ports that "BAZIS residue stage architecture" lists for it (section "Ports of residue_stage"). It exists as a schematic, cells/residue_stage.spice, with the redrawn bank and the gates with their clock booster. In `signoff run` the bank inside it is the extracted one.
+residue_stage joins alc_bank, residue_amp and the gates of the phase gating, with the ports that "BAZIS residue stage architecture" lists for it (section "Ports of residue_stage"). Its schematic is cells/residue_stage.spice, and layout/residue_stage.tcl lays it out from the three cells (doc/layout.md). In `signoff run` every bench of the stage runs on the extracted stage. The sections below first give the figures of the schematic, from the commit that added the clock booster, and then those of the extracted stage.
 
 ## Ports
 
@@ -23,7 +23,7 @@ S of each side drives the amplifier input that turns the output of the same side
 
 ## Supply current
 
-benches/current.sp clocks the stage at 20 MS/s with sel toggling in every hand-over and the residue inputs at vcm, and averages the current from vdd, iref included, over the last four of sixteen cycles. Its post step fails the run when the output common mode at the end of φ2 lies more than 10 mV from vocm.
+benches/current.sp clocks the stage at 20 MS/s with sel toggling in every hand-over and the residue inputs at vcm, and averages the current from vdd, iref included, over the last four of sixteen cycles. It prints the output common mode at the end of φ2 as well, which the project row current_common holds within 10 mV of vocm. On the schematic the post step failed the run on that condition instead. On the extracted stage the common mode misses at two corners, and the current is still worth reading there.
 
 Figures of `signoff run signoff/residue.toml` on the schematic, at the commit that added the clock booster and the CMFB reference branch:
 
@@ -59,7 +59,7 @@ Figures of the same run:
 
 ## Noise
 
-benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and integrates the differential output noise from 1 Hz to 100 GHz with .noise. It divides by G = 4 and prints noise.vin_uv, and prints apart the share of the pair and the PMOS sources. The reset noise of S is not in it; the kT/C budget reports it.
+benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and integrates the differential output noise from 1 Hz to 100 GHz with .noise. It divides by G = 4 and prints noise.vin_uv. tests/run/noise_hand.test repeats the analysis with the share of the pair and the PMOS sources, whose fingers it finds by their nets in the extracted netlist. The reset noise of S is not in it; the kT/C budget reports it.
 
 Figures of the same run:
 
@@ -72,7 +72,7 @@ Figures of the same run:
 | ff_hot | 485.0 | 152.0 |
 
 - The noise row misses by 2.5 to 4.0 times. On the first stage schematic, at ff_hot, the folding sinks of the NMOS-cascode boosters carried 0.76 and 0.68 mV each of the 1.97 mV at the output, the pair 0.41 mV each and the NMOS cascodes 0.30 mV each. The boosters and cascodes add thermal noise up to high frequency, and the noise budget leaves them out.
-- The pair and the PMOS sources alone read 1.57 times the budget formula 2 kT F / (β C_L,eff) over G at tt (tests/run/noise_hand.test allows 1 to 2). The switch poles near the crossover raise the noise bandwidth above that of a single-pole loop.
+- The pair and the PMOS sources alone read 1.57 times the budget formula 2 kT F / (β C_L,eff) over G at tt on the schematic, and 1.21 times (111.2 uV against 91.8 uV) on the extracted stage of the run that laid it out (tests/run/noise_hand.test allows 1 to 2). The switch poles near the crossover raise the noise bandwidth above that of a single-pole loop.
 
 ## S through the conversion swing
 
@@ -105,7 +105,40 @@ Figures of the same run:
 
 The predicted current counts the amplifier only. The stage adds the phase gating, the clock booster and the CMFB reference branch, and comes out within 7 % of it.
 
+## On extraction
+
+Figures of `signoff run signoff/residue.toml` at the commit that laid out the stage, on the extracted netlists of all four cells, beside the schematic figures above and `bazis predict`.
+
+| row | limit | worst on extraction | corner | margin | schematic | predicted |
+|---|---|---|---|---|---|---|
+| gain | ≥ 66 dB | 70.5 dB | ss_hot | 4.5 dB | 70.5 dB | 69.1 to 83.0 dB |
+| settling | ≤ 0.1 % | no value | all | | 0.23 to 2.25 % | 0.001 to 0.085 % |
+| noise | ≤ 120 uV | 408 uV | ff_hot | missed 3.4 times | 302 to 485 uV | 79 to 109 uV |
+| current | ≤ 400 uA | 438 uA | ff_hot | missed by 38 uA | 336 to 374 uA | 348 uA (amplifier) |
+| current_common | ±10 mV | -27.1 mV | ss_cold | missed by 17 mV | -1.1 to 5.1 mV | |
+| area | ≤ 30,000 um2 | 53,879 um2 | | missed by 80 % | | 22,192 um2 (no gating) |
+| gating_hold | ≤ 50 mV | 8.0 mV | ss_cold | 42 mV | 13.1 mV | |
+| gating_swap | ≤ 50 mV | 1,723 mV | ss_cold | missed | 7.2 mV | |
+| boost_gate, boost_device | ≤ 1.8 V | 1.72 V | ss_cold | 77 mV | 1.75 V | |
+| s_swing_track_p / _n | ≥ 0.8 | 0.791 / 0.803 | ff_cold | missed / 0.003, void at ss_cold and ff_hot | 0.898 / 0.912 | |
+| s_swing_error | ≤ 100 uV | 43,478 uV | ff_cold | missed, void at ss_cold and ff_hot | 196 to 2,530 uV | |
+
+Each corner of the same run:
+
+| corner | current (uA) | output common mode (mV) | outputs apart (mV) | noise (uV) | gain (dB) | gating_swap (mV) |
+|---|---|---|---|---|---|---|
+| tt | 413.1 | 1.5 | 130 | 253 | 82.4 | 1,474 |
+| ss_hot | 419.7 | 2.3 | 88 | 252 | 70.5 | 1,687 |
+| ss_cold | 396.9 | -27.1 | 61 | 205 | 85.5 | 1,723 |
+| ff_cold | 399.7 | -2.6 | 88 | 257 | 84.2 | 9.8 |
+| ff_hot | 438.2 | 14.2 | 242 | 408 | 76.8 | 698 |
+
+- The gain holds on extraction with the figures of the schematic, since the amplifier's devices are drawn at their schematic widths and the open-loop bench holds the outputs with servos.
+- The settle bench gives no value at any corner: the final output of the 600 mV case reaches 259 mV at tt and that of the 260 mV case 97 mV, and at ss_cold and ff_hot the common mode lies 32 and 19 mV from vocm. The s_swing runs at ss_cold and ff_hot are void for the same common mode.
+- The outputs drift apart while the stage amplifies zero, the common mode misses at ss_cold and ff_hot, and the gating hands over 0.4 to 0.7 ns late at tt. doc/layout.md gives the probes behind each of these.
+- The current passes 400 uA at tt, ss_hot and ff_hot. A probe at ss_cold without the coupling capacitors of the extraction drew 355 uA where the full extraction drew 397 uA.
+
 ## Not built yet
 
 - A booster design with less noise and faster recovery, and an output short that holds the outputs while S swings.
-- A layout.
+- A layout with mirror-routed halves and shielded CMFB clocks, and a gating cell fast enough for the 1 ns non-overlap.
