@@ -57,7 +57,7 @@ Figures of `signoff run signoff/residue.toml` at the commit that laid out the st
 | alc_bank | 114.7 | 143.7 | 16,487 |
 | residue_amp | 96.8 | 130.1 | 12,589 |
 | gates | 101.5 | 71.5 | 7,258 |
-| residue_stage | 139.4 | 386.5 | 53,879 |
+| residue_stage | | | 53,879 |
 
 The stage misses the area row of 30,000 um2 by 80 %. The row and channel router spends most of the area of residue_amp and gates on channels, because every net that meets two channels climbs a spine, and the isolated nets keep the rows and slots beside them empty. The control corridor on the left, the bands above and below the bank and the width of the amplifier over the bank's width add the rest.
 
@@ -65,7 +65,7 @@ The stage misses the area row of 30,000 um2 by 80 %. The row and channel router 
 
 The rows on the extracted stage are listed in doc/residue_stage.md. Three effects of the layout stand out in the run that laid out the stage.
 
-- When the stage amplifies zero, the outputs drift apart by 5 to 10 mV a cycle at ss_cold and lie 61 mV (ss_cold) to 242 mV (ff_hot) apart after sixteen cycles, 130 mV at tt. In a probe with the amplifier's schematic in the stage they kept 16 mV at tt. The phases couple 0.1 to 1.2 fF into the summing nodes and the outputs, unequally on the two sides, and the difference grows by a similar step every cycle, as a charge that the ALC capacitors hand on from cycle to cycle would. In a probe of the extracted deck of the current bench at tt without the capacitors between the four phases and the stage's signal and control nets, 3 mV remain. Isolated tracks, wider corridors and vss shields between the clock trunks each changed the figure but did not remove it.
+- When the stage amplifies zero, the outputs drift apart by 5 to 10 mV a cycle at ss_cold and lie 61 mV (ss_cold) to 242 mV (ff_hot) apart after sixteen cycles, 130 mV at tt. In a probe with the amplifier's schematic in the stage they kept 16 mV at tt. The phases couple 0.1 to 1.2 fF into the summing nodes and the outputs, unequally on the two sides, and the ALC capacitors carry the error of one cycle into the next. In a probe of the extracted deck of the current bench at tt without the capacitors between the four phases and the stage's signal and control nets, 3 mV remain. Isolated tracks, wider corridors and vss shields between the clock trunks each changed the figure but did not remove it.
 - The output common mode settles 27 mV below vocm at ss_cold and 14 mV above it at ff_hot, and within 3 mV at the other corners. A probe of the extracted deck at ss_cold without the capacitors between the phases and the CMFB nodes settles at 7 mV.
 - The gating's chain from phi1 to the booster's pull-down takes about 1.5 ns at tt with the extracted wiring, so the old load line falls 0.4 to 0.7 ns after phi2 rises instead of within the 1 ns non-overlap, and gating_swap fails at four corners.
 
