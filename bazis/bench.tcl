@@ -2,6 +2,8 @@ namespace eval bazis::bench {
     variable common_limit 10
     variable settle_targets {600 600 260 260}
     variable boosted_lines {short output load12 loadn1}
+    variable cycle_roles {12 n1}
+    variable gain 4
 }
 
 # OUTPUT COMMON MODE
@@ -83,6 +85,48 @@ proc bazis::bench::settle_error {figures} {
     return [list $worst $where]
 }
 
+# ERROR OF ONE CYCLE
+# The current bench forces X to vocm in every phi1 and prints the
+# differential output at the end of one phi2 of each role. The figure is
+# the larger of the two in magnitude, at the output and over G at the input.
+proc bazis::bench::cycle_figures {path} {
+    variable cycle_roles
+    set text [bazis::read_text $path "bench: no run log at $path"]
+    set figures {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^cycle_mv_(\w+) = ?(.*)$} [string trim $line] -> role value]} { continue }
+        if {$role ni $cycle_roles} {
+            error "bench: cycle_mv_$role names no role ([join $cycle_roles {, }])"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "bench: cycle_mv_$role is '$value', not a number"
+        }
+        if {[dict exists $figures $role]} {
+            error "bench: the run printed cycle_mv_$role twice"
+        }
+        dict set figures $role $value
+    }
+    foreach role $cycle_roles {
+        if {![dict exists $figures $role]} {
+            error "bench: the run printed no cycle_mv_$role"
+        }
+    }
+    return $figures
+}
+
+proc bazis::bench::cycle_error {figures} {
+    variable gain
+    set worst ""
+    set where ""
+    dict for {role value} $figures {
+        if {$worst eq "" || abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+            set where $role
+        }
+    }
+    return [list $worst [expr {1000.0 * $worst / $gain}] $where]
+}
+
 # CLOCK BOOSTER
 # The gating bench prints the highest level of each boosted line and the
 # highest voltage between two terminals of each booster device. The figures
@@ -136,8 +180,8 @@ proc bazis::bench::highest {values} {
 # since the settle bench resets the circuit between its runs. Then the step
 # of the bench reads its figures.
 proc bazis::bench::post {step log temperature} {
-    if {$step ni {temperature common settle openloop booster}} {
-        error "bench: no post step '$step' (temperature, common, settle, openloop, booster)"
+    if {$step ni {temperature common settle openloop booster cycle}} {
+        error "bench: no post step '$step' (temperature, common, settle, openloop, booster, cycle)"
     }
     if {![string is double -strict $temperature]} {
         error "bench: the corner's temperature '$temperature' is not a number"
@@ -152,6 +196,11 @@ proc bazis::bench::post {step log temperature} {
             puts "error_pct = $worst"
         }
         openloop { bazis::openloop::post $log }
+        cycle {
+            lassign [cycle_error [cycle_figures $log]] output input
+            puts "cycle_mv = $output"
+            puts "cycle_uv = $input"
+        }
         booster {
             lassign [booster_figures $log] gate device
             puts "boost_gate_v = [lindex $gate 0]"

@@ -1,4 +1,4 @@
-* supply current of residue_stage over four clock cycles
+* supply current of residue_stage over four clock cycles, and the error that one cycle adds
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 vvocm vocm 0 0.82
@@ -10,9 +10,19 @@ vrst rst 0 pulse(0 {vdd} 17n 0.1n 0.1n 10n 50n)
 * The residue inputs sit at the level of vcm, so the stage amplifies zero.
 evresp vresp 0 vol='v(vcm)'
 evresn vresn 0 vol='v(vcm)'
+* X FORCED TO VOCM
+* In every phi1, X and the plate that holds it are forced to vocm and
+* released, so the held charge carries no error from one cycle to the next
+* and each phi2 shows only its own error.
+vforce force 0 pulse(0 {vdd} 20n 0.1n 0.1n 24.9n 50n)
+sforce_p xp vocm force 0 forcing
+sforce_n xn vocm force 0 forcing
+.model forcing sw(vt=0.7 vh=0.1 ron=100 roff=1e12)
+
 xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref phi1 phi2 sel rst residue_stage
 * The operating point starts near the working levels.
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
+.option klu
 
 .control
 set num_threads=1
@@ -26,5 +36,16 @@ meas tran common avg v(voutp) from=764n to=765n
 meas tran common_n avg v(voutn) from=764n to=765n
 let common_mv = 1000 * ((common + common_n) / 2 - 0.82)
 echo common_mv = $&common_mv
+
+* ERROR OF ONE CYCLE
+* sel is low in the phi2 from 701 ns, with C_12 in feedback, and high in
+* the phi2 from 751 ns, with C_n1 in feedback.
+let out_d = v(voutp) - v(voutn)
+meas tran out_12 find out_d at=715.9n
+meas tran out_n1 find out_d at=765.9n
+let cycle_12 = 1000 * out_12
+let cycle_n1 = 1000 * out_n1
+echo cycle_mv_12 = $&cycle_12
+echo cycle_mv_n1 = $&cycle_n1
 .endc
 .end

@@ -1,4 +1,4 @@
-* input-referred noise of residue_stage in the phi2 configuration
+* sampled noise of residue_stage in the phi2 configuration, across the load capacitor and at the outputs
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 vvocm vocm 0 0.82
@@ -23,6 +23,12 @@ ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 
 lcommon common cmfb 1e9
 ccommon cmfb 0 1
 
+* LOAD CAPACITOR
+* The stage samples the charge on C_n1, so the noise that counts is the
+* differential voltage between its plates, P_o less P_s on each side.
+eload_p load_p 0 xstage.xbank.pon1p xstage.xbank.psn1p 1
+eload_n load_n 0 xstage.xbank.pon1n xstage.xbank.psn1n 1
+
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 .option rshunt=1e15
 
@@ -33,6 +39,10 @@ let common_mv = 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))
 echo common_mv = $&common_mv
 noise v(voutp, voutn) vstimulus dec 20 1 1e11 1
 setplot noise2
+let output_uv = 1e6 * onoise_total / 4
+echo output_uv = $&output_uv
+noise v(load_p, load_n) vstimulus dec 20 1 1e11 1
+setplot noise4
 let vin_uv = 1e6 * onoise_total / 4
 echo vin_uv = $&vin_uv
 .endc

@@ -3,18 +3,23 @@ Design review table
 
 BAZIS sizes the residue stage of a 0-1 MASH converter on a pipelined SAR in
 sky130A at 1.4 V. The stage is a gain-boosted cascode amplifier with G = 4, its
-alternate loading capacitor (ALC) bank and a StrongARM comparator. So far we
-have built one cell, alc_bank, which sign-off runs through DRC, LVS and
-extraction. The bank bench measures the attenuation a and the ratio k_ratio on
-the extracted cell at all five corners, tests/run/bank_hand.test compares them
-with a hand calculation, and the fault drop_unit is caught by lvs. ``bazis
-gmid`` writes the gm/ID tables of the three devices at the five corners, with
-their second opinions. Every other part is a row of signoff/pending.
+alternate loading capacitor (ALC) bank and a StrongARM comparator. We have
+built four cells, alc_bank, residue_amp, gates and residue_stage, each with
+its schematic and its layout, and sign-off runs all four through DRC, LVS
+and extraction. On the extracted netlists the benches measure the bank's
+attenuation and k_ratio, the open-loop gain, the supply current with the
+error that one cycle adds, the settling, the sampled noise, S through the
+conversion swing and the phase gating, at five corners. ``bazis gmid``,
+``bazis size``, ``bazis predict`` and ``bazis compare`` model the amplifier
+and hold it against the run. The comparator, the coupling bench with its
+Monte Carlo runs, the hand-over views and the modulator are not built, and
+every part that is not built or not met is a row of signoff/pending.
 
-The table lists the findings R1 to R21 of "Design review of the residue stage
-plan" and three further cases, S1 to S3, from a second review, which we give
-in our own words. R13 to R21 come from the round after the first block. The
-fixes of R1 to R21 are those now in "BAZIS residue stage architecture", and the
+The table lists the findings R1 to R35 of "Design review of the residue
+stage plan" and three further cases, S1 to S3, from a second review, which
+we give in our own words. R13 to R21 come from the round after the first
+block, and R22 to R35 from the round after the laid-out stage. The fixes of
+R1 to R35 are those now in "BAZIS residue stage architecture", and the
 severities are the review's. We rate S1 to S3 medium.
 The last column names the test, row or run that covers each case in this
 project, or the pending part that will.
@@ -338,6 +343,168 @@ Findings
        still met. ``bazis headroom`` prints these margins from the decks of
        the sign-off run. Not built yet: headroom inside the model of
        ``bazis size``.
+
+   * - R22. The role latch flips after φ2 rises, and S loses its charge
+     - On the extracted gates at tt the role latch flips 0.58 ns after φ2
+       rises, and the S-plate switch of the old feedback capacitor conducts
+       under the stale role for about 1 ns and takes 72 fC of differential
+       charge out of S. The 600 mV case of the settle bench ends at 259 mV.
+     - high
+     - The order of the hand-over is kept by logic: every φ2 enable of an
+       S-plate or output switch waits for a settled role latch and for the
+       old role's load lines.
+     - Not built yet. The settle bench still ends far from its step on the
+       extracted stage, and the rows settling and gating_swap stand in
+       signoff/pending.
+
+   * - R23. The output drift is the ALC carry integrating a per-cycle error
+     - A bench with DAC2 held still has no quantiser, so the held charge
+       carries each cycle's error into the next with a coefficient near 1.
+       The outputs of the current bench drifted 61 to 242 mV apart over
+       sixteen cycles, which the notes read as a drift of the layout.
+     - high
+     - Benches that run many cycles force X to vocm in every φ1, and the
+       error that one cycle adds is a row of its own.
+     - benches/current.sp, settle.sp and s_swing.sp force X and the
+       plate that holds it to vocm in every φ1. The rows cycle_error
+       (18.75 mV at the output) and cycle_error_input (4.69 mV over G) read
+       3.14 to 4.60 mV at the output on the extracted stage at five corners,
+       and doc/residue_stage.md derives the limit from the second stage's
+       redundancy. tests/run/cycle_hand.test works the difference of the two
+       roles at tt from the extracted wiring, 2.09 mV against 1.58 mV on
+       the bench; each role alone is a listed miss. The coupling bench,
+       which measures the carry itself, is not built.
+
+   * - R24. The boosters slew and ring at the swing ends
+     - Settling on the stage schematic is 0.23 to 2.25 %. The references
+       follow the poly resistor corner, the PMOS cascode runs 42 to 199 mV
+       into triode at ±0.6 V, and boosters of about 27 uS into 0.3 pF leave
+       a slow doublet.
+     - high
+     - References from device replicas, boosters whose unity gain lies
+       above the closed-loop bandwidth, and the doublet and the booster
+       slewing in the settling model.
+     - Not built yet. The settling row and bazis:predict:settling stand in
+       signoff/pending.
+
+   * - R25. The noise row needs the load at its settling limit and boosters that add little
+     - The stage schematic gives 302 to 485 uV at the outputs against
+       120 uV, the folding sinks of the NMOS-cascode boosters give more
+       output noise than the pair, and the model read 0.26 to 0.43 of the
+       noise.
+     - high
+     - The noise model counts every contributor with its transfer to the
+       input, the load is raised to the settling limit, and ``bazis size``
+       prints noise against supply current.
+     - tests/run/noise_hand.test holds the thermal noise of the pair and
+       its sources across the load capacitor at ss_hot against
+       2 kT F / (G² β² gm τ) with every factor read from the same run. The
+       model of every contributor and the trade curve are not built, and
+       the noise row and bazis:predict:noise stand in signoff/pending.
+
+   * - R26. A pair without a tail starves the bank's PMOS switches
+     - Without the tail vcm falls to 0.58 to 0.74 V, where the PMOS S
+       switches measure 7.5 kΩ at ss_hot and 20 to 40 kΩ at ss_cold.
+     - medium
+     - The pair keeps its tail with this bank.
+     - residue_amp keeps its tail. The settle row at ss_cold and ss_hot
+       stands in signoff/pending, and ``bazis headroom`` prints the margins.
+
+   * - R27. The layout method cannot meet the area row
+     - The laid-out stage takes 53,879 um2 against 30,000 um2, the bank
+       fills 14 % of its area with MIM, and the router spends most of
+       residue_amp and gates on channels.
+     - high
+     - Targets of 8,000 um2 for the bank, 6,000 um2 for the amplifier,
+       2,000 um2 for the gating and 20,000 um2 for the stage, with abutted
+       rows and mirror-image halves.
+     - Not built yet. The area row stands in signoff/pending.
+
+   * - R28. CI is at its limit before the coupling bench exists
+     - CI took 59 minutes on two cores, 49 of them in the sign-off, with
+       the extracted settle decks at about 8 minutes each.
+     - high
+     - One transient per settle case, a saved warm-up only where it is
+       shown to reproduce the warm-up, fixed maximum steps and the stage
+       times of CI held against the budget.
+     - Each settle case and the s_swing bench run as one transient at a
+       fixed step of 0.02 ns, and tests/run/forms.test holds them against
+       their two-run forms on the schematic at tt within 0.01 mV. make
+       check prints the time of each stage. No saved warm-up is used.
+
+   * - R29. A settled role cannot be read from complementary latch outputs
+     - A latch that has not started to flip still shows complementary
+       outputs, so with 1 ns of extra delay the S-plate switch of the old
+       feedback capacitor closes under the stale role, and a sel that
+       repeats stops the output switch.
+     - high
+     - Each role-dependent φ2 line waits for the latch window to close and
+       for the latch to agree with sel, and the output switch is split per
+       capacitor.
+     - Not built yet. gating_swap stands in signoff/pending.
+
+   * - R30. The old load line is still late
+     - The old load line falls 0.4 to 0.7 ns after φ2 on the extracted
+       gates, so DAC2 can move the held charge and the feedback path closes
+       0.6 to 1.4 ns into φ2.
+     - high
+     - The old load lines released by a short path from the fall of φ1, a
+       gating row for it, DAC2 reset at t_iso, and the delay taken off the
+       15 ns in ``bazis size``.
+     - Not built yet. gating_swap stands in signoff/pending, and the
+       coupling bench is bazis:bench:coupling.
+
+   * - R31. A booster at the closed-loop bandwidth leaves a near-double pole
+     - With r = ω_ub / ω_cl = 1 the two closed-loop poles split into a
+       near-double pole, and the error at 13 ns is 1.8 to 12 times that of
+       a single pole.
+     - medium
+     - r ≥ 3, τ budgeted against the slow root, and booster current costed
+       at the real cascode gate capacitance.
+     - Not built yet. bazis:budget:settling and bazis:predict:settling
+       stand in signoff/pending.
+
+   * - R32. The gating's current leaves no point on the noise-current trade
+     - The gating drew 26.7 uA on the schematic and 40 to 60 uA more with
+       the extracted wiring, which leaves too little current for the pair
+       at a noise bandwidth of 1.6 times a single pole.
+     - high
+     - The measured gating current in the budget, the model and a row of
+       its own, and the trade curve drawn with it.
+     - Not built yet. The current row, bazis:budget:current and
+       bazis:predict:current stand in signoff/pending.
+
+   * - R33. The CI budget cannot hold with the cuts first named
+     - The settle decks need at least 73,310 time points each, s_swing had
+       no cut, and the sum came to 70 to 80 minutes.
+     - medium
+     - s_swing as one transient, a Monte Carlo sample with both orders in
+       one transient, and every stage measured on two cores.
+     - s_swing runs as one transient. The stage times of a two-core CI run
+       are held against the budget in the closing note of the benches
+       issue. The Monte Carlo sample is not built.
+
+   * - R34. The switched-capacitor CMFB leaves a slow tail
+     - With ideal boosters the stage settles to only 0.146 % at ss_hot,
+       and 0.035 % with a fast common-mode servo in place of the CMFB.
+     - high
+     - A CMFB that settles within the differential loop's time at every
+       corner, and the common-mode loop in the settling model.
+     - Not built yet. On the schematic at tt the output common mode of
+       the s_swing bench still moves by 0.9 mV from the twelfth to the
+       fourteenth cycle. The settle row stands in signoff/pending.
+
+   * - R35. The noise bench reads the outputs, not the sampled charge
+     - benches/noise.sp integrated the noise at the outputs, where the
+       stage samples the voltage across the load capacitor, which the
+       output switch and the capacitor filter.
+     - high
+     - The noise row reads the differential voltage across the load
+       capacitor, integrated from 1 Hz to 100 GHz over G, with the output
+       noise beside it. The limit stays 120 uV.
+     - benches/noise.sp prints noise.vin_uv across C_n1 and
+       noise.output_uv at the outputs, 145 to 394 uV against 205 to 408 uV
+       on the extracted stage. The noise row stands in signoff/pending.
 
    * - S1. The settle bench cancels its own step
      - Cycle n leaves -600 mV on the load capacitor, which becomes the feedback

@@ -129,4 +129,64 @@ test bench-booster-post {the booster step prints both figures} -body {
     post booster booster_last 85
 } -output "boost_gate_v = 1.7523\nboost_device_v = 1.8012\n"
 
+# ERROR OF ONE CYCLE
+test bench-cycle-1 {the C_12 cycle is the worst when it is larger} -body {
+    bazis::bench::cycle_error [bazis::bench::cycle_figures [file join $cases cycle_12_worst.txt]]
+} -result {4.2885 1072.125 12}
+
+test bench-cycle-2 {a negative C_n1 cycle is the worst when it is larger in magnitude} -body {
+    bazis::bench::cycle_error [bazis::bench::cycle_figures [file join $cases cycle_n1_worst.txt]]
+} -result {4.2885 1072.125 n1}
+
+# The rows of the per-cycle error, read from the configuration, judge the
+# printed figures: 18.76 mV lies past the output row and 18.74 mV inside.
+proc cycle_rows {} {
+    file mkdir [file join $::root build tests]
+    set joined [file join $::root build tests residue_joined.toml]
+    set channel [open $joined w]
+    foreach name {residue.limits.toml residue.toml} {
+        puts $channel [bazis::read_text [file join $::root signoff $name] "no signoff/$name"]
+    }
+    close $channel
+    set rows {}
+    foreach row [dict get [bazis::spec::read $joined] rows] {
+        if {[dict get $row name] in {cycle_error cycle_error_input}} {
+            dict set rows [dict get $row figure] [dict get $row max]
+        }
+    }
+    return $rows
+}
+
+proc cycle_judged {name} {
+    set rows [cycle_rows]
+    if {[dict size $rows] != 2} { error "the configuration holds [dict size $rows] rows of the per-cycle error" }
+    lassign [bazis::bench::cycle_error [bazis::bench::cycle_figures [file join $::cases $name.txt]]] output input
+    return [list [expr {$output > [dict get $rows current.cycle_mv]}] [expr {$input > [dict get $rows current.cycle_uv]}]]
+}
+
+test bench-cycle-3 {18.76 mV at the output misses both rows} -body {
+    cycle_judged cycle_past
+} -result {1 1}
+
+test bench-cycle-4 {18.74 mV at the output meets both rows} -body {
+    cycle_judged cycle_inside
+} -result {0 0}
+
+foreach {name pattern} {
+    cycle_missing "*printed no cycle_mv_n1*"
+    cycle_nan "*cycle_mv_n1 is 'nan', not a number*"
+    cycle_garbled "*cycle_mv_n1 is '2.7 mV', not a number*"
+    cycle_twice "*printed cycle_mv_12 twice*"
+    cycle_other "*cycle_mv_21 names no role*"
+    cycle_absent "*no run log*"
+} {
+    test bench-cycle-$name "the per-cycle error fails on $name" -body {
+        fails {bazis::bench::cycle_figures [file join $cases $name.txt]} $pattern
+    } -result failed
+}
+
+test bench-cycle-post {the cycle step prints the error at the output and at the input} -body {
+    post cycle cycle_n1_worst 27
+} -output "cycle_mv = 4.2885\ncycle_uv = 1072.125\n"
+
 cleanupTests

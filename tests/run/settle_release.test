@@ -4,22 +4,23 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root bazis]
 package require bazis
-set source [file join $root build signoff residue spec settle tt]
+set source [file join $root build signoff forms.sim.settle spec settle tt]
 set work [file join $root build tests settle_release]
 
-# The settle deck of the sign-off run at tt with X forced to vocm through
-# phi2 of cycle B as well: the output can't reach its step, and the run must
-# fail. Only the 600 mV case runs, to keep the test short.
+# The settle deck of make forms, on the schematic at tt, with X forced to
+# vocm from the phi1 of cycle A through phi2 of cycle B: the output can't
+# reach its step, and the run must fail. Only the 600 mV case runs, to keep
+# the test short.
 test settle-release-removed {the settle bench without the release of X fails its run} -body {
     if {![file readable [file join $source run.sp]]} {
-        error "no settle run at tt in $source"
+        error "no settle run at tt in $source (make forms)"
     }
     file delete -force $work
     file copy $source $work
     set channel [open [file join $work run.sp]]
     set text [read $channel]
     close $channel
-    set forced [regsub {vforce force 0 pwl\([^)]*\)} $text {vforce force 0 pwl(0 0 420n 0 420.1n {vdd})} text]
+    set forced [regsub {445n \{vdd\} 445.1n 0\)} $text {666.5n {vdd})} text]
     set single [regsub {foreach case 600 260} $text {foreach case 600} text]
     if {!$forced || !$single} {
         error "the settle deck has no forcing source or no case loop"

@@ -15,7 +15,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | gates | the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp (doc/gates.md), laid out by `layout/gates.tcl` |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
 | `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the schematic's operating points, and the predictions held against the sign-off run (doc/residue_amp.md) |
-| residue_stage | the bank, the amplifier and the gating, wired by `layout/residue_stage.tcl` (doc/layout.md), with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md) |
+| residue_stage | the bank, the amplifier and the gating, wired by `layout/residue_stage.tcl` (doc/layout.md), with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md). The current bench also gives the error that one cycle adds, the rows cycle_error and cycle_error_input |
 | comparator and the other `bazis` steps | not built yet |
 
 Everything that is not built or not met stands in `signoff/pending`, one row each.
@@ -28,6 +28,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make check` | the tests: unit tests, the gm/ID table comparison, the second opinions, the sizing, layouts, the whole sign-off run, the tests that read the run, the predictions and `signoff/pending` |
 | `make layout` | the layouts only, into `build/gds/` |
 | `make check-ring` | the guard ring check on the built residue_amp |
+| `make forms` | the settle and s_swing benches and their two-run forms on the schematic at tt, two at a time, for `tests/run/forms.test` |
 | `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
@@ -52,7 +53,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, the same read back from GDS, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell, label or tap; and the netlist reader of the layout scripts |
 | ring check | `make check-ring`, the ring check on the built residue_amp |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the noise hand calculation, the extracted output load by hand, and the headroom, which runs the openloop decks on the schematic because the extracted devices carry no names. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
+| run tests | `make forms`, then `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the sampled noise by hand, the error of one cycle by hand from the extracted wiring, the extracted output load by hand, the one-transient settle and s_swing benches against their two-run forms, and the headroom, which runs the openloop decks on the schematic because the extracted devices carry no names. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
 | predictions | `bin/bazis predict` |
 | compare | `bin/bazis compare`, the predictions of gain, noise and current against the figures of the sign-off run, which fails when a prediction more than 20 % off at some corner has no `bazis:predict` row in signoff/pending, or one within 20 % everywhere still has one |
 
