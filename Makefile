@@ -10,7 +10,7 @@ ROWS := layout/rows.tcl layout/devices.tcl layout/ring.tcl layout/netlist.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout check check-ring forms mc tables plots parasitics size netlist predict compare headroom clean
+.PHONY: all layout check check-ring run-tests forms-tests forms mc tables plots parasitics size netlist predict compare headroom clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -36,7 +36,7 @@ check:
 	@$(call stage,layout checks,tclsh tests/all.tcl layout)
 	@$(call stage,ring check,$(MAKE) --no-print-directory check-ring)
 	@$(call stage,signoff,signoff run signoff/residue.toml)
-	@$(call stage,run tests,$(MAKE) --no-print-directory -j2 forms && tclsh tests/all.tcl run)
+	@$(call stage,run tests,$(MAKE) --no-print-directory -j2 run-tests forms-tests)
 	@$(call stage,predictions,bin/bazis predict)
 	@$(call stage,compare,bin/bazis compare)
 	@echo "signoff/pending:"
@@ -47,9 +47,16 @@ check-ring: build/gds/residue_amp.gds
 	cd build/ring && RING_CELL=residue_amp RING_LAYOUT=../gds/residue_amp.gds RING_WORK=. \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/check_ring.tcl </dev/null
 
-# The settle and s_swing benches against their two-run forms on the
-# schematic at tt, for tests/run/forms.test. A run that misses a row still
-# leaves its log, which the test reads, so the exit status is not used.
+# The tests that read the sign-off run, and beside them the settle and
+# s_swing benches against their two-run forms on the schematic at tt. A run
+# of make forms that misses a row still leaves its log, which the tests
+# read, so its exit status is not used.
+run-tests:
+	tclsh tests/all.tcl run
+
+forms-tests: forms
+	tclsh tests/all.tcl forms
+
 FORMS := settle settle_two_runs s_swing s_swing_two_runs
 
 forms: $(FORMS:%=forms-%)

@@ -49,14 +49,14 @@ xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref 
 * the outputs in the operating point and carries no current after it.
 ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
-.option rshunt=1e15 klu
+.option rshunt=1e15 klu reltol=1e-4
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 + v(xstage.xgates.last)=1.4 v(xstage.xgates.last_b)=0 v(xstage.xgates.role)=0 v(xstage.xgates.role_b)=1.4
 
 .control
 set num_threads=1
-* The step stays at 0.02 ns, as in the settle bench.
-tran 0.02n 666.5n 0 0.02n
+* The step and reltol are those of the settle bench.
+tran 0.02n 666.5n 0 0.05n
 meas tran before_p avg v(sump) from=627.8n to=628.9n
 meas tran before_n avg v(sumn) from=627.8n to=628.9n
 meas tran first_p avg v(sump) from=630.2n to=630.9n

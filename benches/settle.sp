@@ -61,14 +61,16 @@ xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref 
 * runs on its own through the transient.
 ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
-.option rshunt=1e15 klu
+.option rshunt=1e15 klu reltol=1e-4
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 + v(xstage.xgates.last)=1.4 v(xstage.xgates.last_b)=0 v(xstage.xgates.role)=0 v(xstage.xgates.role_b)=1.4
 
 .control
 set num_threads=1
-* The step stays at 0.02 ns: at 0.05 ns the held output moved by 0.1 mV on
-* the schematic and by 0.9 mV on the extracted stage at tt.
+* The step stays at or under 0.05 ns, half an edge, with reltol at 1e-4.
+* At tt that held the error within 0.004 % of a run at 0.01 ns, on the
+* schematic and on the extracted stage, in half the time of a run at
+* 0.02 ns with the default reltol.
 foreach case 600 260
   if $case = 600
     alterparam step=0.15
@@ -76,7 +78,7 @@ foreach case 600 260
     alterparam step=0.065
   end
   reset
-  tran 0.02n 666.5n 0 0.02n
+  tran 0.02n 666.5n 0 0.05n
   let load_d = v(xstage.xbank.po12p) - v(xstage.xbank.po12n)
   let x_d = v(xp) - v(xn)
   let out_d = v(voutp) - v(voutn)

@@ -427,10 +427,11 @@ Findings
      - One transient per settle case, a saved warm-up only where it is
        shown to reproduce the warm-up, fixed maximum steps and the stage
        times of CI held against the budget.
-     - Each settle case and the s_swing bench run as one transient at a
-       fixed step of 0.02 ns, and tests/run/forms.test holds them against
-       their two-run forms on the schematic at tt within 0.01 mV. make
-       check prints the time of each stage. No saved warm-up is used.
+     - Each settle case and the s_swing bench run as one transient with a
+       fixed maximum step of 0.05 ns and reltol at 1e-4, and
+       tests/forms/forms.test holds them against their two-run forms on
+       the schematic at tt within 0.01 mV. make check prints the time of
+       each stage, and .ci/run lists them. No saved warm-up is used.
 
    * - R29. A settled role cannot be read from complementary latch outputs
      - A latch that has not started to flip still shows complementary
@@ -519,7 +520,7 @@ Findings
        settling budget counts slewing from the -600 mV of the idle capacitor.
      - benches/settle.sp forces xp and xn to vocm in the φ1 before the step
        and releases them, and fails its run when the final output lies more
-       than 5 % from 600 mV; tests/run/settle_release.test runs it without
+       than 5 % from 600 mV; tests/forms/settle_release.test runs it without
        the release and must see it fail. The settling model of ``bazis
        size`` slews the 1.2 V that the load capacitor brings back.
 

@@ -60,7 +60,7 @@ xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref 
 * runs on its own through the transient.
 ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
-.option rshunt=1e15 klu
+.option rshunt=1e15 klu reltol=1e-4
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 + v(xstage.xgates.last)=1.4 v(xstage.xgates.last_b)=0 v(xstage.xgates.role)=0 v(xstage.xgates.role_b)=1.4
 
@@ -74,7 +74,7 @@ foreach case 600 260
   end
   alterparam long=0
   reset
-  tran 0.02n 466.5n 0 0.02n
+  tran 0.02n 466.5n 0 0.05n
   let load_d = v(xstage.xbank.po12p) - v(xstage.xbank.po12n)
   let x_d = v(xp) - v(xn)
   meas tran load_end find load_d at=465.9n
@@ -90,7 +90,7 @@ foreach case 600 260
   destroy all
   alterparam long=200n
   reset
-  tran 0.02n 666.5n 0 0.02n
+  tran 0.02n 666.5n 0 0.05n
   let load_d = v(xstage.xbank.po12p) - v(xstage.xbank.po12n)
   let x_d = v(xp) - v(xn)
   let out_d = v(voutp) - v(voutn)

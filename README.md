@@ -28,7 +28,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make check` | the tests: unit tests, the gm/ID table comparison, the second opinions, the sizing, layouts, the whole sign-off run, the tests that read the run, the predictions and `signoff/pending` |
 | `make layout` | the layouts only, into `build/gds/` |
 | `make check-ring` | the guard ring check on the built residue_amp |
-| `make forms` | the settle and s_swing benches and their two-run forms on the schematic at tt, two at a time, for `tests/run/forms.test` |
+| `make forms` | the settle and s_swing benches and their two-run forms on the schematic at tt, for `tests/forms` |
 | `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
@@ -53,7 +53,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, the same read back from GDS, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell, label or tap; and the netlist reader of the layout scripts |
 | ring check | `make check-ring`, the ring check on the built residue_amp |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `make forms`, then `tests/run`, which read the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the settle bench without the release of X, the sampled noise by hand, the error of one cycle by hand from the extracted wiring, the extracted output load by hand, the one-transient settle and s_swing benches against their two-run forms, and the headroom, which runs the openloop decks on the schematic because the extracted devices carry no names. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
+| run tests | `tests/run` and `tests/forms`, two jobs at once. `tests/run` reads the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the sampled noise by hand, the error of one cycle by hand from the extracted wiring, the extracted output load by hand, and the headroom, which runs the openloop decks on the schematic because the extracted devices carry no names. Beside it `tests/forms` runs after `make forms`: the one-transient settle and s_swing benches against their two-run forms, and the settle bench without the release of X. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
 | predictions | `bin/bazis predict` |
 | compare | `bin/bazis compare`, the predictions of gain, noise and current against the figures of the sign-off run, which fails when a prediction more than 20 % off at some corner has no `bazis:predict` row in signoff/pending, or one within 20 % everywhere still has one |
 

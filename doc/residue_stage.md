@@ -2,6 +2,14 @@
 
 residue_stage joins alc_bank, residue_amp and the gates of the phase gating, with the ports that "BAZIS residue stage architecture" lists for it (section "Ports of residue_stage"). Its schematic is cells/residue_stage.spice, and layout/residue_stage.tcl lays it out from the three cells (doc/layout.md). In `signoff run` every bench of the stage runs on the extracted stage. The sections below first give the figures of the schematic, from the commit that added the clock booster, and then those of the extracted stage.
 
+## Benches over many cycles
+
+A bench has no second stage, so nothing quantises X. The held capacitor then carries each cycle's error into the next with a coefficient near 1, and a bench that clocks the stage for many cycles integrates an error of a few mV a cycle into a drift of tens of mV. The current, settle and s_swing benches therefore close an ideal bench switch from X to vocm from 20 to 45 ns of every cycle, in φ1, so that the capacitor that feeds back in the next φ2 starts without charge. The figures of the schematic below come from the benches before this change.
+
+Each settle case and the s_swing bench run as one transient with a fixed maximum step of 0.05 ns, half of an edge, and reltol at 1e-4. Against a run at 0.01 ns at tt, that left the settling error within 0.004 % on the schematic and within 0.002 % on the extracted stage, and the error of s_swing 45 uV above 42,777 uV on the extracted stage, in about half the time of a run at 0.02 ns with the default reltol. At 0.05 ns with the default reltol the held output of the 600 mV case moved by 0.1 mV on the schematic, and the settled output of the extracted stage by 0.8 mV. tests/forms/forms.test holds both benches against their two-run forms, kept in tests/cases/bench with the same step, on the schematic at tt. In a run of `make forms` at this change every value agreed within 0.0000 mV for settle and 0.0002 mV for s_swing, against the 0.01 mV allowed. The transient benches solve with KLU, which moved no printed figure of the extracted settle and s_swing decks at tt by more than 0.001 mV. The noise bench keeps the default solver, because under KLU ngspice leaves the noise of each device out of its output.
+
+We tried no saved warm-up. ngspice 45 restarts a transient only from .ic lines, which need the deck parsed a second time, and its snapshot commands did not resume a small RC deck in a probe.
+
 ## Ports
 
 | port | direction | use |
@@ -23,7 +31,7 @@ S of each side drives the amplifier input that turns the output of the same side
 
 ## Supply current
 
-benches/current.sp clocks the stage at 20 MS/s with sel toggling in every hand-over and the residue inputs at vcm, and averages the current from vdd, iref included, over the last four of sixteen cycles. It prints the output common mode at the end of φ2 as well, which the project row current_common holds within 10 mV of vocm. On the schematic the post step failed the run on that condition instead. On the extracted stage the common mode misses at two corners, and the current is still worth reading there.
+benches/current.sp clocks the stage at 20 MS/s with sel toggling in every hand-over and the residue inputs at vcm, and averages the current from vdd, iref included, over the last four of sixteen cycles. It prints the output common mode at the end of φ2 as well, which the project row current_common holds within 10 mV of vocm. On the schematic the post step failed the run on that condition instead. On the extracted stage the common mode misses at ss_cold, and the current is still worth reading there.
 
 Figures of `signoff run signoff/residue.toml` on the schematic, at the commit that added the clock booster and the CMFB reference branch:
 
@@ -38,11 +46,36 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 - The current row holds at every corner, with 26 uA to spare at ff_hot.
 - The switched-capacitor CMFB settles where cmfb less its reference equals the output common mode less vocm. A PMOS diode as reference missed the gate that the PMOS sources need by 16 to 35 mV at ss_cold and ff_hot, because the tail carried 210 to 213 uA where its units of iref gave 240 uA. The reference is now one finger of the half branch (doc/residue_amp.md), and the output common mode stays within 5.2 mV of vocm at every corner.
 
+## Error of one cycle
+
+With X forced to vocm in every φ1 and the residue at zero, the differential output at the end of φ2 is the error that one cycle adds: the charge that the edges of the phases and the gating put on S and on the P_s plate of the feedback capacitor, over C_f, and any offset of the amplifier times 1/β. The current bench prints it for the φ2 from 701 ns, with C_12 in feedback, and for the φ2 from 751 ns, with C_n1. Its post step, `benches/post.tcl cycle`, prints the larger in magnitude as current.cycle_mv and the same over G as current.cycle_uv, and fails the run when a role is missing, printed twice or not a number.
+
+| row | figure | limit |
+|---|---|---|
+| cycle_error | current.cycle_mv | 18.75 mV at the output |
+| cycle_error_input | current.cycle_uv | 4,687.5 uV at the input |
+
+The limit comes from the second stage's range. The second stage resolves X over the output range of the stage, ±0.6 V differential, in 32 steps, so its LSB is 37.5 mV at the output. With one bit of overlap between the stages ("A 77dB SNDR 12.5MHz Bandwidth 0-1 MASH ΣΔ ADC Based on the Pipelined-SAR Structure", section "Proposed 0-1 MASH ΣΔ ADC"), the residue of a correct first-stage decision fills half of that range, ±0.3 V, and E_L adds half an LSB. The other 0.3 V on each side, 7.5 LSBs once E_L is counted, is the redundancy that takes the errors of the first stage's decision (its comparator offset and noise, and the settling of its DAC) and any offset that the residue stage adds.
+
+- The error of one cycle is such an offset. Its fixed part moves the DC level of the output, and the part that alternates with the role lands at fs/2, outside the band at any OSR. Neither harms the SNDR while X stays in range, so range is what binds.
+- We give it half an LSB, 18.75 mV at the output and 4.69 mV over G at the input, which is one fifteenth of the redundancy on each side. The rest stays for the first stage and for the pair's mismatch offset times 1/β, which the Monte Carlo runs of the coupling bench will show.
+
+tests/run/cycle_hand.test works the figure at tt by hand from the extracted netlist. It repeats the current deck with the level of every net that a wiring capacitor ties to S or to the P_s plate of the feedback capacitor, read when each floats (S when rst falls, the plate when φ1 falls) and at the end of φ2. The charge of the two together holds from then on, so the P_o plate moves by the change of P_s plus the sum of C times the change across each capacitor, over C_f. The switches and the pair's gate are left out.
+
+| figure at tt | by hand (mV) | current bench (mV) |
+|---|---|---|
+| C_12 in feedback | 2.56 | 4.29 |
+| C_n1 in feedback | 0.48 | 2.71 |
+| difference of the roles | 2.09 | 1.58 |
+
+- The difference of the roles agrees within the 0.7 to 1.4 times the test allows, with its sign, so the wiring of the role lines explains the part that depends on the role.
+- About 2 mV that both roles share is not in the wiring capacitors. The hand sum also leaves the output common mode 25 mV below the bench, which the channel charge of the reset and plate switches would account for on both sides alike, and the two cases of each role stand in tests/misses until that part is worked.
+
 ## Settling
 
-benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In φ1 of cycle A it forces X and the plate that holds it to vocm and releases them, and holds S at vcm for 20 ns. Cycle B steps vres by +150 mV at the rise of φ2. The bench reads the differential voltage on the load capacitor of cycle B and on X when φ2 falls, and again after a φ2 of 215 ns, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, `benches/post.tcl settle`, checks that every analysis, after each reset of the circuit, ran at the corner's temperature, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct.
+benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In every φ1 it forces X and the plate that holds it to vocm and releases them, and it holds S at vcm for the first 20 ns. Cycle B steps vres by +150 mV at the rise of φ2 and keeps φ2 high for 215 ns. In the same transient the bench reads the differential voltage on the load capacitor of cycle B and on X 15 ns into φ2, and again at the end of φ2, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, `benches/post.tcl settle`, checks that every analysis, after each reset of the circuit, ran at the corner's temperature, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct.
 
-Figures of the same run:
+The figures of the schematic below come from the two-run form of the bench, without the forcing of X in the first eight cycles.
 
 | corner | error, 600 mV case (%) | error, 260 mV case (%) | final output (mV) | output common mode (mV) | settle.error_pct |
 |---|---|---|---|---|---|
@@ -55,13 +88,13 @@ Figures of the same run:
 - The settling row of 0.1 % is missed by 2.3 to 22 times, worst at ss_hot. The 600 mV case from the opposite full-scale output binds everywhere, and the error is largest at the hot corners.
 - The small-signal loop is not what limits. An .ac run of the noise deck at tt, from vres to the output, stays flat to 109 MHz at -3 dB without peaking, a time constant of 1.5 ns that leaves far less than 0.1 % after 15 ns. In a probe of the ss_hot deck of the 600 mV case, the output that ends near 1.10 V puts its PMOS cascode close to triode, and the booster of that cascode pulls the cascode gate, about 0.3 pF, from a few uA: the gate still moves by 70 mV over the last 6 ns of φ2 while S stays 3 mV apart. The booster slews, which the model of `bazis size` leaves out. The same probe with both PMOS-cascode boosters three times as wide, and so three times the current, settled to 0.93 % and drew 392 uA at ss_hot, so booster current alone does not reach 0.1 % within the current row. That probe changed the deck of the run only, not the cell.
 - At ss_cold the 260 mV case, which parks one output near 0.69 V in the dead band of the transmission gates (finding R13), leaves 0.04 % where it left 3.6 % before the clock booster.
-- Without the release of X the output can't reach its step, and tests/run/settle_release.test must see the run fail.
+- Without the release of X the output can't reach its step, and tests/forms/settle_release.test must see the run fail.
 
 ## Noise
 
-benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and integrates the differential output noise from 1 Hz to 100 GHz with .noise. It divides by G = 4 and prints noise.vin_uv. tests/run/noise_hand.test repeats the analysis with the share of the pair and the PMOS sources, whose fingers it finds by their nets in the extracted netlist. The reset noise of S is not in it; the kT/C budget reports it.
+benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and runs .noise from 1 Hz to 100 GHz twice. The first reads the differential voltage across the load capacitor C_n1, P_o less P_s on each side, which is the charge that the stage samples when the output switch opens. The second reads the outputs. Both are divided by G = 4 and printed as noise.vin_uv, which the noise row takes, and noise.output_uv. The output switch and the load capacitor filter what the outputs carry above the loop's bandwidth. The reset noise of S is not in either; the kT/C budget reports it.
 
-Figures of the same run:
+The figures of the schematic below are those of the outputs, from the bench before it read the load capacitor.
 
 | corner | noise (uV rms) | pair and PMOS sources (uV rms) |
 |---|---|---|
@@ -72,13 +105,13 @@ Figures of the same run:
 | ff_hot | 485.0 | 152.0 |
 
 - The noise row misses by 2.5 to 4.0 times. On the first stage schematic, at ff_hot, the folding sinks of the NMOS-cascode boosters carried 0.76 and 0.68 mV each of the 1.97 mV at the output, the pair 0.41 mV each and the NMOS cascodes 0.30 mV each. The boosters and cascodes add thermal noise up to high frequency, and the noise budget leaves them out.
-- The pair and the PMOS sources alone read 1.57 times the budget formula 2 kT F / (β C_L,eff) over G at tt on the schematic, and 1.21 times (111.2 uV against 91.8 uV) on the extracted stage of the run that laid it out (tests/run/noise_hand.test allows 1 to 2). The switch poles near the crossover raise the noise bandwidth above that of a single-pole loop.
+- tests/run/noise_hand.test holds the thermal noise of the pair and the PMOS sources across the load capacitor at ss_hot against 2 kT F / (G² β² gm τ) of a single-pole loop at its settling limit, within 10 %. It repeats the noise deck of the sign-off run with the channel noise of those fingers summed, their gm summed per side, and an .ac run from vres to the load capacitor. F comes from one finger of each kind at the operating point that the stage gives it, its thermal drain noise over 4 kT gm. β is the noise gain of the pair at 100 kHz, the transfer of one finger's drain noise to the load times the pair's gm per side. τ is that of a single pole with the same noise bandwidth as the load transfer. In the CI run of this change the bench read 76.4 uV and the formula 77.7 uV, with F = 2.34 (pair 1.79, sources 0.73), β = 0.163, gm = 1.86 mS and τ = 4.84 ns. The -3 dB point of the same transfer gives τ = 3.66 ns and 89.3 uV, because the extracted loop falls faster than one pole.
 
 ## S through the conversion swing
 
-benches/s_swing.sp runs eight cycles with the residue at zero and, in the φ1 of the ninth, lets rst go after 10 ns. The first-stage DAC then converts with S floating: vres moves each side by a quarter of vdd at the first decision and by half as much at each decision after, 2 ns apart, with the p side kept high and the n side low, and returns to its sampling code 14 ns later. The bench prints the step of S over the first DAC step on each side, and the change of the next residue that the swing causes, as an input voltage: the differential output at the end of the next φ2, less that of a second run without the swing, over G. It prints the output common mode at the end of that φ2 from the second run.
+benches/s_swing.sp runs twelve cycles with the residue at zero, forcing X to vocm in every φ1, and in the φ1 of the thirteenth lets rst go after 10 ns. The first-stage DAC then converts with S floating: vres moves each side by a quarter of vdd at the first decision and by half as much at each decision after, 2 ns apart, with the p side kept high and the n side low, and returns to its sampling code 14 ns later. The bench prints the step of S over the first DAC step on each side, and the change of the next residue that the swing causes, as an input voltage: the differential output at the end of the φ2 after the swing, less that of the φ2 two cycles before, which has the same role and no swing, over G. It prints the output common mode at the end of the φ2 after the swing. On the extracted stage at tt the output of a cycle without the swing still moved by 0.15 mV from the φ2 of cycle 8 to that of cycle 10, and by 0.013 mV from cycle 12 to cycle 14, so the warm-up is twelve cycles long. The earlier form swung S in the ninth cycle and read the φ2 after it against a second run without the swing.
 
-Figures of the same run:
+The figures of the schematic below come from that earlier form.
 
 | corner | S step over DAC step, p / n | highest and lowest S (V) | error of the next residue (uV) | output common mode (mV) |
 |---|---|---|---|---|
