@@ -518,11 +518,12 @@ Findings
      - In the φ1 before the measured step the bench forces xp and xn to vocm
        and releases them, and it requires a final output near 600 mV. The
        settling budget counts slewing from the -600 mV of the idle capacitor.
-     - benches/settle.sp forces xp and xn to vocm in the φ1 before the step
-       and releases them, and fails its run when the final output lies more
-       than 5 % from 600 mV; tests/forms/settle_release.test runs it without
-       the release and must see it fail. The settling model of ``bazis
-       size`` slews the 1.2 V that the load capacitor brings back.
+     - benches/settle.sp forces xp and xn to vocm in every φ1, the one
+       before the step included, and releases them, and fails its run when
+       the final output lies more than 5 % from 600 mV.
+       tests/forms/settle_release.test runs it without the release and
+       must see it fail. The settling model of ``bazis size`` slews the
+       1.2 V that the load capacitor brings back.
 
    * - S2. S held at vcm through φ1
      - If S stays at vcm through the whole of φ1, the reset wipes out the
@@ -535,8 +536,9 @@ Findings
        corners: with the reset released in φ1, S must follow a step of vres
        and hold it to the end of the conversion. The s_swing bench on
        residue_stage releases rst in φ1 and swings S by up to 0.35 V each
-       side: S follows by 0.90 to 0.94, and the next residue moves by 0.1 to
-       2.5 mV at the input, which stands in signoff/pending.
+       side: on the schematic S follows by 0.90 to 0.94 and the next residue
+       moves by 0.2 to 2.5 mV at the input, and on the extracted stage by
+       0.79 to 0.85 and 29 to 44 mV, which stand in signoff/pending.
 
    * - S3. The order of the hand-over was open
      - The order in which the held capacitor is isolated, sel changes and DAC2

@@ -66,7 +66,7 @@ The stage misses the area row of 30,000 um2 by 80 %. The row and channel router 
 The rows on the extracted stage are listed in doc/residue_stage.md. Three effects of the layout stand out in the run that laid out the stage.
 
 - When the stage amplifies zero, the outputs drifted apart by 5 to 10 mV a cycle at ss_cold and lay 61 mV (ss_cold) to 242 mV (ff_hot) apart after sixteen cycles, 130 mV at tt. This was no drift of the layout. The bench had no quantiser, so the ALC capacitors carried the error of each cycle into the next and added it up. With X forced to vocm in every φ1, one cycle adds 3.1 to 4.6 mV at the output, well inside the cycle_error row (doc/residue_stage.md). The phases couple 0.1 to 1.2 fF into the summing nodes and the outputs, unequally on the two sides, and in a probe of the extracted deck of the current bench at tt without the capacitors between the four phases and the stage's signal and control nets, 3 mV of the drift remained.
-- The output common mode settles 27 mV below vocm at ss_cold and 14 mV above it at ff_hot, and within 3 mV at the other corners. A probe of the extracted deck at ss_cold without the capacitors between the phases and the CMFB nodes settles at 7 mV.
+- The output common mode of the current bench settled 27 mV below vocm at ss_cold and 14 mV above it at ff_hot, and within 3 mV at the other corners. With X forced in every φ1 it settles 31 mV below vocm at ss_cold and within 8 mV at the other corners. A probe of the extracted deck at ss_cold without the capacitors between the phases and the CMFB nodes settled at 7 mV.
 - The gating's chain from phi1 to the booster's pull-down takes about 1.5 ns at tt with the extracted wiring, so the old load line falls 0.4 to 0.7 ns after phi2 rises instead of within the 1 ns non-overlap, and gating_swap fails at four corners.
 
 A layout whose two halves are routed as mirror images, with the clocks of the CMFB switches shielded, and a gating cell short enough for its chain to fit the non-overlap are the fixes these figures point to. Neither is built.

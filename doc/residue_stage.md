@@ -2,14 +2,6 @@
 
 residue_stage joins alc_bank, residue_amp and the gates of the phase gating, with the ports that "BAZIS residue stage architecture" lists for it (section "Ports of residue_stage"). Its schematic is cells/residue_stage.spice, and layout/residue_stage.tcl lays it out from the three cells (doc/layout.md). In `signoff run` every bench of the stage runs on the extracted stage. The sections below first give the figures of the schematic, from the commit that added the clock booster, and then those of the extracted stage.
 
-## Benches over many cycles
-
-A bench has no second stage, so nothing quantises X. The held capacitor then carries each cycle's error into the next with a coefficient near 1, and a bench that clocks the stage for many cycles integrates an error of a few mV a cycle into a drift of tens of mV. The current, settle and s_swing benches therefore close an ideal bench switch from X to vocm from 20 to 45 ns of every cycle, in φ1, so that the capacitor that feeds back in the next φ2 starts without charge. The figures of the schematic below come from the benches before this change.
-
-Each settle case and the s_swing bench run as one transient with a fixed maximum step of 0.05 ns, half of an edge, and reltol at 1e-4. Against a run at 0.01 ns at tt, that left the settling error within 0.004 % on the schematic and within 0.002 % on the extracted stage, and the error of s_swing 45 uV above 42,777 uV on the extracted stage, in about half the time of a run at 0.02 ns with the default reltol. At 0.05 ns with the default reltol the held output of the 600 mV case moved by 0.1 mV on the schematic, and the settled output of the extracted stage by 0.8 mV. tests/forms/forms.test holds both benches against their two-run forms, kept in tests/cases/bench with the same step, on the schematic at tt. In a run of `make forms` at this change every value agreed within 0.0000 mV for settle and 0.0002 mV for s_swing, against the 0.01 mV allowed. The transient benches solve with KLU, which moved no printed figure of the extracted settle and s_swing decks at tt by more than 0.001 mV. The noise bench keeps the default solver, because under KLU ngspice leaves the noise of each device out of its output.
-
-We tried no saved warm-up. ngspice 45 restarts a transient only from .ic lines, which need the deck parsed a second time, and its snapshot commands did not resume a small RC deck in a probe.
-
 ## Ports
 
 | port | direction | use |
@@ -28,6 +20,14 @@ We tried no saved warm-up. ngspice 45 restarts a transient only from .ic lines, 
 | rst | input | S reset |
 
 S of each side drives the amplifier input that turns the output of the same side down, so the feedback capacitor closes a negative loop.
+
+## Benches over many cycles
+
+A bench has no second stage, so nothing quantises X. The held capacitor then carries each cycle's error into the next with a coefficient near 1, and a bench that clocks the stage for many cycles integrates an error of a few mV a cycle into a drift of tens of mV. The current, settle and s_swing benches therefore close an ideal bench switch from X to vocm from 20 to 45 ns of every cycle, in φ1, so that the capacitor that feeds back in the next φ2 starts without charge. The figures of the schematic below come from the benches before this change.
+
+Each settle case and the s_swing bench run as one transient with a fixed maximum step of 0.05 ns, half of an edge, and reltol at 1e-4. Against a run at 0.01 ns at tt, that left the settling error within 0.004 % on the schematic and within 0.002 % on the extracted stage, and the error of s_swing 45 uV above 42,777 uV on the extracted stage, in about half the time of a run at 0.02 ns with the default reltol. At 0.05 ns with the default reltol the held output of the 600 mV case moved by 0.1 mV on the schematic, and the settled output of the extracted stage by 0.8 mV. tests/forms/forms.test holds both benches against their two-run forms, kept in tests/cases/bench with the same step, on the schematic at tt. In the CI run of this change every value agreed within 0.0000 mV for settle and 0.0002 mV for s_swing, against the 0.01 mV allowed. The transient benches solve with KLU, which moved no printed figure of the extracted settle and s_swing decks at tt by more than 0.001 mV. The noise bench keeps the default solver, because under KLU ngspice leaves the noise of each device out of its output.
+
+We use no saved warm-up. In ngspice 45 a transient restarts from .ic lines only after the deck is parsed a second time, and snload, which restores a state that snsave wrote, reads the whole deck again with its control block, which in a probe on a small RC deck ran the control block once more instead of resuming.
 
 ## Supply current
 
@@ -140,35 +140,48 @@ The predicted current counts the amplifier only. The stage adds the phase gating
 
 ## On extraction
 
-Figures of `signoff run signoff/residue.toml` at the commit that laid out the stage, on the extracted netlists of all four cells, beside the schematic figures above and `bazis predict`.
+Figures of `signoff run signoff/residue.toml` in the two-core CI run of the change that stopped the benches from integrating, on the extracted netlists of all four cells, beside the schematic figures above and `bazis predict`. The layouts are those of the commit that laid out the stage.
 
 | row | limit | worst on extraction | corner | margin | schematic | predicted |
 |---|---|---|---|---|---|---|
 | gain | ≥ 66 dB | 70.5 dB | ss_hot | 4.5 dB | 70.5 dB | 69.1 to 83.0 dB |
 | settling | ≤ 0.1 % | no value | all | | 0.23 to 2.25 % | 0.001 to 0.085 % |
-| noise | ≤ 120 uV | 408 uV | ff_hot | missed 3.4 times | 302 to 485 uV | 79 to 109 uV |
+| noise | ≤ 120 uV | 394 uV | ff_hot | missed 3.3 times | 302 to 485 uV at the outputs | 79 to 109 uV |
 | current | ≤ 400 uA | 438 uA | ff_hot | missed by 38 uA | 336 to 374 uA | 348 uA (amplifier) |
-| current_common | ±10 mV | -27.1 mV | ss_cold | missed by 17 mV | -1.1 to 5.1 mV | |
+| current_common | ±10 mV | -31.4 mV | ss_cold | missed by 21 mV | -1.1 to 5.1 mV | |
+| cycle_error | ≤ 18.75 mV | 4.60 mV | ff_cold | 14.1 mV | | |
+| cycle_error_input | ≤ 4,687.5 uV | 1,151 uV | ff_cold | 3,537 uV | | |
 | area | ≤ 30,000 um2 | 53,879 um2 | | missed by 80 % | | 22,192 um2 (no gating) |
 | gating_hold | ≤ 50 mV | 8.0 mV | ss_cold | 42 mV | 13.1 mV | |
 | gating_swap | ≤ 50 mV | 1,723 mV | ss_cold | missed | 7.2 mV | |
 | boost_gate, boost_device | ≤ 1.8 V | 1.72 V | ss_cold | 77 mV | 1.75 V | |
-| s_swing_track_p / _n | ≥ 0.8 | 0.791 / 0.803 | ff_cold | missed / 0.003, void at ss_cold and ff_hot | 0.898 / 0.912 | |
-| s_swing_error | ≤ 100 uV | 43,478 uV | ff_cold | missed, void at ss_cold and ff_hot | 196 to 2,530 uV | |
+| s_swing_track_p / _n | ≥ 0.8 | 0.787 / 0.796 | ff_hot | missed, void at ss_cold | 0.898 / 0.912 | |
+| s_swing_error | ≤ 100 uV | 44,343 uV | ff_cold | missed, void at ss_cold | 196 to 2,530 uV | |
 
 Each corner of the same run:
 
-| corner | current (uA) | output common mode (mV) | outputs apart (mV) | noise (uV) | gain (dB) | gating_swap (mV) |
-|---|---|---|---|---|---|---|
-| tt | 413.1 | 1.5 | 130 | 253 | 82.4 | 1,474 |
-| ss_hot | 419.7 | 2.3 | 88 | 252 | 70.5 | 1,687 |
-| ss_cold | 396.9 | -27.1 | 61 | 205 | 85.5 | 1,723 |
-| ff_cold | 399.7 | -2.6 | 88 | 257 | 84.2 | 9.8 |
-| ff_hot | 438.2 | 14.2 | 242 | 408 | 76.8 | 698 |
+| corner | current (uA) | output common mode (mV) | error of one cycle, C_12 / C_n1 (mV) | noise across the load (uV) | noise at the outputs (uV) | gain (dB) | gating_swap (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 412.8 | -4.7 | 4.29 / 2.71 | 230 | 253 | 82.4 | 1,474 |
+| ss_hot | 419.6 | -2.0 | 3.14 / 1.93 | 222 | 252 | 70.5 | 1,687 |
+| ss_cold | 396.0 | -31.4 | 3.34 / 1.88 | 145 | 205 | 85.5 | 1,723 |
+| ff_cold | 399.4 | -7.7 | 4.60 / 2.66 | 239 | 257 | 84.2 | 9.8 |
+| ff_hot | 438.3 | 3.1 | 3.91 / 2.11 | 394 | 408 | 76.8 | 698 |
+
+The settle and s_swing benches of the same run:
+
+| corner | final output, 600 / 260 mV case (mV) | S step over DAC step, p / n | error of the next residue (uV) | output common mode of s_swing (mV) |
+|---|---|---|---|---|
+| tt | 280 / 118 | 0.810 / 0.820 | 42,822 | -1.3 |
+| ss_hot | 239 / 101 | 0.827 / 0.838 | 29,117 | 6.1 |
+| ss_cold | 278 / 121 | 0.831 / 0.845 | 44,686, void | -34.2 |
+| ff_cold | 377 / 160 | 0.791 / 0.803 | 44,343 | -6.9 |
+| ff_hot | 326 / 139 | 0.787 / 0.796 | 33,146 | 4.6 |
 
 - The gain holds on extraction with the figures of the schematic, since the amplifier's devices are drawn at their schematic widths and the open-loop bench holds the outputs with servos.
-- The settle bench gives no value at any corner: the final output of the 600 mV case reaches 259 mV at tt and that of the 260 mV case 97 mV, and at ss_cold and ff_hot the common mode lies 32 and 19 mV from vocm. The s_swing runs at ss_cold and ff_hot are void for the same common mode.
-- The outputs drift apart while the stage amplifies zero, the common mode misses at ss_cold and ff_hot, and the gating hands over 0.4 to 0.7 ns late at tt. doc/layout.md gives the probes behind each of these.
+- With X forced in every φ1 one cycle adds 3.1 to 4.6 mV at the output, a quarter of the cycle_error row. The outputs no longer drift apart, and the output common mode of the current bench misses only at ss_cold, where it settles 31 mV below vocm.
+- The settle bench still gives no value at any corner, because the final outputs reach only 39 to 63 % of 600 and 260 mV. The role latch flips after φ2 rises, and the old feedback capacitor's S-plate switch takes charge out of S (finding R22), which the hand-over issue takes up.
+- The noise across the load capacitor is 3 to 29 % below the noise at the outputs. The row still misses by 1.2 to 3.3 times.
 - The current passes 400 uA at tt, ss_hot and ff_hot. A probe at ss_cold without the coupling capacitors of the extraction drew 355 uA where the full extraction drew 397 uA.
 
 ## Not built yet
