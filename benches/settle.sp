@@ -9,7 +9,7 @@ vdac dac 0 0.7
 * Eight cycles with the residue at zero let the CMFB settle. Cycle A from
 * 400 ns then leaves the opposite output on the feedback capacitor, which
 * becomes the load in cycle B. The phi2 of cycle B runs from 451 ns for
-* 215 ns: the held values are read 15 ns into it and the settled values at
+* 215 ns. The held values are read 15 ns into it and the settled values at
 * its end, in the same transient.
 vphi2 phi2 0 pwl(0 0 1n 0 1.1n {vdd} 16n {vdd} 16.1n 0 51n 0 51.1n {vdd} 66n {vdd} 66.1n 0 101n 0
 + 101.1n {vdd} 116n {vdd} 116.1n 0 151n 0 151.1n {vdd} 166n {vdd} 166.1n 0 201n 0 201.1n {vdd} 216n

@@ -7,7 +7,7 @@ package require bazis
 
 # READ VALUES
 # make forms runs each bench on the schematic at tt into its own folder.
-# Every value a form prints is read as a number in mV: the S levels of
+# Every value a form prints is read as a number in mV. The S levels of
 # s_swing are given in V and its tracking as a fraction of a 0.35 V step.
 proc values {bench} {
     set log [file join $::root build signoff forms.sim.$bench spec $bench tt run.log]

@@ -8,7 +8,7 @@ set source [file join $root build signoff forms.sim.settle spec settle tt]
 set work [file join $root build tests settle_release]
 
 # The settle deck of make forms, on the schematic at tt, with X forced to
-# vocm from the phi1 of cycle A through phi2 of cycle B: the output can't
+# vocm from the phi1 of cycle A through phi2 of cycle B. The output can't
 # reach its step, and the run must fail. Only the 600 mV case runs, to keep
 # the test short.
 test settle-release-removed {the settle bench without the release of X fails its run} -body {

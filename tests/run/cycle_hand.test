@@ -9,7 +9,7 @@ set work [file join $root build tests cycle_hand]
 
 # TIMES
 # In the current bench rst falls 27.1 ns and phi1 50.1 ns into each
-# cycle. For the phi2 read at 715.9 ns, C_12 feeds back: S floats from
+# cycle. For the phi2 read at 715.9 ns C_12 feeds back, S floats from
 # 677.2 ns and the P_s plate of C_12 from 700.1 ns. The next cycle, with
 # C_n1, is 50 ns later.
 set roles {12 {677.2 700.1 715.9} n1 {727.2 750.1 765.9}}
@@ -162,10 +162,10 @@ proc run_levels {} {
     return [list $wiring $mim $levels $bench]
 }
 
-# The coupling sums once for both roles, and each figure by hand against
-# the bench within 0.7 to 1.4 times and with its sign: each role on its
-# own, and the difference of the two roles, where the phase lines that both
-# roles share drop out.
+# The levels are read once for both roles. Each figure by hand is held
+# against the bench within 0.7 to 1.4 times and with its sign, each role on
+# its own and the difference of the two roles, where the phase lines that
+# both roles share drop out.
 lassign [run_levels] wiring mim levels bench
 set hand {}
 dict for {role times} $roles {
