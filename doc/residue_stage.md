@@ -182,7 +182,7 @@ The settle and s_swing benches of the same run:
 - With X forced in every φ1 one cycle adds 3.1 to 4.6 mV at the output, a quarter of the cycle_error row. The outputs no longer drift apart, and the output common mode of the current bench misses only at ss_cold, where it settles 31 mV below vocm.
 - The settle bench still gives no value at any corner, because the final outputs reach only 39 to 63 % of 600 and 260 mV. The role latch flips after φ2 rises, and the old feedback capacitor's S-plate switch takes charge out of S (finding R22), which the hand-over issue takes up.
 - The noise across the load capacitor is 3 to 29 % below the noise at the outputs. The row still misses by 1.2 to 3.3 times.
-- The current passes 400 uA at tt, ss_hot and ff_hot. A probe at ss_cold without the coupling capacitors of the extraction drew 355 uA where the full extraction drew 397 uA.
+- The current passes 400 uA at tt, ss_hot and ff_hot. A probe at ss_cold without the coupling capacitors of the extraction drew 355 uA, where the full extraction then drew 397 uA.
 
 ## Not built yet
 
