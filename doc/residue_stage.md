@@ -69,7 +69,7 @@ tests/run/cycle_hand.test works the figure at tt by hand from the extracted netl
 | difference of the roles | 2.09 | 1.58 |
 
 - The difference of the roles agrees within the 0.7 to 1.4 times the test allows, with its sign, so the wiring of the role lines explains the part that depends on the role.
-- About 2 mV that both roles share is not in the wiring capacitors. The hand sum also leaves the output common mode 25 mV below the bench, which the channel charge of the reset and plate switches would account for on both sides alike, and the two cases of each role stand in tests/misses until that part is worked.
+- About 2 mV that both roles share is not in the wiring capacitors. The hand sum also leaves the output common mode 25 mV below the bench, about 5 fC a side, which is of the order of the channel charge of one S reset switch. The switches are not in the sum, and the case of each role stands in tests/misses until that part is worked.
 
 ## Settling
 
