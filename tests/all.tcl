@@ -53,8 +53,10 @@ namespace eval runner {
     }
 }
 
+# A file that stops with an error outside its tests adds no failed test,
+# so runAllTests' own report of it is kept and fails the group.
 tcltest::configure -testdir $runner::directory -file *.test -singleproc 1 -skip $runner::misses
-tcltest::runAllTests
+set runner::stopped [tcltest::runAllTests]
 array set runner::gate [array get runner::totals]
 
 # Only the files of this group that hold a listed miss run again, because
@@ -71,6 +73,10 @@ namespace eval runner {
     if {$gate(Total) == 0} {
         puts "tests $group: no test ran"
         exit 1
+    }
+    if {$stopped && $gate(Failed) == 0} {
+        puts "tests $group: a test file stopped with an error outside its tests"
+        incr gate(Failed)
     }
     puts "tests $group: $gate(Passed) passed, $gate(Failed) failed"
     exit [expr {$gate(Failed) > 0 || $gate(Passed) + $gate(Skipped) != $gate(Total)}]
