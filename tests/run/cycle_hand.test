@@ -15,39 +15,30 @@ set work [file join $root build tests cycle_hand]
 set roles {12 {677.2 700.1 715.9} n1 {727.2 750.1 765.9}}
 
 # NETLIST
-# Wiring capacitors of the extracted stage, summed for each pair of nets,
-# and the MIM capacitors between each pair of plates.
+# The extracted stage as the bank's hand calculation reads it, with the
+# wiring capacitors summed for each pair of nets and the MIM capacitors
+# for each pair of plates, in farads, and the port order of the stage.
 proc netlist {path} {
+    set read [bazis::bank::read_netlist $path]
     set wiring {}
-    set mim {}
-    set ports {}
-    set inside 0
-    foreach line [split [bazis::read_text $path "no netlist at $path"] "\n"] {
-        if {[regexp {^\.subckt residue_stage (.*)$} $line -> names]} {
-            set ports $names
-            set inside 1
-            continue
-        }
-        if {!$inside} { continue }
-        if {[string match .ends* $line]} { break }
-        if {[regexp -nocase {^c\S* (\S+) (\S+) (\S+)$} $line -> a b value]} {
-            if {![string is double -strict $value]} { error "the capacitor line does not parse: $line" }
-            set value [expr {([dict exists $wiring "$a $b"] ? [dict get $wiring "$a $b"] : 0.0) + $value}]
-            dict set wiring "$a $b" $value
-            dict set wiring "$b $a" $value
-        } elseif {[regexp {^x\S* (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 (.*)$} [string tolower $line] -> a b parameters]} {
-            set device [dict create model sky130_fd_pr__cap_mim_m3_1 parameters {}]
-            foreach pair [regexp -all -inline {\w+=\S+} $parameters] {
-                lassign [split $pair =] key value
-                dict set device parameters $key $value
-            }
-            set value [expr {1e-15 * [bazis::bank::mim_value $device nom]}]
-            foreach key [list "$a $b" "$b $a"] {
-                dict set mim $key [expr {([dict exists $mim $key] ? [dict get $mim $key] : 0.0) + $value}]
-            }
+    foreach wire [dict get $read wires] {
+        lassign $wire a b value
+        foreach key [list "$a $b" "$b $a"] {
+            dict set wiring $key [expr {([dict exists $wiring $key] ? [dict get $wiring $key] : 0.0) + 1e-15 * $value}]
         }
     }
-    if {![llength $ports]} { error "no subcircuit residue_stage in $path" }
+    set mim {}
+    foreach device [dict get $read devices] {
+        if {![bazis::bank::is_mim $device]} { continue }
+        lassign [dict get $device nodes] a b
+        set value [expr {1e-15 * [bazis::bank::mim_value $device nom]}]
+        foreach key [list "$a $b" "$b $a"] {
+            dict set mim $key [expr {([dict exists $mim $key] ? [dict get $mim $key] : 0.0) + $value}]
+        }
+    }
+    if {![regexp -line {^\.subckt residue_stage (.*)$} [bazis::read_text $path "no netlist at $path"] -> ports]} {
+        error "no subcircuit residue_stage in $path"
+    }
     return [list $wiring $mim $ports]
 }
 
