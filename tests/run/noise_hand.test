@@ -130,10 +130,11 @@ proc excess {work header found bias temperature} {
 
 # The thermal noise of the pair and the PMOS sources across the load
 # capacitor, from the noise bench, against 2 kT F / (G^2 beta^2 gm tau) of a
-# single-pole loop at its settling limit. gm is the pair's per side, F adds
-# the sources' excess factor in the ratio of their gm, beta and tau come
-# from an AC run of the same deck, and F from one finger of each kind at
-# the stage's own operating point.
+# single-pole loop at its settling limit. gm is the pair's per side, and F
+# adds the sources' excess factor in the ratio of their gm, each from one
+# finger of its kind at the stage's own operating point. beta is the noise
+# gain of one pair finger at 100 kHz, and tau comes from an AC run of the
+# same deck.
 test noise-hand-load {the thermal noise of the pair and its sources across the load against the hand formula} -body {
     if {![file readable [file join $source run.sp]]} { error "no noise run at $corner_name in $source" }
     file delete -force $work
