@@ -10,7 +10,7 @@ ROWS := layout/rows.tcl layout/devices.tcl layout/ring.tcl layout/netlist.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout check check-ring run-tests forms-tests forms mc tables plots parasitics size netlist predict compare headroom clean
+.PHONY: all layout check check-ring run-tests forms-tests forms robust-tests robust mc tables plots parasitics size netlist predict compare headroom clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -36,7 +36,7 @@ check:
 	@$(call stage,layout checks,tclsh tests/all.tcl layout)
 	@$(call stage,ring check,$(MAKE) --no-print-directory check-ring)
 	@$(call stage,signoff,signoff run signoff/residue.toml)
-	@$(call stage,run tests,$(MAKE) --no-print-directory -j2 run-tests forms-tests)
+	@$(call stage,run tests,$(MAKE) --no-print-directory -j2 run-tests forms-tests robust-tests)
 	@$(call stage,predictions,bin/bazis predict)
 	@$(call stage,compare,bin/bazis compare)
 	@echo "signoff/pending:"
@@ -64,6 +64,22 @@ forms: $(FORMS:%=forms-%)
 forms-%:
 	@mkdir -p build/forms
 	-signoff sim tests/cases/bench/forms.toml $* --corner tt --schematic >build/forms/$*.log 2>&1
+
+# The order bench on the schematic at tt with a deliberate delay planted in
+# a copy of the project. A run that misses a row still leaves its log,
+# which the tests read, so its exit status is not used.
+robust-tests: robust
+	tclsh tests/all.tcl robust
+
+ROBUST := role_delay load_delay
+
+robust: $(ROBUST:%=robust-%)
+
+robust-%:
+	@rm -rf build/robust/$* && mkdir -p build/robust/$*
+	@cp -r bazis benches cells signoff build/robust/$*/
+	@patch -s -p1 -d build/robust/$* <tests/cases/gating/$*.patch
+	-cd build/robust/$* && signoff sim signoff/residue.toml gating --corner tt --schematic >../$*.log 2>&1
 
 mc:
 	@echo "make mc: the coupling bench is not built yet (signoff/pending)"; exit 1

@@ -22,8 +22,8 @@ namespace eval bazis::bank {
 
     # Levels of the switch controls in the phi1 hold of the bank bench
     variable phi1_high {
-        c12 {load12 phi2_b loadn1_b feed12_b feedn1_b phi1 reset}
-        cn1 {loadn1 phi2_b load12_b feed12_b feedn1_b phi1 reset}
+        c12 {load12 output12_b outputn1_b loadn1_b feed12_b feedn1_b phi1 reset}
+        cn1 {loadn1 output12_b outputn1_b load12_b feed12_b feedn1_b phi1 reset}
     }
 }
 

@@ -1,7 +1,8 @@
 namespace eval bazis::bench {
     variable common_limit 10
     variable settle_targets {600 600 260 260}
-    variable boosted_lines {short output load12 loadn1}
+    variable boosted_lines {short output12 outputn1 load12 loadn1}
+    variable handover_kinds {release_ns isolate_ns closing_ns order_ns stale_mv}
     variable cycle_roles {12 n1}
     variable gain 4
 }
@@ -128,16 +129,19 @@ proc bazis::bench::cycle_error {figures} {
 }
 
 # CLOCK BOOSTER
-# The gating bench prints the highest level of each boosted line and the
-# highest voltage between two terminals of each booster device. The figures
-# are the highest of each kind, and every line must have both.
+# The gating bench prints the highest level of each boosted line, the
+# highest voltage between two terminals of each booster device, and the
+# lowest level of each line inside each of its phases. The figures are the
+# highest of the first two kinds and the lowest level of each line, and
+# every line must have all three.
 proc bazis::bench::booster_figures {path} {
     variable boosted_lines
     set text [bazis::read_text $path "bench: no run log at $path"]
     set levels {}
     set devices {}
+    set lows {}
     foreach line [split $text "\n"] {
-        if {![regexp {^boost_(line|device)_v_([a-z0-9]+)(_\w+)? = ?(.*)$} [string trim $line] -> kind name part value]} {
+        if {![regexp {^boost_(line|device|low)_v_([a-z0-9]+)(_\w+)? = ?(.*)$} [string trim $line] -> kind name part value]} {
             continue
         }
         if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
@@ -146,12 +150,13 @@ proc bazis::bench::booster_figures {path} {
         if {$name ni $boosted_lines} {
             error "bench: boost_${kind}_v_$name$part names no boosted line"
         }
-        set table [expr {$kind eq "line" ? "levels" : "devices"}]
+        set table [dict get {line levels device devices low lows} $kind]
         if {[dict exists [set $table] $name$part]} {
             error "bench: the run printed boost_${kind}_v_$name$part twice"
         }
         dict set $table $name$part $value
     }
+    set lowest {}
     foreach name $boosted_lines {
         if {![dict exists $levels $name]} {
             error "bench: the run printed no boost_line_v_$name"
@@ -159,8 +164,75 @@ proc bazis::bench::booster_figures {path} {
         if {![llength [dict keys $devices ${name}_*]]} {
             error "bench: the run printed no boost_device_v_${name}_*"
         }
+        set phases [dict filter $lows key ${name}_*]
+        if {![dict size $phases]} {
+            error "bench: the run printed no boost_low_v_${name}_*"
+        }
+        dict set lowest $name [least $phases]
     }
-    return [list [highest $levels] [highest $devices]]
+    return [list [highest $levels] [highest $devices] $lowest]
+}
+
+# HAND-OVERS
+# The gating bench prints five figures for each hand-over it runs, named
+# by the hand-over's start. Each kind is judged at its worst: the release
+# of the old load line and the order of the feedback capacitor's lines at
+# their least, the isolation, the closing of the feedback path and the
+# stale feed line at their greatest. Every kind must cover the same
+# hand-overs.
+proc bazis::bench::handover_figures {path} {
+    variable handover_kinds
+    set text [bazis::read_text $path "bench: no run log at $path"]
+    set values {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^handover_([a-z]+_[a-z]+)_(\w+) = ?(.*)$} [string trim $line] -> kind start value]} {
+            continue
+        }
+        if {$kind ni $handover_kinds} {
+            error "bench: handover_${kind}_$start is no figure of a hand-over"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "bench: handover_${kind}_$start is '$value', not a number"
+        }
+        if {[dict exists $values $kind $start]} {
+            error "bench: the run printed handover_${kind}_$start twice"
+        }
+        dict set values $kind $start $value
+    }
+    set starts {}
+    foreach kind $handover_kinds {
+        if {![dict exists $values $kind]} {
+            error "bench: the run printed no handover_${kind}_*"
+        }
+        set these [lsort [dict keys [dict get $values $kind]]]
+        if {$starts eq ""} {
+            set starts $these
+        } elseif {$these ne $starts} {
+            error "bench: handover_${kind}_* covers the hand-overs $these, not $starts"
+        }
+    }
+    set figures {}
+    foreach kind $handover_kinds {
+        set table [dict get $values $kind]
+        if {$kind in {release_ns order_ns}} {
+            dict set figures $kind [least $table]
+        } else {
+            dict set figures $kind [highest $table]
+        }
+    }
+    return $figures
+}
+
+proc bazis::bench::least {values} {
+    set best ""
+    set where ""
+    dict for {name value} $values {
+        if {$best eq "" || $value < $best} {
+            set best $value
+            set where $name
+        }
+    }
+    return [list $best $where]
 }
 
 proc bazis::bench::highest {values} {
@@ -180,8 +252,8 @@ proc bazis::bench::highest {values} {
 # since the settle bench resets the circuit between its runs. Then the step
 # of the bench reads its figures.
 proc bazis::bench::post {step log temperature} {
-    if {$step ni {temperature common settle openloop booster cycle}} {
-        error "bench: no post step '$step' (temperature, common, settle, openloop, booster, cycle)"
+    if {$step ni {temperature common settle openloop gating cycle}} {
+        error "bench: no post step '$step' (temperature, common, settle, openloop, gating, cycle)"
     }
     if {![string is double -strict $temperature]} {
         error "bench: the corner's temperature '$temperature' is not a number"
@@ -201,10 +273,16 @@ proc bazis::bench::post {step log temperature} {
             puts "cycle_mv = $output"
             puts "cycle_uv = $input"
         }
-        booster {
-            lassign [booster_figures $log] gate device
+        gating {
+            lassign [booster_figures $log] gate device lowest
             puts "boost_gate_v = [lindex $gate 0]"
             puts "boost_device_v = [lindex $device 0]"
+            dict for {name low} $lowest {
+                puts "boost_level_${name}_v = [lindex $low 0]"
+            }
+            dict for {kind worst} [handover_figures $log] {
+                puts "$kind = [lindex $worst 0]"
+            }
         }
     }
 }

@@ -52,7 +52,7 @@ Vresetb reset_b 0 pwl(0 0 120n 0 120.1n {vdd})
 
 * BANK
 Xbank vdd vss vresp vresn sump sumn voutp voutn xp xn dacp dacn vcm
-+ phi1 phi1_b phi2 phi2_b load12 load12_b loadn1 loadn1_b
++ phi1 phi1_b phi2 phi2_b phi2 phi2_b load12 load12_b loadn1 loadn1_b
 + feed12 feed12_b feedn1 feedn1_b reset reset_b alc_bank
 
 * The bridge node Y has no DC path, so the run starts from zero and the

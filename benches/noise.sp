@@ -30,6 +30,9 @@ eload_p load_p 0 xstage.xbank.pon1p xstage.xbank.psn1p 1
 eload_n load_n 0 xstage.xbank.pon1n xstage.xbank.psn1n 1
 
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
+* The role latch keeps whatever state it had at DC, so the operating point
+* starts from the one that sel sets in a running stage.
+.nodeset v(xstage.xgates.latched)=0 v(xstage.xgates.latched_b)=1.4
 .option rshunt=1e15
 
 .control
@@ -37,6 +40,15 @@ set num_threads=1
 op
 let common_mv = 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))
 echo common_mv = $&common_mv
+* Switches of the feedback capacitor C_12 at the operating point
+let feed_b_v = v(xstage.feed12_b)
+let output_v = v(xstage.output12)
+let output_b_v = v(xstage.output12_b)
+let load_v = v(xstage.load12)
+echo feedback_feed_b_v = $&feed_b_v
+echo feedback_output_v = $&output_v
+echo feedback_output_b_v = $&output_b_v
+echo feedback_load_v = $&load_v
 noise v(voutp, voutn) vstimulus dec 20 1 1e11 1
 setplot noise2
 let output_uv = 1e6 * onoise_total / 4

@@ -25,7 +25,7 @@ XMPD b g b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
 .ends switch_plate
 
 .subckt alc_bank vdd vss vresp vresn sump sumn voutp voutn xp xn dacp dacn vcm
-+ phi1 phi1_b phi2 phi2_b load12 load12_b loadn1 loadn1_b
++ phi1 phi1_b output12 output12_b outputn1 outputn1_b load12 load12_b loadn1 loadn1_b
 + feed12 feed12_b feedn1 feedn1_b reset reset_b
 
 * CAPACITOR GROUPS
@@ -42,10 +42,10 @@ XCDN yn dacn sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77 m=2
 XCRING vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=34
 
 * OUTPUT-SIDE PLATES
-Xpo12n_out voutn po12n phi2 phi2_b vdd vss switch_output
-Xpo12p_out voutp po12p phi2 phi2_b vdd vss switch_output
-Xpon1p_out voutp pon1p phi2 phi2_b vdd vss switch_output
-Xpon1n_out voutn pon1n phi2 phi2_b vdd vss switch_output
+Xpo12n_out voutn po12n output12 output12_b vdd vss switch_output
+Xpo12p_out voutp po12p output12 output12_b vdd vss switch_output
+Xpon1p_out voutp pon1p outputn1 outputn1_b vdd vss switch_output
+Xpon1n_out voutn pon1n outputn1 outputn1_b vdd vss switch_output
 Xpo12n_hold xn po12n load12 load12_b vdd vss switch_hold
 Xpo12p_hold xp po12p load12 load12_b vdd vss switch_hold
 Xpon1p_hold xp pon1p loadn1 loadn1_b vdd vss switch_hold

@@ -28,9 +28,9 @@ set bottom_buses {vss vresp vresn dacp dacn vss xp vss xn vss po12p pon1p vss po
 set top_buses {vss sump sumn vss ps12p psn1p vss ps12n psn1n vcm}
 # A boosted line floats at its boosted level, so each one runs between its
 # own complement and a vss shield, where no other edge can kick it.
-set bottom_controls {phi2_b phi2 vss load12 load12_b loadn1_b loadn1 vss phi1 phi1_b}
+set bottom_controls {output12_b output12 vss outputn1 outputn1_b vss load12 load12_b loadn1_b loadn1 vss phi1 phi1_b}
 set top_controls {feed12 feed12_b feedn1 feedn1_b reset reset_b load12_b load12 vss loadn1 loadn1_b}
-set control_ports {phi2 phi2_b load12 load12_b loadn1 loadn1_b phi1 phi1_b feed12 feed12_b feedn1 feedn1_b reset reset_b}
+set control_ports {output12 output12_b outputn1 outputn1_b load12 load12_b loadn1 loadn1_b phi1 phi1_b feed12 feed12_b feedn1 feedn1_b reset reset_b}
 set joined_controls {load12 load12_b loadn1 loadn1_b}
 set port_nets {vresp vresn dacp dacn xp xn voutp voutn sump sumn vcm}
 set bus_pitch 0.9
@@ -40,15 +40,15 @@ set bus_width 0.5
 # Pin b carries the half-size dummies, so it faces the node whose charge
 # must be kept.
 set bottom_switches {
-    {po12n_out output voutn po12n phi2 phi2_b 0}
+    {po12n_out output voutn po12n output12 output12_b 0}
     {po12n_hold hold xn po12n load12 load12_b 0}
-    {po12p_out output voutp po12p phi2 phi2_b 0}
+    {po12p_out output voutp po12p output12 output12_b 0}
     {po12p_hold hold xp po12p load12 load12_b 0}
     {short short voutp voutn phi1 phi1_b 0}
     {pon1p_hold hold xp pon1p loadn1 loadn1_b 1}
-    {pon1p_out output voutp pon1p phi2 phi2_b 1}
+    {pon1p_out output voutp pon1p outputn1 outputn1_b 1}
     {pon1n_hold hold xn pon1n loadn1 loadn1_b 1}
-    {pon1n_out output voutn pon1n phi2 phi2_b 1}
+    {pon1n_out output voutn pon1n outputn1 outputn1_b 1}
 }
 set top_switches {
     {ps12n_vcm plate vcm ps12n load12 load12_b 0}

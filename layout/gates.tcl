@@ -4,8 +4,8 @@ source [file join $here netlist.tcl]
 
 set netlist [file join $here .. cells gates.spice]
 set devices [flat_devices [read_subcircuits $netlist] gates]
-set ports {vdd vss phi1 phi2 sel rst short short_b output output_b load12 load12_b loadn1 loadn1_b
-    feed12 feed12_b feedn1 feedn1_b reset reset_b phi1_b phi2_b}
+set ports {vdd vss phi1 phi2 sel rst short short_b output12 output12_b outputn1 outputn1_b
+    load12 load12_b loadn1 loadn1_b feed12 feed12_b feedn1 feedn1_b reset reset_b phi1_b phi2_b}
 
 # CAPACITORS
 # The boost capacitors and the ballast stand in the bottom row, below every
@@ -33,7 +33,7 @@ set fold_width 4.0
 
 # The phases of the stage run on to the amplifier, so they keep clear of the
 # gate nets here as they do in the stage.
-set isolated_nets {phi1 phi2 phi1_b phi2_b}
+set isolated_nets {phi1 phi2 phi1_b phi2_b short output12 outputn1 load12 loadn1}
 set row_width 100.0
 set columns [dict create]
 set order {}

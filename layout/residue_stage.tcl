@@ -67,7 +67,8 @@ set bank_stacks {
 
 # The bank's own names for the lines that the gating drives.
 set bank_controls {
-    phi2 output phi2_b output_b load12 load12 load12_b load12_b loadn1 loadn1 loadn1_b loadn1_b
+    output12 output12 output12_b output12_b outputn1 outputn1 outputn1_b outputn1_b
+    load12 load12 load12_b load12_b loadn1 loadn1 loadn1_b loadn1_b
     phi1 short phi1_b short_b feed12 feed12 feed12_b feed12_b feedn1 feedn1 feedn1_b feedn1_b
     reset reset reset_b reset_b
 }
@@ -81,8 +82,8 @@ set controls [dict values $bank_controls]
 # phi1_b and phi2_b let their edges through to the CMFB switches, and the
 # outputs then lay 0.15 V apart. A boosted line runs between its own
 # complement and a shield, as on the bank's buses.
-set left_slots {vss phi1 vss phi2 vss phi1_b vss phi2_b vss output output_b vss load12 load12_b vss
-    loadn1 loadn1_b vss short short_b vss feed12 feed12_b feedn1 feedn1_b reset reset_b}
+set left_slots {vss phi1 vss phi2 vss phi1_b vss phi2_b vss output12 output12_b vss outputn1 outputn1_b vss
+    load12 load12_b vss loadn1 loadn1_b vss short short_b vss feed12 feed12_b feedn1 feedn1_b reset reset_b}
 set right_nets {vdd voutp voutn}
 set trunk_x [dict create]
 set index 0

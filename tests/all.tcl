@@ -8,9 +8,9 @@ namespace eval runner {
 }
 switch -- $runner::group {
     unit { set runner::directory $runner::here }
-    table - sim - sizing - layout - run - forms { set runner::directory [file join $runner::here $runner::group] }
+    table - sim - sizing - layout - run - forms - robust { set runner::directory [file join $runner::here $runner::group] }
     default {
-        puts stderr "usage: tclsh tests/all.tcl unit|table|sim|sizing|layout|run|forms"
+        puts stderr "usage: tclsh tests/all.tcl unit|table|sim|sizing|layout|run|forms|robust"
         exit 2
     }
 }

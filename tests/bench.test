@@ -104,30 +104,125 @@ test bench-post-6 {a temperature that is not a number fails} -body {
 } -result failed
 
 # CLOCK BOOSTER
-test bench-booster-1 {the highest line and device are found when they come first} -body {
-    bazis::bench::booster_figures [file join $cases booster_first.txt]
-} -result {{1.7523 short} {1.7523 short_pull_y_ground}}
+test bench-booster-1 {the highest line and device and the lowest level are found when they come first} -body {
+    lassign [bazis::bench::booster_figures [file join $cases gating_first.txt]] gate device lowest
+    list $gate $device [dict get $lowest short]
+} -result {{1.7523 short} {1.7601 short_pull_y_ground} {1.6612 short_50}}
 
-test bench-booster-2 {the highest line and device are found when they come last} -body {
-    bazis::bench::booster_figures [file join $cases booster_last.txt]
-} -result {{1.7523 loadn1} {1.8012 loadn1_kick_pmos_bottom_rail}}
+test bench-booster-2 {the highest line and device and the lowest level are found when they come last} -body {
+    lassign [bazis::bench::booster_figures [file join $cases gating_last.txt]] gate device lowest
+    list $gate $device [dict get $lowest loadn1]
+} -result {{1.7523 loadn1} {1.7601 loadn1_cap_y_bottom} {1.6612 loadn1_100}}
 
 foreach {name pattern} {
-    booster_no_line "*printed no boost_line_v_loadn1*"
-    booster_no_devices "*printed no boost_device_v_loadn1_*"
-    booster_nan "*boost_line_v_output is 'nan', not a number*"
-    booster_other_line "*boost_line_v_reset names no boosted line*"
-    booster_twice "*printed boost_device_v_output_pass_y_top twice*"
-    booster_missing "*no run log*"
+    gating_no_line "*printed no boost_line_v_loadn1*"
+    gating_no_devices "*printed no boost_device_v_loadn1_*"
+    gating_no_low "*printed no boost_low_v_load12_*"
+    gating_nan "*boost_line_v_output12 is 'nan', not a number*"
+    gating_low_garbled "*boost_low_v_short_50 is '1.7O', not a number*"
+    gating_other_line "*boost_line_v_reset names no boosted line*"
+    gating_twice "*printed boost_device_v_output12_cap_y_bottom twice*"
+    gating_missing "*no run log*"
 } {
     test bench-booster-$name "the booster figures fail on $name" -body {
         fails {bazis::bench::booster_figures [file join $cases $name.txt]} $pattern
     } -result failed
 }
 
-test bench-booster-post {the booster step prints both figures} -body {
-    post booster booster_last 85
-} -output "boost_gate_v = 1.7523\nboost_device_v = 1.8012\n"
+# HAND-OVERS
+test bench-handover-1 {each kind is judged at its worst when that comes first} -body {
+    dict map {kind worst} [bazis::bench::handover_figures [file join $cases gating_first.txt]] {
+        set worst
+    }
+} -result {release_ns {0.41 100} isolate_ns {0.12 100} closing_ns {1.19 100} order_ns {1.30 100} stale_mv {4.4 100}}
+
+test bench-handover-2 {each kind is judged at its worst when that comes last} -body {
+    dict map {kind worst} [bazis::bench::handover_figures [file join $cases gating_last.txt]] {
+        set worst
+    }
+} -result {release_ns {0.41 150} isolate_ns {0.12 150} closing_ns {1.19 150} order_ns {1.30 150} stale_mv {4.4 150}}
+
+foreach {name pattern} {
+    gating_no_handover "*printed no handover_closing_ns_*"
+    gating_handover_uneven "*handover_order_ns_* covers the hand-overs 100, not 100 150*"
+    gating_handover_unknown "*handover_delay_ns_100 is no figure of a hand-over*"
+    gating_handover_twice "*printed handover_stale_mv_100 twice*"
+    gating_handover_garbled "*handover_release_ns_150 is '-', not a number*"
+    gating_missing "*no run log*"
+} {
+    test bench-handover-$name "the hand-over figures fail on $name" -body {
+        fails {bazis::bench::handover_figures [file join $cases $name.txt]} $pattern
+    } -result failed
+}
+
+test bench-gating-post {the gating step prints the booster and hand-over figures} -body {
+    post gating gating_last 85
+} -output "boost_gate_v = 1.7523\nboost_device_v = 1.7601\nboost_level_short_v = 1.70\nboost_level_output12_v = 1.70\nboost_level_outputn1_v = 1.70\nboost_level_load12_v = 1.70\nboost_level_loadn1_v = 1.6612\nrelease_ns = 0.41\nisolate_ns = 0.12\nclosing_ns = 1.19\norder_ns = 1.30\nstale_mv = 4.4\n"
+
+# The rows of the configuration judge what the gating step prints, one case
+# just past each limit and one just inside.
+proc config_rows {names} {
+    file mkdir [file join $::root build tests]
+    set joined [file join $::root build tests residue_joined.toml]
+    set channel [open $joined w]
+    foreach name {residue.limits.toml residue.toml} {
+        puts $channel [bazis::read_text [file join $::root signoff $name] "no signoff/$name"]
+    }
+    close $channel
+    set rows {}
+    foreach row [dict get [bazis::spec::read $joined] rows] {
+        if {[dict get $row name] in $names} {
+            dict set rows [dict get $row figure] $row
+        }
+    }
+    if {[dict size $rows] != [llength $names]} { error "the configuration holds [dict size $rows] of the rows $names" }
+    return $rows
+}
+
+proc printed_by {script} {
+    rename ::puts ::puts_to_channel
+    proc ::puts {args} { append ::printed_lines "[lindex $args end]\n" }
+    set ::printed_lines ""
+    set status [catch {uplevel 1 $script} result options]
+    rename ::puts ""
+    rename ::puts_to_channel ::puts
+    if {$status} { return -options $options $result }
+    return $::printed_lines
+}
+
+proc gating_misses {name} {
+    set rows [config_rows {boost_gate boost_device boost_level_short boost_level_output12 boost_level_outputn1
+        boost_level_load12 boost_level_loadn1 gating_release gating_closing gating_order gating_stale}]
+    set printed {}
+    foreach line [split [printed_by {post gating $name 85}] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set printed gating.$figure $value
+        }
+    }
+    set misses {}
+    dict for {figure row} $rows {
+        set value [dict get $printed $figure]
+        if {([dict exists $row min] && $value < [dict get $row min]) || ([dict exists $row max] && $value > [dict get $row max])} {
+            lappend misses [dict get $row name]
+        }
+    }
+    return $misses
+}
+
+foreach {name missed} {
+    gating_device_past boost_device
+    gating_device_under {}
+    gating_low_under boost_level_outputn1
+    gating_low_above {}
+    gating_release_under gating_release
+    gating_closing_past gating_closing
+    gating_order_under gating_order
+    gating_stale_past gating_stale
+} {
+    test bench-gating-$name "the rows judge $name" -body {
+        gating_misses $name
+    } -result $missed
+}
 
 # ERROR OF ONE CYCLE
 test bench-cycle-1 {the C_12 cycle is the worst when it is larger} -body {
