@@ -20,9 +20,12 @@ sforce_n xn vocm force 0 forcing
 .model forcing sw(vt=0.7 vh=0.1 ron=100 roff=1e12)
 
 xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref phi1 phi2 sel rst residue_stage
-* The operating point starts near the working levels.
+* The operating point starts near the working levels. Y has no DC path
+* while both phases are low, which left the extracted stage at ff_cold with
+* a singular matrix, so every node gets a 1e15 ohm shunt as in the settle
+* bench.
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
-.option klu
+.option rshunt=1e15 klu
 
 .control
 set num_threads=1

@@ -31,14 +31,15 @@ cload12 load12 0 50f
 cloadn1 loadn1 0 50f
 
 * With the default reltol the step collapses at the fall of phi1 at 100 ns.
-* A 0.05 ns step moves no figure by more than 2 ps or 1 mV against 0.02 ns
-* on the extracted gates at tt, in a third of the time.
+* The step may grow to 0.2 ns between edges. On the extracted gates at tt
+* that moved no figure by more than 1 ps or 0.4 mV against a run at 0.05 ns,
+* in under half the time.
 .option reltol=1e-4 klu
 
 .control
 set num_threads=1
 * Y and the plates of the bank have no DC path, so the run starts from uic.
-tran 0.05n 451n 0 0.05n uic
+tran 0.05n 451n 0 0.2n uic
 
 * HOLD AND SWAP
 * sel falls inside phi1 at 80 ns: load12 stays high through that phi1 and

@@ -67,10 +67,10 @@ lcommon common cmfb 1e9
 
 .control
 set num_threads=1
-* The step stays at or under 0.05 ns, half an edge, with reltol at 1e-4.
-* At tt that held the error within 0.004 % of a run at 0.01 ns, on the
-* schematic and on the extracted stage, in half the time of a run at
-* 0.02 ns with the default reltol.
+* The step may grow to 0.2 ns between edges, with reltol at 1e-4. On the
+* extracted stage that moved the held output by 0.074 mV at ss_hot and
+* 0.011 mV at tt against a run at 0.05 ns, and the error by 0.007 % of the
+* output, in two thirds of the time.
 foreach case 600 260
   if $case = 600
     alterparam step=0.15
@@ -78,7 +78,7 @@ foreach case 600 260
     alterparam step=0.065
   end
   reset
-  tran 0.02n 666.5n 0 0.05n
+  tran 0.02n 666.5n 0 0.2n
   let load_d = v(xstage.xbank.po12p) - v(xstage.xbank.po12n)
   let x_d = v(xp) - v(xn)
   let out_d = v(voutp) - v(voutn)

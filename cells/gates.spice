@@ -174,8 +174,14 @@ xholdn1 setn1_b holdn1_b holdn1 vdd vss gate_nand
 xholdn1_b phase1_late_b role_b holdn1 holdn1_b vdd vss gate_nand3
 xl12 phi1 role hold12 l12_b vdd vss gate_aoi
 xln1 phi1 role_b holdn1 ln1_b vdd vss gate_aoi
-xload12 l12_b load12_ready load12 vdd vss gate_boost size=3.95 lift=40 pull=12
-xloadn1 ln1_b loadn1_ready loadn1 vdd vss gate_boost size=4.55 lift=40 pull=12
+xload12 l12_b load12_ready load12 vdd vss gate_boost size=4.8 lift=40 pull=12
+xloadn1 ln1_b loadn1_ready loadn1 vdd vss gate_boost size=5.25 lift=40 pull=12
+* The load lines hold through two phases beside lines that switch, and
+* their boost spans the window between vdd + 0.25 V and 1.8 V only with a
+* ballast that shares the corner of the boost capacitor and dilutes the
+* coupling.
+xballast12 load12 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+xballastn1 loadn1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 xload12_b load12 load12_b vdd vss gate_sense
 xloadn1_b loadn1 loadn1_b vdd vss gate_sense
 xload12_ready load12_b load12_ready vdd vss gate_inv

@@ -55,7 +55,7 @@ lcommon common cmfb 1e9
 set num_threads=1
 alterparam swing=1
 reset
-tran 0.02n 666.5n 0 0.05n
+tran 0.02n 666.5n 0 0.2n
 meas tran before_p avg v(sump) from=627.8n to=628.9n
 meas tran before_n avg v(sumn) from=627.8n to=628.9n
 meas tran first_p avg v(sump) from=630.2n to=630.9n
@@ -80,7 +80,7 @@ echo common_mv = $&common_mv
 destroy all
 alterparam swing=0
 reset
-tran 0.02n 666.5n 0 0.05n
+tran 0.02n 666.5n 0 0.2n
 let out_d = v(voutp) - v(voutn)
 meas tran rest find out_d at=665.9n
 let rest_mv = 1000 * rest

@@ -74,7 +74,7 @@ foreach case 600 260
   end
   alterparam long=0
   reset
-  tran 0.02n 466.5n 0 0.05n
+  tran 0.02n 466.5n 0 0.2n
   let load_d = v(xstage.xbank.po12p) - v(xstage.xbank.po12n)
   let x_d = v(xp) - v(xn)
   meas tran load_end find load_d at=465.9n
@@ -90,7 +90,7 @@ foreach case 600 260
   destroy all
   alterparam long=200n
   reset
-  tran 0.02n 666.5n 0 0.05n
+  tran 0.02n 666.5n 0 0.2n
   let load_d = v(xstage.xbank.po12p) - v(xstage.xbank.po12n)
   let x_d = v(xp) - v(xn)
   let out_d = v(voutp) - v(voutn)
