@@ -20,10 +20,16 @@ sforce_n xn vocm force 0 forcing
 .model forcing sw(vt=0.7 vh=0.1 ron=100 roff=1e12)
 
 xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref phi1 phi2 sel rst residue_stage
-* The operating point starts near the working levels. Y has no DC path
-* while both phases are low, which left the extracted stage at ff_cold with
-* a singular matrix, so every node gets a 1e15 ohm shunt as in the settle
-* bench.
+* OPERATING POINT
+* Y has no DC path while both phases are low, which left the extracted
+* stage at ff_cold with a singular matrix, so every node gets a 1e15 ohm
+* shunt as in the settle bench. With the shunt alone the operating point at
+* ss_hot put cmfb at 0.49 V and both outputs at the rail, from where the
+* CMFB had not come back after 800 ns, so as in the settle bench the
+* inductor holds cmfb at the level that centres the outputs in the
+* operating point and carries no current after it.
+ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
+lcommon common cmfb 1e9
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 .option rshunt=1e15 klu
 
