@@ -31,27 +31,31 @@ xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref 
 ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
-.option rshunt=1e15 klu
+.option rshunt=1e15 klu gminsteps=10
 
 .control
 set num_threads=1
 * The step may grow to 0.25 ns between edges. On the extracted stage at tt
-* that halves the run and moves the average current by 0.04 %.
-tran 0.05n 800n 0 0.25n
-meas tran supply avg i(vdd) from=600n to=800n
+* that halves the run and moves the average current by 0.04 %. Eight cycles
+* let the CMFB settle before the four that are averaged. In the settle
+* bench, which starts from the same operating point, the output common mode
+* came 0.55 times closer to its final level each cycle, so at the end of
+* the twelfth it lies within about 0.2 mV of it.
+tran 0.05n 600n 0 0.25n
+meas tran supply avg i(vdd) from=400n to=600n
 let idd_ua = -1e6 * supply
 echo idd_ua = $&idd_ua
-meas tran common avg v(voutp) from=764n to=765n
-meas tran common_n avg v(voutn) from=764n to=765n
+meas tran common avg v(voutp) from=564n to=565n
+meas tran common_n avg v(voutn) from=564n to=565n
 let common_mv = 1000 * ((common + common_n) / 2 - 0.82)
 echo common_mv = $&common_mv
 
 * ERROR OF ONE CYCLE
-* sel is low in the phi2 from 701 ns, with C_12 in feedback, and high in
-* the phi2 from 751 ns, with C_n1 in feedback.
+* sel is low in the phi2 from 501 ns, with C_12 in feedback, and high in
+* the phi2 from 551 ns, with C_n1 in feedback.
 let out_d = v(voutp) - v(voutn)
-meas tran out_12 find out_d at=715.9n
-meas tran out_n1 find out_d at=765.9n
+meas tran out_12 find out_d at=515.9n
+meas tran out_n1 find out_d at=565.9n
 let cycle_12 = 1000 * out_12
 let cycle_n1 = 1000 * out_n1
 echo cycle_mv_12 = $&cycle_12

@@ -29,11 +29,20 @@ ccommon cmfb 0 1
 eload_p load_p 0 xstage.xbank.pon1p xstage.xbank.psn1p 1
 eload_n load_n 0 xstage.xbank.pon1n xstage.xbank.psn1n 1
 
+* BOOSTED LINES
+* A booster leaves its line floating once the kick has risen, so in the
+* operating point the output line of C_12 and the load line of C_n1 sat at
+* 0.7 to 1.1 V, where the NMOS of their switches barely conducts and the
+* noise across the load read half of what it is. Both lines are held at
+* vdd + 0.3 V, near the level they keep through phi2 in the order bench.
+vhold_output xstage.output12 0 {vdd + 0.3}
+vhold_load xstage.loadn1 0 {vdd + 0.3}
+
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 * The role latch keeps whatever state it had at DC, so the operating point
 * starts from the one that sel sets in a running stage.
 .nodeset v(xstage.xgates.latched)=0 v(xstage.xgates.latched_b)=1.4
-.option rshunt=1e15
+.option rshunt=1e15 gminsteps=10
 
 .control
 set num_threads=1

@@ -49,7 +49,7 @@ xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref 
 * the outputs in the operating point and carries no current after it.
 ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
-.option rshunt=1e15 klu reltol=1e-4
+.option rshunt=1e15 klu reltol=1e-4 gminsteps=10 trtol=20
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 + v(xstage.xgates.last)=1.4 v(xstage.xgates.last_b)=0 v(xstage.xgates.role)=0 v(xstage.xgates.role_b)=1.4
 
@@ -59,7 +59,8 @@ set num_threads=1
 * depends on the step through the whole run: on the extracted stage at tt
 * it read 4,559, 4,529, 4,602 and 4,669 uV with the step held at 0.02,
 * 0.05, 0.1 and 0.2 ns, and finer steps through the conversion alone did
-* not move it.
+* not move it. trtol at 20, as in the settle bench, moved it by 33 uV at
+* tt and cut a fifth of the run.
 tran 0.02n 666.5n 0 0.2n
 meas tran before_p avg v(sump) from=627.8n to=628.9n
 meas tran before_n avg v(sumn) from=627.8n to=628.9n

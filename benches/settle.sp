@@ -61,7 +61,11 @@ xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref 
 * runs on its own through the transient.
 ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
-.option rshunt=1e15 klu reltol=1e-4
+* ngspice's plain Newton solve and dynamic gmin stepping both fail on the
+* extracted stage and spend three quarters of the operating point's
+* iterations, so the operating point goes to true gmin stepping, which
+* lands on the same point in a quarter of the iterations.
+.option rshunt=1e15 klu reltol=1e-4 gminsteps=10 trtol=20
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 + v(xstage.xgates.last)=1.4 v(xstage.xgates.last_b)=0 v(xstage.xgates.role)=0 v(xstage.xgates.role_b)=1.4
 
@@ -70,7 +74,9 @@ set num_threads=1
 * The step may grow to 0.2 ns between edges, with reltol at 1e-4. On the
 * extracted stage that moved the held output by 0.074 mV at ss_hot and
 * 0.011 mV at tt against a run at 0.05 ns, and the error by 0.007 % of the
-* output, in two thirds of the time.
+* output, in two thirds of the time. trtol at 20 lets the step grow further
+* where the truncation error allows, which cut a fifth of the run and moved
+* the held output by a further 0.025 mV at tt and 0.017 mV at ss_hot.
 foreach case 600 260
   if $case = 600
     alterparam step=0.15

@@ -9,10 +9,10 @@ set work [file join $root build tests cycle_hand]
 
 # TIMES
 # In the current bench rst falls 27.1 ns and phi1 50.1 ns into each
-# cycle. For the phi2 read at 715.9 ns C_12 feeds back, S floats from
-# 677.2 ns and the P_s plate of C_12 from 700.1 ns. The next cycle, with
+# cycle. For the phi2 read at 515.9 ns C_12 feeds back, S floats from
+# 477.2 ns and the P_s plate of C_12 from 500.1 ns. The next cycle, with
 # C_n1, is 50 ns later.
-set roles {12 {677.2 700.1 715.9} n1 {727.2 750.1 765.9}}
+set roles {12 {477.2 500.1 515.9} n1 {527.2 550.1 565.9}}
 
 # NETLIST
 # The extracted stage as the bank's hand calculation reads it, with the

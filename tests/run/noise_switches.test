@@ -11,7 +11,7 @@ set cases [file join $root tests cases noise]
 # switch of the feedback capacitor C_12, and its load line. Both PMOS gates
 # must lie below 0.3 V, so that the switches conduct, and the load line
 # below 0.3 V, so that C_12's P_s is off vcm. The boosted NMOS line is
-# printed too, but a DC analysis cannot hold it above vdd.
+# printed too, at the level where the bench holds it.
 proc switches_off {log} {
     set values {}
     foreach line [split [bazis::read_text $log "no noise log at $log"] "\n"] {

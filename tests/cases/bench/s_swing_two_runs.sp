@@ -47,7 +47,7 @@ xstage vdd 0 vresp vresn sump sumn voutp voutn xp xn dac dac vcm vocm cmfb iref 
 * the outputs in the operating point and carries no current after it.
 ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(voutp) + v(voutn)) / 2 - v(vocm))))'
 lcommon common cmfb 1e9
-.option rshunt=1e15 klu reltol=1e-4
+.option rshunt=1e15 klu reltol=1e-4 gminsteps=10 trtol=20
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
 + v(xstage.xgates.last)=1.4 v(xstage.xgates.last_b)=0 v(xstage.xgates.role)=0 v(xstage.xgates.role_b)=1.4
 
