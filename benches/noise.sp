@@ -42,7 +42,10 @@ vhold_load xstage.loadn1 0 {vdd + 0.3}
 * The role latch keeps whatever state it had at DC, so the operating point
 * starts from the one that sel sets in a running stage.
 .nodeset v(xstage.xgates.latched)=0 v(xstage.xgates.latched_b)=1.4
-.option rshunt=1e15 gminsteps=10
+* The operating point keeps ngspice's own order of methods. Going straight
+* to true gmin stepping, as the transient benches do, left the feed switch
+* of C_12 off at ss_hot and ss_cold and the outputs at the rail at ff_hot.
+.option rshunt=1e15
 
 .control
 set num_threads=1
