@@ -353,9 +353,13 @@ Findings
      - The order of the hand-over is kept by logic: every φ2 enable of an
        S-plate or output switch waits for a settled role latch and for the
        old role's load lines.
-     - Not built yet. The settle bench still ends far from its step on the
-       extracted stage, and the rows settling and gating_swap stand in
-       signoff/pending.
+     - gating_swap, gating_order and gating_stale on the extracted gates at
+       five corners, and the settle bench on the extracted stage, whose 600
+       and 260 mV cases now end within 0.1 % of their steps at every
+       corner (doc/residue_stage.md). The output common mode 15 ns into
+       φ2 still voids that bench at four corners (residue:spec:settling).
+       tests/robust holds the order with 1 ns of RC after the role latch
+       and before the booster of an old load line.
 
    * - R23. The output drift is the ALC carry integrating a per-cycle error
      - A bench with DAC2 held still has no quantiser, so the held charge
@@ -442,7 +446,12 @@ Findings
      - Each role-dependent φ2 line waits for the latch window to close and
        for the latch to agree with sel, and the output switch is split per
        capacitor.
-     - Not built yet. gating_swap stands in signoff/pending.
+     - The order bench runs sel 0.05 and 0.95 ns after φ1 falls and four
+       hand-overs without a swap at five corners on extraction, and
+       tests/robust the 1 ns of RC after the role latch. The noise bench
+       prints the switches of the feedback capacitor at its operating
+       point, which tests/run/noise_switches.test holds. The tied-role
+       fault waits for the coupling bench (bazis:fault:alc_tied).
 
    * - R30. The old load line is still late
      - The old load line falls 0.4 to 0.7 ns after φ2 on the extracted
@@ -452,7 +461,10 @@ Findings
      - The old load lines released by a short path from the fall of φ1, a
        gating row for it, DAC2 reset at t_iso, and the delay taken off the
        15 ns in ``bazis size``.
-     - Not built yet. gating_swap stands in signoff/pending, and the
+     - gating_release and gating_closing on the extracted gates at five
+       corners, with t_iso printed as gating.isolate_ns (doc/gates.md).
+       The closing misses its 1.2 ns (signoff/pending), the settling model
+       does not yet take the delay (bazis:budget:settling), and the
        coupling bench is bazis:bench:coupling.
 
    * - R31. A booster at the closed-loop bandwidth leaves a near-double pole
@@ -472,8 +484,9 @@ Findings
      - high
      - The measured gating current in the budget, the model and a row of
        its own, and the trade curve drawn with it.
-     - Not built yet. The current row, bazis:budget:current and
-       bazis:predict:current stand in signoff/pending.
+     - gating_current on the extracted gates, which misses its 40 uA, and
+       the current row, bazis:budget:current and bazis:predict:current in
+       signoff/pending. The trade curve is not drawn yet.
 
    * - R33. The CI budget cannot hold with the cuts first named
      - The settle decks need at least 73,310 time points each, s_swing had
@@ -481,9 +494,12 @@ Findings
      - medium
      - s_swing as one transient, a Monte Carlo sample with both orders in
        one transient, and every stage measured on two cores.
-     - s_swing runs as one transient. The stage times of a two-core CI run
-       are held against the budget in the closing note of the benches
-       issue. The Monte Carlo sample is not built.
+     - s_swing runs as one transient. With the gating of the hand-over
+       issue a two-core CI run took 57 minutes, 41.5 of them in the
+       benches of the sign-off run. The stage benches now let the step
+       grow to 0.2 ns with trtol at 20, start their operating points at
+       true gmin stepping, and the current bench runs twelve cycles
+       (bazis:ci:budget). The Monte Carlo sample is not built.
 
    * - R34. The switched-capacitor CMFB leaves a slow tail
      - With ideal boosters the stage settles to only 0.146 % at ss_hot,
@@ -493,7 +509,9 @@ Findings
        corner, and the common-mode loop in the settling model.
      - Not built yet. On the schematic at tt the output common mode of
        the s_swing bench still moves by 0.9 mV from the twelfth to the
-       fourteenth cycle. The settle row stands in signoff/pending.
+       fourteenth cycle. On the extracted stage it lies 12 to 38 mV from
+       vocm 15 ns after a full-scale swing at four corners, which voids
+       the settle bench there. The settle row stands in signoff/pending.
 
    * - R35. The noise bench reads the outputs, not the sampled charge
      - benches/noise.sp integrated the noise at the outputs, where the

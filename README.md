@@ -12,7 +12,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | `bazis budget` | kT/C, residue gain, bridge attenuation and the solve for C_d, the NTF in-band noise and the figures of merit, printed at the baseline of "BAZIS residue stage architecture" (doc/budget.md) |
 | residue_amp | the gain-boosted telescopic amplifier with its boosters, bias, replica and CMFB (doc/residue_amp.md), laid out by `layout/residue_amp.tcl` from two mirrored `amp_half` cells with the guard ring of the pair (doc/layout.md) |
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step in benches/post.tcl |
-| gates | the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp (doc/gates.md), laid out by `layout/gates.tcl` |
+| gates | the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst and keeps the hand-over in order by logic, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp over eight hand-overs (doc/gates.md), laid out by `layout/gates.tcl` |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
 | `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the schematic's operating points, and the predictions held against the sign-off run (doc/residue_amp.md) |
 | residue_stage | the bank, the amplifier and the gating, wired by `layout/residue_stage.tcl` (doc/layout.md), with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md). The current bench also gives the error that one cycle adds, the rows cycle_error and cycle_error_input |
@@ -29,6 +29,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make layout` | the layouts only, into `build/gds/` |
 | `make check-ring` | the guard ring check on the built residue_amp |
 | `make forms` | the settle and s_swing benches and their two-run forms on the schematic at tt, for `tests/forms` |
+| `make robust` | the order bench on the schematic at tt in copies of the project with a deliberate delay planted by a patch of `tests/cases/gating`, for `tests/robust` |
 | `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
@@ -53,7 +54,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | layout checks | `tests/layout`, the ring check `layout/check_ring.tcl` on small layouts: a whole ring, the same read back from GDS, a ring cut on each side, a ring that leaves one input device outside, and a missing layout, cell, label or tap; and the netlist reader of the layout scripts |
 | ring check | `make check-ring`, the ring check on the built residue_amp |
 | signoff | `signoff run signoff/residue.toml` |
-| run tests | `tests/run` and `tests/forms`, two jobs at once. `tests/run` reads the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the sampled noise by hand, the error of one cycle by hand from the extracted wiring, the extracted output load by hand, and the headroom, which runs the openloop decks on the schematic because the extracted devices carry no names. Beside it `tests/forms` runs after `make forms`: the one-transient settle and s_swing benches against their two-run forms, and the settle bench without the release of X. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
+| run tests | `tests/run`, `tests/forms` and `tests/robust`, two jobs at once. `tests/run` reads the sign-off run: the bank hand calculation, the bank parasitics, the openloop bench without its servo, the sampled noise by hand, the error of one cycle by hand from the extracted wiring, the extracted output load by hand, and the headroom, which runs the openloop decks on the schematic because the extracted devices carry no names. Beside it `tests/forms` runs after `make forms`: the one-transient settle and s_swing benches against their two-run forms, and the settle bench without the release of X. `tests/robust` runs after `make robust` and holds the order of each hand-over with 1 ns of RC after the role latch and before the booster of an old load line. Tests named in `tests/misses` are known failures, run apart and reported without failing their group |
 | predictions | `bin/bazis predict` |
 | compare | `bin/bazis compare`, the predictions of gain, noise and current against the figures of the sign-off run, which fails when a prediction more than 20 % off at some corner has no `bazis:predict` row in signoff/pending, or one within 20 % everywhere still has one |
 

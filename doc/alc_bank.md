@@ -24,14 +24,14 @@ Every switch carries a half-size dummy of each device on its pin b, which faces 
 
 | switch | kind | nfet W/L (um) | pfet W/L (um) | between | control |
 |---|---|---|---|---|---|
-| output | transmission gate | 4/0.15 | 8/0.35 | vout and P_o | phi2 |
+| output | transmission gate | 4/0.15 | 8/0.35 | vout and P_o | output12, outputn1 |
 | hold | transmission gate | 4/0.15 | 8/0.35 | X and P_o | load12, loadn1 |
 | short | transmission gate | 2/0.15 | 4/0.35 | voutp and voutn | phi1 |
 | plate | PMOS only | | 6/0.35 | vcm or S and P_s, vcm and S | load12, loadn1, feed12, feedn1, reset |
 
 The plate switches are 1.5 times the first bank's 4/0.35 um, as `bazis size` asked (finding R20). The output switches keep their size, which the settling model finds enough once their NMOS gates are boosted, and the hold and short switches keep theirs.
 
-The NMOS gate lines phi1, phi2, load12 and loadn1 are boosted above vdd by the gates leaf and float at that level while they are on. Each control bus of the bank that carries one runs between its own complement and a vss shield bus, so that no other edge can kick it. On the first order of the buses, phi2_b rising beside load12 lifted the boosted line to 1.86 V at ss_cold.
+The NMOS gate lines phi1, output12, outputn1, load12 and loadn1 are boosted above vdd by the gates leaf and float at that level while they are on. Each control bus of the bank that carries one runs between its own complement and a vss shield bus, so that no other edge can kick it. On the first order of the buses, the complement of the output line rising beside load12 lifted the boosted line to 1.86 V at ss_cold.
 
 ## Ports
 
@@ -44,7 +44,8 @@ The NMOS gate lines phi1, phi2, load12 and loadn1 are boosted above vdd by the g
 | xp, xn | output | node X, input of the second-stage comparator |
 | dacp, dacn | input | bottom plates of C_d |
 | vcm | input | input common-mode level |
-| phi1, phi1_b, phi2, phi2_b | input | phases |
+| phi1, phi1_b | input | φ1, the output short |
+| output12, output12_b, outputn1, outputn1_b | input | output switches of C_12 and of C_n1, on in φ2, each closed by the gating once the capacitor's other role has let go |
 | load12, load12_b, loadn1, loadn1_b | input | C_12 or C_n1 holds X, P_s on vcm |
 | feed12, feed12_b, feedn1, feedn1_b | input | C_12 or C_n1 is the feedback capacitor, P_s on S |
 | reset, reset_b | input | S to vcm, driven by the sampling phase of the first-stage DAC |

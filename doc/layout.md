@@ -50,16 +50,16 @@ The amplifier sits above the bank with its ports turned down towards it, and the
 
 ## Sizes
 
-Figures of `signoff run signoff/residue.toml` at the commit that laid out the stage, where DRC, LVS and extraction pass for all four cells.
+Figures of `signoff run signoff/residue.toml` at the commit that put a ballast on the load lines, where DRC, LVS and extraction pass for all four cells, beside those of the commit that laid out the stage.
 
-| cell | width (um) | height (um) | area (um2) |
-|---|---|---|---|
-| alc_bank | 114.7 | 143.7 | 16,487 |
-| residue_amp | 96.8 | 130.1 | 12,589 |
-| gates | 101.5 | 71.5 | 7,258 |
-| residue_stage | | | 53,879 |
+| cell | width (um) | height (um) | area (um2) | area when laid out (um2) |
+|---|---|---|---|---|
+| alc_bank | 114.7 | 146.4 | 16,797 | 16,487 |
+| residue_amp | 96.8 | 130.1 | 12,589 | 12,589 |
+| gates | 101.5 | 184.9 | 18,770 | 7,258 |
+| residue_stage | 141.8 | 504.2 | 71,499 | 53,879 |
 
-The stage misses the area row of 30,000 um2 by 80 %. The row and channel router spends most of the area of residue_amp and gates on channels, because every net that meets two channels climbs a spine, and the isolated nets keep the rows and slots beside them empty. The control corridor on the left, the bands above and below the bank and the width of the amplifier over the bank's width add the rest.
+The stage misses the area row of 30,000 um2 by 2.4 times. The gates grew with the order logic, the five boosters and their capacitors, and the stage grew with them, since the gates sit below the bank across its width. The row and channel router spends most of the area of residue_amp and gates on channels, because every net that meets two channels climbs a spine, and the isolated nets keep the rows and slots beside them empty. The control corridor on the left, the bands above and below the bank and the width of the amplifier over the bank's width add the rest.
 
 ## On extraction
 
@@ -67,9 +67,9 @@ The rows on the extracted stage are listed in doc/residue_stage.md. Three effect
 
 - When the stage amplifies zero, the outputs drifted apart by 5 to 10 mV a cycle at ss_cold and lay 61 mV (ss_cold) to 242 mV (ff_hot) apart after sixteen cycles, 130 mV at tt. This was no drift of the layout. The bench had no quantiser, so the ALC capacitors carried the error of each cycle into the next and added it up. With X forced to vocm in every φ1, one cycle adds 3.1 to 4.6 mV at the output, well inside the cycle_error row (doc/residue_stage.md). The phases couple 0.1 to 1.2 fF into the summing nodes and the outputs, unequally on the two sides, and in a probe of the extracted deck of the current bench at tt without the capacitors between the four phases and the stage's signal and control nets, 3 mV of the drift remained.
 - The output common mode of the current bench settled 27 mV below vocm at ss_cold and 14 mV above it at ff_hot, and within 3 mV at the other corners. With X forced in every φ1 it settles 31 mV below vocm at ss_cold and within 8 mV at the other corners. A probe of the extracted deck at ss_cold without the capacitors between the phases and the CMFB nodes settled at 7 mV.
-- The gating's chain from phi1 to the booster's pull-down takes about 1.5 ns at tt with the extracted wiring, so the old load line falls 0.4 to 0.7 ns after phi2 rises instead of within the 1 ns non-overlap, and gating_swap fails at four corners.
+- The first gating's chain from phi1 to the booster's pull-down took about 1.5 ns at tt with the extracted wiring, so the old load line fell 0.4 to 0.7 ns after phi2 rose instead of within the 1 ns non-overlap. The gating now lets the old load line go through one gate from the fall of phi1 and keeps the order by logic (doc/gates.md).
 
-A layout whose two halves are routed as mirror images, with the clocks of the CMFB switches shielded, and a gating cell short enough for its chain to fit the non-overlap are the fixes these figures point to. Neither is built.
+A layout whose two halves are routed as mirror images, with the clocks of the CMFB switches shielded, is the fix the common-mode figures point to. It is not built.
 
 An 8 um device folded into two 4 um fingers is not the same device to the kit's models. In a probe of residue_amp with its 8 um devices folded, vbpc moved by 16 mV and the CMFB reference by 22 mV, which put the output common mode 20 mV low at tt, so the amplifier folds nothing.
 

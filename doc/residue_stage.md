@@ -25,13 +25,15 @@ S of each side drives the amplifier input that turns the output of the same side
 
 A bench has no second stage, so nothing quantises X. The held capacitor then carries each cycle's error into the next with a coefficient near 1, and a bench that clocks the stage for many cycles integrates an error of a few mV a cycle into a drift of tens of mV. The current, settle and s_swing benches therefore close an ideal bench switch from X to vocm from 20 to 45 ns of every cycle, in φ1, so that the capacitor that feeds back in the next φ2 starts without charge. The figures of the schematic below come from the benches before this change.
 
-Each settle case and the s_swing bench run as one transient with a fixed maximum step of 0.05 ns, half of an edge, and reltol at 1e-4. Against a run at 0.01 ns at tt, that left the settling error within 0.004 % on the schematic and within 0.002 % on the extracted stage, and the error of s_swing 45 uV above 42,777 uV on the extracted stage, in about half the time of a run at 0.02 ns with the default reltol. At 0.05 ns with the default reltol the held output of the 600 mV case moved by 0.1 mV on the schematic, and the settled output of the extracted stage by 0.8 mV. tests/forms/forms.test holds both benches against their two-run forms, kept in tests/cases/bench with the same step, on the schematic at tt. In the CI run of this change every value agreed within 0.0000 mV for settle and 0.0002 mV for s_swing, against the 0.01 mV allowed. The transient benches solve with KLU, which moved no printed figure of the extracted settle and s_swing decks at tt by more than 0.001 mV. The noise bench keeps the default solver, because under KLU ngspice leaves the noise of each device out of its output.
+Each settle case and the s_swing bench run as one transient with reltol at 1e-4, and the step may grow to 0.2 ns between the edges. With the larger gating of the hand-over issue a step held at 0.05 ns would have taken the sign-off run past the CI budget. In probes of the extracted decks of the sign-off run at the commit that keeps the hand-over by logic, against a run at 0.05 ns, the held output of the 600 mV case moved by 0.011 mV at tt and 0.074 mV at ss_hot, and the settling error by 0.007 % of the output. Both benches also set trtol to 20, which lets the step grow where the truncation error allows. That cut a fifth of each run and moved the held output by a further 0.025 mV at tt and 0.017 mV at ss_hot. The error figure of s_swing is less settled. At tt it read 4,559, 4,529, 4,602 and 4,669 uV with the step held at 0.02, 0.05, 0.1 and 0.2 ns, and a finer step through the conversion alone did not move it, so that bench resolves the error only to about 140 uV, against the 100 uV of its row (bazis:bench:s_swing_step). tests/forms/forms.test holds both benches against their two-run forms, kept in tests/cases/bench with the same step, on the schematic at tt. In a run of `make forms` at the commit that shortened the stage benches every value agreed within 0.0040 mV for settle and 0.0002 mV for s_swing, against the 0.01 mV allowed. The transient benches solve with KLU, which moved no printed figure of the extracted settle and s_swing decks at tt by more than 0.001 mV. The noise bench keeps the default solver, because under KLU ngspice leaves the noise of each device out of its output.
+
+The current bench, like the settle and s_swing benches, holds cmfb at DC with a noiseless inductor servo and puts a 1e15 ohm shunt on every node. Without the shunt the operating point at ff_cold found a singular matrix at Y, which has no DC path while both phases are low, and with the shunt alone the operating point at ss_hot left cmfb at 0.49 V and both outputs at the rail.
 
 We use no saved warm-up. In ngspice 45 a transient restarts from .ic lines only after the deck is parsed a second time, and snload, which restores a state that snsave wrote, reads the whole deck again with its control block, which in a probe on a small RC deck ran the control block once more instead of resuming.
 
 ## Supply current
 
-benches/current.sp clocks the stage at 20 MS/s with sel toggling in every hand-over and the residue inputs at vcm, and averages the current from vdd, iref included, over the last four of sixteen cycles. It prints the output common mode at the end of φ2 as well, which the project row current_common holds within 10 mV of vocm. On the schematic the post step failed the run on that condition instead. On the extracted stage the common mode misses at ss_cold, and the current is still worth reading there.
+benches/current.sp clocks the stage at 20 MS/s with sel toggling in every hand-over and the residue inputs at vcm, and averages the current from vdd, iref included, over the last four of twelve cycles. It prints the output common mode at the end of φ2 as well, which the project row current_common holds within 10 mV of vocm. On the schematic the post step failed the run on that condition instead. On the extracted stage the common mode misses at ss_cold, and the current is still worth reading there.
 
 Figures of `signoff run signoff/residue.toml` on the schematic, at the commit that added the clock booster and the CMFB reference branch:
 
@@ -48,7 +50,7 @@ Figures of `signoff run signoff/residue.toml` on the schematic, at the commit th
 
 ## Error of one cycle
 
-With X forced to vocm in every φ1 and the residue at zero, the differential output at the end of φ2 is the error that one cycle adds: the charge that the edges of the phases and the gating put on S and on the P_s plate of the feedback capacitor, over C_f, and any offset of the amplifier times 1/β. The current bench prints it for the φ2 from 701 ns, with C_12 in feedback, and for the φ2 from 751 ns, with C_n1. Its post step, `benches/post.tcl cycle`, prints the larger in magnitude as current.cycle_mv and the same over G as current.cycle_uv, and fails the run when a role is missing, printed twice or not a number.
+With X forced to vocm in every φ1 and the residue at zero, the differential output at the end of φ2 is the error that one cycle adds: the charge that the edges of the phases and the gating put on S and on the P_s plate of the feedback capacitor, over C_f, and any offset of the amplifier times 1/β. The current bench prints it for the φ2 from 501 ns, with C_12 in feedback, and for the φ2 from 551 ns, with C_n1. Its post step, `benches/post.tcl cycle`, prints the larger in magnitude as current.cycle_mv and the same over G as current.cycle_uv, and fails the run when a role is missing, printed twice or not a number.
 
 | row | figure | limit |
 |---|---|---|
@@ -62,14 +64,16 @@ The limit comes from the second stage's range. The second stage resolves X over 
 
 tests/run/cycle_hand.test works the figure at tt by hand from the extracted netlist. It repeats the current deck with the level of every net that a wiring capacitor ties to S or to the P_s plate of the feedback capacitor, read when each floats (S when rst falls, the plate when φ1 falls) and at the end of φ2. The charge of the two together holds from then on, so the P_o plate moves by the change of P_s plus the sum of C times the change across each capacitor, over C_f. The switches and the pair's gate are left out.
 
-| figure at tt | by hand (mV) | current bench (mV) |
-|---|---|---|
-| C_12 in feedback | 2.56 | 4.29 |
-| C_n1 in feedback | 0.48 | 2.71 |
-| difference of the roles | 2.09 | 1.58 |
+| figure at tt | by hand, first gating (mV) | bench, first gating (mV) | by hand (mV) | bench (mV) |
+|---|---|---|---|---|
+| C_12 in feedback | 2.56 | 4.29 | 2.14 | 1.70 |
+| C_n1 in feedback | 0.48 | 2.71 | -0.04 | -0.42 |
+| difference of the roles | 2.09 | 1.58 | 2.18 | 2.12 |
+
+The first two columns come from the run that laid out the stage, and the last two from `tclsh tests/all.tcl run` on the sign-off run of the commit that shortened the stage benches.
 
 - The difference of the roles agrees within the 0.7 to 1.4 times the test allows, with its sign, so the wiring of the role lines explains the part that depends on the role.
-- About 2 mV that both roles share is not in the wiring capacitors. The hand sum also leaves the output common mode 25 mV below the bench, about 5 fC a side, which is of the order of the channel charge of one S reset switch. The switches are not in the sum, and the case of each role stands in tests/misses until that part is worked.
+- With the first gating about 2 mV that both roles share was not in the wiring capacitors. With the gating that keeps the order by logic the bench reads 0.4 to 0.6 mV below the hand sum in both roles, and the case of C_12 now agrees within the test. The switches and the pair's gate are not in the sum, and the case of C_n1 stands in tests/misses until that part is worked.
 
 ## Settling
 
@@ -92,7 +96,7 @@ The figures of the schematic below come from the two-run form of the bench, with
 
 ## Noise
 
-benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and runs .noise from 1 Hz to 100 GHz twice. The first reads the differential voltage across the load capacitor C_n1, P_o less P_s on each side, which is the charge that the stage samples when the output switch opens. The second reads the outputs. Both are divided by G = 4 and printed as noise.vin_uv, which the noise row takes, and noise.output_uv. The output switch and the load capacitor filter what the outputs carry above the loop's bandwidth. The reset noise of S is not in either; the kT/C budget reports it.
+benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and runs .noise from 1 Hz to 100 GHz twice. The first reads the differential voltage across the load capacitor C_n1, P_o less P_s on each side, which is the charge that the stage samples when the output switch opens. The second reads the outputs. Both are divided by G = 4 and printed as noise.vin_uv, which the noise row takes, and noise.output_uv. The output switch and the load capacitor filter what the outputs carry above the loop's bandwidth. The reset noise of S is not in either; the kT/C budget reports it. A DC analysis leaves a boosted line floating once its kick has risen, and in the operating point the output line of C_12 and the load line of C_n1 sat at 0.7 to 1.1 V, where the NMOS of their switches barely conducts. In a probe of the ss_hot deck of the sign-off run at the commit that put a ballast on the load lines, the noise across the load read 114 uV with the lines floating and 215 uV with them held at vdd + 0.3 V. The bench therefore holds both lines there with ideal sources, near the level they keep through φ2 in the order bench.
 
 The figures of the schematic below are those of the outputs, from the bench before it read the load capacitor.
 
@@ -140,51 +144,50 @@ The predicted current counts the amplifier only. The stage adds the phase gating
 
 ## On extraction
 
-Figures of `signoff run signoff/residue.toml` in the two-core CI run of the change that stopped the benches from integrating, on the extracted netlists of all four cells, beside the schematic figures above and `bazis predict`. The layouts are those of the commit that laid out the stage.
+Figures of `signoff run signoff/residue.toml` on the extracted netlists of all four cells, at the commit that shortened the stage benches, and for the noise bench of `signoff sim signoff/residue.toml noise` with the boosted lines held, whose deck the next commit restored after the sign-off run had started its operating points at true gmin stepping.
 
-| row | limit | worst on extraction | corner | margin | schematic | predicted |
+| row | limit | worst on extraction | corner | margin |
+|---|---|---|---|---|
+| gain | ≥ 66 dB | 70.5 dB | ss_hot | 4.5 dB |
+| settling | ≤ 0.1 % | 2.92 % | ss_hot | missed, no value at the other four |
+| noise | ≤ 120 uV | 388 uV | ff_hot | missed 3.2 times |
+| current | ≤ 400 uA | 588 uA | ff_hot | missed by 188 uA |
+| current_common | ±10 mV | -30.6 mV | ss_cold | missed by 21 mV |
+| cycle_error | ≤ 18.75 mV | 2.03 mV | ff_cold | 16.7 mV |
+| cycle_error_input | ≤ 4,687.5 uV | 507 uV | ff_cold | 4,181 uV |
+| area | ≤ 30,000 um2 | 71,499 um2 | | missed 2.4 times |
+| s_swing_track_p / _n | ≥ 0.8 | 0.787 / 0.797 | ff_hot | missed, void at ss_cold |
+| s_swing_error | ≤ 100 uV | 14,602 uV | ss_hot | missed, void at ss_cold |
+
+The gating rows of the same run are in doc/gates.md. Each corner:
+
+| corner | current (uA) | output common mode (mV) | error of one cycle, C_12 / C_n1 (mV) | noise across the load (uV) | noise at the outputs (uV) | gain (dB) |
 |---|---|---|---|---|---|---|
-| gain | ≥ 66 dB | 70.5 dB | ss_hot | 4.5 dB | 70.5 dB | 69.1 to 83.0 dB |
-| settling | ≤ 0.1 % | no value | all | | 0.23 to 2.25 % | 0.001 to 0.085 % |
-| noise | ≤ 120 uV | 394 uV | ff_hot | missed 3.3 times | 302 to 485 uV at the outputs | 79 to 109 uV |
-| current | ≤ 400 uA | 438 uA | ff_hot | missed by 38 uA | 336 to 374 uA | 348 uA (amplifier) |
-| current_common | ±10 mV | -31.4 mV | ss_cold | missed by 21 mV | -1.1 to 5.1 mV | |
-| cycle_error | ≤ 18.75 mV | 4.60 mV | ff_cold | 14.1 mV | | |
-| cycle_error_input | ≤ 4,687.5 uV | 1,151 uV | ff_cold | 3,537 uV | | |
-| area | ≤ 30,000 um2 | 53,879 um2 | | missed by 80 % | | 22,192 um2 (no gating) |
-| gating_hold | ≤ 50 mV | 8.0 mV | ss_cold | 42 mV | 13.1 mV | |
-| gating_swap | ≤ 50 mV | 1,723 mV | ss_cold | missed | 7.2 mV | |
-| boost_gate, boost_device | ≤ 1.8 V | 1.72 V | ss_cold | 77 mV | 1.75 V | |
-| s_swing_track_p / _n | ≥ 0.8 | 0.787 / 0.796 | ff_hot | missed, void at ss_cold | 0.898 / 0.912 | |
-| s_swing_error | ≤ 100 uV | 44,343 uV | ff_cold | missed, void at ss_cold | 196 to 2,530 uV | |
-
-Each corner of the same run:
-
-| corner | current (uA) | output common mode (mV) | error of one cycle, C_12 / C_n1 (mV) | noise across the load (uV) | noise at the outputs (uV) | gain (dB) | gating_swap (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 412.8 | -4.7 | 4.29 / 2.71 | 230 | 253 | 82.4 | 1,474 |
-| ss_hot | 419.6 | -2.0 | 3.14 / 1.93 | 222 | 252 | 70.5 | 1,687 |
-| ss_cold | 396.0 | -31.4 | 3.34 / 1.88 | 145 | 205 | 85.5 | 1,723 |
-| ff_cold | 399.4 | -7.7 | 4.60 / 2.66 | 239 | 257 | 84.2 | 9.8 |
-| ff_hot | 438.3 | 3.1 | 3.91 / 2.11 | 394 | 408 | 76.8 | 698 |
+| tt | 511.8 | -4.4 | 1.70 / -0.42 | 223 | 242 | 82.4 |
+| ss_hot | 521.0 | -1.2 | 1.37 / -0.42 | 215 | 239 | 70.5 |
+| ss_cold | 488.8 | -30.6 | 1.40 / -0.37 | 132 | 175 | 85.5 |
+| ff_cold | 495.7 | -7.3 | 2.03 / -0.42 | 233 | 247 | 84.2 |
+| ff_hot | 588.4 | 8.9 | 2.00 / -0.46 | 388 | 400 | 76.8 |
 
 The settle and s_swing benches of the same run:
 
-| corner | final output, 600 / 260 mV case (mV) | S step over DAC step, p / n | error of the next residue (uV) | output common mode of s_swing (mV) |
-|---|---|---|---|---|
-| tt | 280 / 118 | 0.810 / 0.820 | 42,822 | -1.3 |
-| ss_hot | 239 / 101 | 0.827 / 0.838 | 29,117 | 6.1 |
-| ss_cold | 278 / 121 | 0.831 / 0.845 | 44,686, void | -34.2 |
-| ff_cold | 377 / 160 | 0.791 / 0.803 | 44,343 | -6.9 |
-| ff_hot | 326 / 139 | 0.787 / 0.796 | 33,146 | 4.6 |
+| corner | final output, 600 / 260 mV case (mV) | held at 15 ns, 600 / 260 mV case (mV) | output common mode at 15 ns, 600 / 260 (mV) | S step over DAC step, p / n | error of the next residue (uV) |
+|---|---|---|---|---|---|
+| tt | 600.0 / 260.3 | 600.0 / 263.4 | -12.2 / -5.5, void | 0.810 / 0.821 | 4,633 |
+| ss_hot | 600.2 / 260.7 | 582.9 / 262.7 | -7.9 / -0.5 | 0.827 / 0.839 | 14,602 |
+| ss_cold | 600.3 / 260.3 | 604.4 / 259.9 | -37.5 / -31.9, void | 0.831 / 0.846 | 3,778, void |
+| ff_cold | 599.7 / 259.9 | 604.4 / 260.7 | -14.2 / -8.9, void | 0.791 / 0.803 | 7,916 |
+| ff_hot | 599.7 / 260.7 | 585.3 / 262.8 | 5.5 / 14.3, void | 0.787 / 0.797 | 460 |
 
-- The gain holds on extraction with the figures of the schematic, since the amplifier's devices are drawn at their schematic widths and the open-loop bench holds the outputs with servos.
-- With X forced in every φ1 one cycle adds 3.1 to 4.6 mV at the output, a quarter of the cycle_error row. The outputs no longer drift apart, and the output common mode of the current bench misses only at ss_cold, where it settles 31 mV below vocm.
-- The settle bench still gives no value at any corner, because the final outputs reach only 39 to 63 % of 600 and 260 mV. The role latch flips after φ2 rises, and the old feedback capacitor's S-plate switch takes charge out of S (finding R22), which the hand-over issue takes up.
-- The noise across the load capacitor is 3 to 29 % below the noise at the outputs. The row still misses by 1.2 to 3.3 times.
-- The current passes 400 uA at tt, ss_hot and ff_hot. A probe at ss_cold without the coupling capacitors of the extraction drew 355 uA, where the full extraction then drew 397 uA.
+- The stage now amplifies on extraction. Both settle cases end within 0.1 % of 600 and 260 mV at every corner, where the first extracted gates left 39 to 63 % of the step (finding R22).
+- The settle bench still gives a value only at ss_hot, 2.92 %. At the other four corners the output common mode lies 12 to 38 mV from vocm 15 ns into the φ2 of cycle B, past the 10 mV of the post step. In a probe of the tt deck of the sign-off run at the commit that keeps the hand-over by logic, the common mode stood 52 mV above vocm at the end of the φ1 before cycle B, where it stood 18 mV above before cycle A, crossed vocm 9 ns into φ2, reached 12 mV below at 15 ns and came back to 3 mV below over the next 35 ns. The common-mode loop is too slow for the swing of a full-scale step, and the extracted phases couple into the CMFB nodes. On the schematic at tt the same case stood 4.6 mV above vocm.
+- Read from the logs of the voided runs as well, the held output of the 600 mV case misses by 2.9 % at ss_hot and 2.4 % at ff_hot, and at tt it lies 0.008 % from its final value. The 260 mV case misses by 1.2 % at tt. The closing of the feedback path 1.5 to 2.6 ns after φ2 (gating_closing) comes off the 15 ns.
+- With X forced in every φ1 one cycle adds 1.4 to 2.0 mV at the output, a ninth of the cycle_error row, less than half of what the first extracted gates gave.
+- The current grew with the gating, which now draws 152 to 230 uA (gating_current), and the stage draws 489 to 588 uA. The output common mode misses at ss_cold only, 31 mV below vocm.
+- The noise across the load capacitor misses by 1.1 to 3.2 times, 132 uV at ss_cold to 388 uV at ff_hot. With the boosted lines floating in the operating point it had read 114 to 239 uV (section Noise).
 
 ## Not built yet
 
 - A booster design with less noise and faster recovery, and an output short that holds the outputs while S swings.
-- A layout with mirror-routed halves and shielded CMFB clocks, and a gating cell fast enough for the 1 ns non-overlap.
+- A layout with mirror-routed halves and shielded CMFB clocks, and a common-mode loop that holds the outputs within 10 mV of vocm 15 ns after a full-scale swing.
+- A gating that closes the feedback path within 1.2 ns of φ2 and draws less than its 40 uA.
