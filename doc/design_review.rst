@@ -495,10 +495,11 @@ Findings
      - s_swing as one transient, a Monte Carlo sample with both orders in
        one transient, and every stage measured on two cores.
      - s_swing runs as one transient. With the gating of the hand-over
-       issue a two-core CI run took 57 minutes, 41.5 of them in the
-       benches of the sign-off run. The stage benches now let the step
-       grow to 0.2 ns with trtol at 20, start their operating points at
-       true gmin stepping, and the current bench runs twelve cycles
+       issue the settle and s_swing benches let the step grow to 0.2 ns
+       with trtol at 20, the transient benches of the stage start their
+       operating points at true gmin stepping, and the current bench runs
+       twelve cycles. A two-core CI run then took 46
+       minutes, 28.9 of them in the benches of the sign-off run
        (bazis:ci:budget). The Monte Carlo sample is not built.
 
    * - R34. The switched-capacitor CMFB leaves a slow tail
