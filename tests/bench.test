@@ -159,8 +159,10 @@ test bench-gating-post {the gating step prints the booster and hand-over figures
     post gating gating_last 85
 } -output "boost_gate_v = 1.7523\nboost_device_v = 1.7601\nboost_level_short_v = 1.70\nboost_level_output12_v = 1.70\nboost_level_outputn1_v = 1.70\nboost_level_load12_v = 1.70\nboost_level_loadn1_v = 1.6612\nrelease_ns = 0.41\nisolate_ns = 0.12\nclosing_ns = 1.19\norder_ns = 1.30\nstale_mv = 4.4\n"
 
-# The rows of the configuration judge what the gating step prints, one case
-# just past each limit and one just inside.
+# ROWS OF THE CONFIGURATION
+# The locked limits and the project's rows read together, by figure. They
+# judge what a post step prints, one case just past each limit and one just
+# inside.
 proc config_rows {names} {
     file mkdir [file join $::root build tests]
     set joined [file join $::root build tests residue_joined.toml]
@@ -235,28 +237,10 @@ test bench-cycle-2 {a negative C_n1 cycle is the worst when it is larger in magn
 
 # The rows of the per-cycle error, read from the configuration, judge the
 # printed figures: 18.76 mV lies past the output row and 18.74 mV inside.
-proc cycle_rows {} {
-    file mkdir [file join $::root build tests]
-    set joined [file join $::root build tests residue_joined.toml]
-    set channel [open $joined w]
-    foreach name {residue.limits.toml residue.toml} {
-        puts $channel [bazis::read_text [file join $::root signoff $name] "no signoff/$name"]
-    }
-    close $channel
-    set rows {}
-    foreach row [dict get [bazis::spec::read $joined] rows] {
-        if {[dict get $row name] in {cycle_error cycle_error_input}} {
-            dict set rows [dict get $row figure] [dict get $row max]
-        }
-    }
-    return $rows
-}
-
 proc cycle_judged {name} {
-    set rows [cycle_rows]
-    if {[dict size $rows] != 2} { error "the configuration holds [dict size $rows] rows of the per-cycle error" }
+    set rows [config_rows {cycle_error cycle_error_input}]
     lassign [bazis::bench::cycle_error [bazis::bench::cycle_figures [file join $::cases $name.txt]]] output input
-    return [list [expr {$output > [dict get $rows current.cycle_mv]}] [expr {$input > [dict get $rows current.cycle_uv]}]]
+    return [list [expr {$output > [dict get $rows current.cycle_mv max]}] [expr {$input > [dict get $rows current.cycle_uv max]}]]
 }
 
 test bench-cycle-3 {18.76 mV at the output misses both rows} -body {
