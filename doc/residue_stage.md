@@ -181,6 +181,8 @@ The settle and s_swing benches of the same run:
 
 - The stage now amplifies on extraction. Both settle cases end within 0.1 % of 600 and 260 mV at every corner, where the first extracted gates left 39 to 63 % of the step (finding R22).
 - The settle bench still gives a value only at ss_hot, 2.92 %. At the other four corners the output common mode lies 12 to 38 mV from vocm 15 ns into the φ2 of cycle B, past the 10 mV of the post step. In a probe of the tt deck of the sign-off run at the commit that keeps the hand-over by logic, the common mode stood 52 mV above vocm at the end of the φ1 before cycle B, where it stood 18 mV above before cycle A, crossed vocm 9 ns into φ2, reached 12 mV below at 15 ns and came back to 3 mV below over the next 35 ns. The common-mode loop is too slow for the swing of a full-scale step, and the extracted phases couple into the CMFB nodes. On the schematic at tt the same case stood 4.6 mV above vocm.
+- We laid out and extracted copies of the stage with larger CMFB capacitors and ran the settle and current decks of the sign-off run on them. With hold and share units of 100 fF in place of 25 fF, the common mode 15 ns into cycle B of the 600 mV case lay -4.9 mV from vocm at tt, -4.4 at ss_hot, -5.8 at ff_cold, 8.5 at ff_hot and -24.5 at ss_cold, and the current bench at ss_cold settled 9.5 mV below vocm instead of 31. With 200 fF the common mode at ss_cold still stood 22 mV below vocm at 15 ns and came back over some 30 ns, and the warm-up converged by 0.75 a cycle instead of 0.5. Smaller CMFB switches, 0.42 um wide, with 100 fF left the current bench at ss_cold 33 mV below vocm. The dip follows the outputs to the end of the full-scale swing whatever the capacitors, so the void at ss_cold waits for the amplifier redesign.
+- A sizing rule that keeps the unity frequency of the common-mode loop at or above that of the differential loop at every corner picks 100 fF in `bazis size`, but the heavier load then asks for a tail of 29 units and 388 uA in its model. The capacitors therefore change with the amplifier, not before it.
 - Read from the logs of the voided runs as well, the held output of the 600 mV case misses by 2.9 % at ss_hot and 2.4 % at ff_hot, and at tt it lies 0.008 % from its final value. The 260 mV case misses by 1.2 % at tt. The closing of the feedback path 1.5 to 2.6 ns after φ2 (gating_closing) comes off the 15 ns.
 - With X forced in every φ1 one cycle adds 1.4 to 2.0 mV at the output, a ninth of the cycle_error row, less than half of what the first extracted gates gave.
 - The current grew with the gating, which now draws 152 to 230 uA (gating_current), and the stage draws 489 to 588 uA. The output common mode misses at ss_cold only, 31 mV below vocm.
