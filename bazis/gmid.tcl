@@ -7,13 +7,18 @@ namespace eval bazis::gmid {
     # at 0.5 V, because deep in triode the kit's .noise for it sinks towards zero
     # and then gives nan (from 0.6 V at ff_cold and VDS 0.1 V).
     variable devices {
-        nfet_01v8_lvt {polarity n lengths {0.15 0.25 0.35 0.5 0.75 1 1.5} shortest 0.15 longest 8
-            gate {0 1.4} body {0 0.18 0.33}}
-        pfet_01v8_lvt {polarity p lengths {0.35 0.5 0.75 1 1.5 2} shortest 0.35 longest 8
+        nfet_01v8_lvt {polarity n lengths {0.15 0.2475 0.25 0.2525 0.35 0.495 0.5 0.505 0.75 0.99 1 1.01 1.5}
+            shortest 0.15 longest 8 gate {0 1.4} body {0 0.18 0.33}}
+        pfet_01v8_lvt {polarity p lengths {0.35 0.495 0.5 0.505 0.75 0.99 1 1.01 1.5 2} shortest 0.35 longest 8
             gate {0 1.4} body {0 0.15}}
-        nfet_03v3_nvt {polarity n lengths {0.5 0.6 0.7 0.8 0.9} shortest 0.5 longest 0.9
+        nfet_03v3_nvt {polarity n lengths {0.5 0.594 0.6 0.606 0.7 0.8 0.9} shortest 0.5 longest 0.9
             gate {-0.3 0.5} body {0 0.33}}
     }
+    # The kit's models are binned in L, and their parameters jump at the
+    # edges. The lengths above hold a point 1 % to each side of every edge
+    # that the design or its candidates use (0.25, 0.5 and 1 um for the lvt
+    # devices, 0.6 um for the nvt one), so that a lookup there interpolates
+    # inside one bin.
     variable drain {0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.4 0.6 0.9}
     variable gate_step 0.025
     variable width 5
@@ -69,6 +74,82 @@ proc bazis::gmid::models {kit} {
         error "gmid: kit $kit has no model library at $path"
     }
     return $path
+}
+
+# MODEL BINS
+# Boundaries in L, in um, of the bins that hold the table's width, read from
+# the kit's continuous models: the subcircuit names its model, whose bins
+# carry lmin, lmax, wmin and wmax in metres.
+proc bazis::gmid::bins {name library} {
+    variable width
+    variable bin_cache
+    set key [list $name $library]
+    if {[info exists bin_cache] && [dict exists $bin_cache $key]} {
+        return [dict get $bin_cache $key]
+    }
+    device $name
+    set path [file join [file dirname $library] continuous models_fet.spice]
+    if {![file readable $path]} {
+        error "gmid: no model file of the kit at $path"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] "\n"]
+    close $channel
+
+    set start [lsearch -regexp $lines "^\\.subckt\\s+sky130_fd_pr__${name}\\s"]
+    if {$start < 0} {
+        error "gmid: the kit's models at $path have no subcircuit sky130_fd_pr__$name"
+    }
+    set model ""
+    foreach line [lrange $lines $start+1 end] {
+        if {[regexp -nocase {^\.ends} $line]} { break }
+        if {[regexp -nocase {^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $line -> model]} { break }
+    }
+    if {$model eq ""} {
+        error "gmid: the subcircuit sky130_fd_pr__$name at $path names no model"
+    }
+
+    set found {}
+    set current ""
+    set body ""
+    foreach line [concat $lines [list ""]] {
+        if {$current ne "" && [string index $line 0] eq "+"} {
+            append body " " [string range $line 1 end]
+            continue
+        }
+        if {$current ne ""} {
+            set limits {}
+            foreach field {lmin lmax wmin wmax} {
+                if {![regexp -nocase "\\m$field\\s*=\\s*(\\S+)" $body -> value] || ![string is double -strict $value]} {
+                    error "gmid: bin $current of $model at $path has no number for $field"
+                }
+                dict set limits $field [expr {$value * 1e6}]
+            }
+            if {[dict get $limits wmin] <= $width && $width < [dict get $limits wmax]} {
+                lappend found [list [dict get $limits lmin] [dict get $limits lmax]]
+            }
+            set current ""
+        }
+        if {[regexp -nocase "^\\.model\\s+[string map {. \\.} $model]\\.(\\d+)\\s" $line -> number]} {
+            set current $number
+            set body ""
+        }
+    }
+    if {![llength $found]} {
+        error "gmid: $model at $path has no bin at W $width um"
+    }
+
+    set found [lsort -real -index 0 $found]
+    set boundaries [list [format %.6g [lindex $found 0 0]]]
+    foreach bin $found {
+        lassign $bin low high
+        if {abs($low - [lindex $boundaries end]) > 1e-6} {
+            error "gmid: the bins of $model at W $width um leave a gap or overlap at L [lindex $boundaries end] um"
+        }
+        lappend boundaries [format %.6g $high]
+    }
+    dict set bin_cache $key $boundaries
+    return $boundaries
 }
 
 proc bazis::gmid::gate_points {name} {
@@ -299,6 +380,7 @@ proc bazis::gmid::describe {name corner library} {
     if {[dict get [device $name] polarity] eq "p"} {
         lappend lines "# The pfet is swept with all voltages negated; the columns hold magnitudes."
     }
+    lappend lines "# L bins of the kit's models at W $width um, boundaries in um: [bins $name $library]"
     return $lines
 }
 
@@ -326,8 +408,16 @@ proc bazis::gmid::read {path} {
     set number 0
     set names {}
     set curves {}
+    set bins ""
     foreach line $lines {
         incr number
+        if {[regexp {^# L bins[^:]*:(.*)$} $line -> boundaries]} {
+            if {$bins ne ""} {
+                error "gmid: table $path gives its L bins twice"
+            }
+            set bins [read_bins $boundaries "table $path line $number"]
+            continue
+        }
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         if {![llength $names]} {
             set names [split $line "\t"]
@@ -360,8 +450,11 @@ proc bazis::gmid::read {path} {
     if {![dict size $curves]} {
         error "gmid: table $path has no rows"
     }
+    if {$bins eq ""} {
+        error "gmid: table $path has no line of L bins"
+    }
 
-    set table [dict create path $path]
+    set table [dict create path $path bins $bins]
     foreach axis {L VDS VSB} position {0 1 2} {
         dict set table $axis [lsort -real -unique [lmap key [dict keys $curves] {lindex $key $position}]]
     }
@@ -380,6 +473,39 @@ proc bazis::gmid::read {path} {
     }
     dict set table curves $curves
     return $table
+}
+
+proc bazis::gmid::read_bins {text where} {
+    set boundaries [string trim $text]
+    if {[llength $boundaries] < 2} {
+        error "gmid: $where gives fewer than two L bin boundaries: '$boundaries'"
+    }
+    foreach value $boundaries {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "gmid: $where has an L bin boundary '$value' that is not a positive number"
+        }
+    }
+    foreach low [lrange $boundaries 0 end-1] high [lrange $boundaries 1 end] {
+        if {$high <= $low} {
+            error "gmid: $where gives its L bin boundaries out of order at $low and $high"
+        }
+    }
+    return [lmap value $boundaries {expr {double($value)}}]
+}
+
+# A lookup between two grid lengths is kept inside one bin of the models. A
+# grid length on a bin edge is used only on its own, because the bin that the
+# kit gives it is not known here.
+proc bazis::gmid::check_bins {table low high value} {
+    set bins [dict get $table bins]
+    foreach below [lrange $bins 0 end-2] edge [lrange $bins 1 end-1] above [lrange $bins 2 end] {
+        if {$edge >= $low - 1e-9 && $edge <= $high + 1e-9} {
+            lassign [lmap bound [list $low $high $below $edge $above] {format %g $bound}] low high below edge above
+            error "gmid: L $value um lies between the grid lengths $low and $high um of the table\
+                [dict get $table path], across the edge at $edge um of the model bins $below to $edge\
+                and $edge to $above um; ask for a grid length or a length inside one bin"
+        }
+    }
 }
 
 # LOOKUP
@@ -413,6 +539,10 @@ proc bazis::gmid::lookup {table args} {
     set brackets {}
     foreach axis {L VDS VSB} {
         lappend brackets [bracket [dict get $table $axis] [dict get $request $axis] $axis [dict get $table path]]
+    }
+    set lengths [lindex $brackets 0]
+    if {[llength $lengths] == 4} {
+        check_bins $table [lindex $lengths 0] [lindex $lengths 2] [dict get $request L]
     }
     set result [lrepeat [llength $columns] 0.0]
     foreach {length length_weight} [lindex $brackets 0] {

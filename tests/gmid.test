@@ -219,14 +219,67 @@ test gmid-swept-1 {nfet_01v8_lvt at tt, on the table's corners} -body {
     expr {[dict get $low ID/W] > 0 && [dict get $high ID/W] > [dict get $low ID/W]}
 } -result 1
 
+# MODEL BINS
+test gmid-bins-kit {the L bins of the three devices at W 5 um from the kit's models} -body {
+    set library [bazis::gmid::models sky130]
+    lmap name {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {bazis::gmid::bins $name $library}
+} -result {{0.15 0.18 0.25 0.5 1 2 4 8 20.2} {0.35 0.5 1 1.5 2 4 8 20.2} {0.5 0.6 0.908}}
+
+test gmid-bins-no-file {bins without the kit's model file fail} -body {
+    fails {bazis::gmid::bins nfet_01v8_lvt [file join $scratch nokit sky130.lib.spice]} "*no model file of the kit*"
+} -result failed
+
+test gmid-bins-table {a table written by bazis gmid carries the kit's bins} -body {
+    dict get [bazis::gmid::read [file join $cases gmid nfet_03v3_nvt_tt.tsv]] bins
+} -result {0.5 0.6 0.908}
+
+# binned.tsv has an edge at 0.35 um between its grid lengths 0.3 and 0.4,
+# binned_on_grid.tsv one on its grid length 0.3.
+test gmid-bins-inside {a lookup inside one bin gives the formula} -body {
+    set answer [bazis::gmid::lookup [table binned] L 0.25 VDS 0.2 VSB 0.1 VGS 0.4]
+    list [near [dict get $answer gm/gds] [expr {10 + 20 * 0.25 + 30 * 0.2 - 5 * 0.1}] 1e-9] \
+        [near [dict get $answer ID/W] [expr {exp(4 - 0.5)}] 1e-6]
+} -result {1 1}
+
+foreach {name table length} {
+    below binned 0.3499   above binned 0.3501   far binned 0.3001
+    grid_below binned_on_grid 0.2999   grid_above binned_on_grid 0.3001
+} {
+    test gmid-bins-across-$name "a lookup at L $length um of $table across a bin edge fails with the bins named" -body {
+        fails {bazis::gmid::lookup [table $table] L $length VDS 0.2 VSB 0.1 VGS 0.4} "*across the edge at * um of the model bins *"
+    } -result failed
+}
+
+test gmid-bins-named {the failure names both bins of the edge} -body {
+    catch {bazis::gmid::lookup [table binned] L 0.3499 VDS 0.2 VSB 0.1 VGS 0.4} message
+    string match "*edge at 0.35 um of the model bins 0.1 to 0.35 and 0.35 to 1 um*" $message
+} -result 1
+
+foreach {table length} {binned 0.3 binned 0.4 binned_on_grid 0.3 binned_on_grid 0.2} {
+    test gmid-bins-grid-$table-$length "a lookup on the grid length $length um of $table passes" -body {
+        set answer [bazis::gmid::lookup [table $table] L $length VDS 0.2 VSB 0.1 VGS 0.4]
+        near [dict get $answer fT] [expr {5 + 4 - 4 * $length}] 1e-9
+    } -result 1
+}
+
+test gmid-bins-swept {nfet_01v8_lvt at tt across the edge at 0.5 um fails, inside the bin below passes} -body {
+    set table [bazis::gmid::read $swept]
+    list [fails {bazis::gmid::lookup $table L 0.5025 VDS 0.3 VSB 0 VGS 0.7} "*edge at 0.5 um of the model bins 0.25 to 0.5 and 0.5 to 1 um*"] \
+        [dict exists [bazis::gmid::lookup $table L 0.45 VDS 0.3 VSB 0 VGS 0.7] ID/W]
+} -result {failed 1}
+
 # READING A TABLE
 set broken {
     absent    "*no table at*"
-    garbled   "*line 8 is garbled: 'abc' is not a number*"
-    short_row "*line 8 is garbled: 5 fields*"
+    garbled   "*line 9 is garbled: 'abc' is not a number*"
+    short_row "*line 9 is garbled: 5 fields*"
     no_column "*has no column F*"
     no_curve  "*has no curve at L 0.2, VDS 0.1, VSB 0.0*"
     no_header "*has no column L\\\[um\\\]*"
+    no_bins   "*has no line of L bins*"
+    bins_garbled "*line 2 has an L bin boundary '0.3x' that is not a positive number*"
+    bins_order "*line 2 gives its L bin boundaries out of order at 0.35 and 0.3*"
+    bins_twice "*gives its L bins twice*"
 }
 foreach {name pattern} $broken {
     test gmid-read-$name "the table $name fails with a clear message" -body {
@@ -395,9 +448,10 @@ proc copy_with {name change} {
     return $path
 }
 proc scale_fT {factor lines} {
-    set fields [split [lindex $lines 2] "\t"]
+    set first [lsearch -regexp $lines {^[0-9]}]
+    set fields [split [lindex $lines $first] "\t"]
     lset fields 7 [expr {[lindex $fields 7] * $factor}]
-    return [lreplace $lines 2 2 [join $fields "\t"]]
+    return [lreplace $lines $first $first [join $fields "\t"]]
 }
 set small [file join $cases table small.tsv]
 

@@ -54,6 +54,37 @@ dict for {name point} $points {
     } -result agreed
 }
 
+# LENGTHS AT THE MODEL BINS
+# The kit's parameters jump at a bin edge: nfet_03v3_nvt at tt carries 232.5
+# uA at L = 0.600 um and 175.8 uA at 0.606 um. A lookup 1 % to each side of
+# an edge, on the table's own lengths, and one inside a bin between two grid
+# lengths, must agree with a single device. The nvt point is that of the
+# spot check, off the VGS and VDS grid.
+set near_edges {
+    nvt_above_edge  {nfet_03v3_nvt 0.606 0.449 0.489 0}
+    nvt_inside_bin  {nfet_03v3_nvt 0.55 0.449 0.489 0}
+    lvt_below_edge  {nfet_01v8_lvt 0.495 0.7 0.3 0}
+    lvt_above_edge  {nfet_01v8_lvt 0.505 0.7 0.3 0}
+}
+dict for {label point} $near_edges {
+    lassign $point name length gate vds vsb
+    test gmid-bin-$label "$name at L $length um and tt against a separate .op run, within 2 %" -body {
+        set table [row $name $length $gate $vds $vsb]
+        set opinion [bazis::gmid::opinion point $name $tt $library [file join $work bin_$label] $length $gate $vds $vsb]
+        foreach column {ID/W gm/ID} {
+            set difference [bazis::ngspice::agree "$name $column at L $length um" [dict get $table $column] \
+                [dict get $opinion $column] 0.02]
+            puts [format "gmid %s L %s %s: table %.5g, .op %.5g, %+.3f %%" $name $length $column \
+                [dict get $table $column] [dict get $opinion $column] [expr {100 * $difference}]]
+        }
+        return agreed
+    } -result agreed
+}
+
+test gmid-bin-nvt-across {nfet_03v3_nvt at L 0.603 um, between 0.6 and 0.606 um, fails with the bins named} -body {
+    fails {row nfet_03v3_nvt 0.603 0.449 0.489 0} "*edge at 0.6 um of the model bins 0.5 to 0.6 and 0.6 to 0.908 um*"
+} -result failed
+
 # The .op listing leaves the overlap capacitance out of cgg, and its fT of
 # the short nfet must fail the same comparison.
 test gmid-ft-listing {fT from the .op listing of nfet_01v8_lvt at L 0.15 um fails the .ac comparison} -body {

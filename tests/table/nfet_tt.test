@@ -10,6 +10,6 @@ test table-nfet_01v8_lvt-tt {nfet_01v8_lvt at tt regenerated repeats the committ
     file delete -force $out
     bazis::main [list gmid --device nfet_01v8_lvt --corner tt --out $out --work [file join $root build gmid regenerate]]
     bazis::gmid::compare_files [file join $root tests cases gmid nfet_01v8_lvt_tt.tsv] [file join $out nfet_01v8_lvt_tt.tsv]
-} -result 11970 -output "gmid nfet_01v8_lvt tt: 11970 rows*" -match glob
+} -result 22230 -output "gmid nfet_01v8_lvt tt: 22230 rows*" -match glob
 
 cleanupTests

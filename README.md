@@ -30,7 +30,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make check-ring` | the guard ring check on the built residue_amp |
 | `make forms` | the settle and s_swing benches and their two-run forms on the schematic at tt, for `tests/forms` |
 | `make robust` | the order bench on the schematic at tt in copies of the project with a deliberate delay planted by a patch of `tests/cases/gating`, for `tests/robust` |
-| `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 2 minutes on two cores |
+| `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 3 minutes on eight cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
 | `make size`, `make netlist` | size the amplifier into `sizing/residue_stage.tcl` and emit `cells/residue_amp.spice` from it |

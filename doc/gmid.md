@@ -6,9 +6,9 @@ The sizing steps of BAZIS read every device figure from lookup tables of the thr
 
 | device | L (um) | VGS (V) | VSB (V) | role |
 |---|---|---|---|---|
-| nfet_01v8_lvt | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 1.5 | 0 to 1.4 | 0, 0.18, 0.33 | input pair, NMOS cascode, switches |
-| pfet_01v8_lvt | 0.35, 0.5, 0.75, 1, 1.5, 2 | 0 to 1.4 | 0, 0.15 | PMOS sources and cascode, switches |
-| nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | -0.3 to 0.5 | 0, 0.33 | candidate input of the NMOS-cascode booster |
+| nfet_01v8_lvt | 0.15, 0.2475, 0.25, 0.2525, 0.35, 0.495, 0.5, 0.505, 0.75, 0.99, 1, 1.01, 1.5 | 0 to 1.4 | 0, 0.18, 0.33 | input pair, NMOS cascode, switches |
+| pfet_01v8_lvt | 0.35, 0.495, 0.5, 0.505, 0.75, 0.99, 1, 1.01, 1.5, 2 | 0 to 1.4 | 0, 0.15 | PMOS sources and cascode, switches |
+| nfet_03v3_nvt | 0.5, 0.594, 0.6, 0.606, 0.7, 0.8, 0.9 | -0.3 to 0.5 | 0, 0.33 | candidate input of the NMOS-cascode booster |
 
 - VGS steps by 25 mV. VDS takes 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.6 and 0.9 V, so the drain voltages at the ends of the output swing, about 0.15 V across each stacked device, lie on the grid.
 - The body levels are those of the stack: 0.18 V under the input pair, 0.33 V under the NMOS cascode and 0.15 V over the PMOS cascode.
@@ -17,6 +17,20 @@ The sizing steps of BAZIS read every device figure from lookup tables of the thr
 - Its gate stops at 0.5 V. Deeper in triode the kit's .noise for it sinks towards zero and then gives nan, from 0.6 V at ff_cold and VDS 0.1 V.
 
 The corners are read from the specification: tt at 27 °C, ss at 85 and -40 °C, ff at -40 and 85 °C.
+
+## Model bins
+
+The kit's models are binned in L and W, and their parameters jump at the bin edges. In single-device .op runs at tt, nfet_03v3_nvt carries 232.5 uA at L = 0.600 um and 175.8 uA at 0.606 um (W 5 um, VGS 0.449 V, VDS 0.489 V), so a lookup that blends the two sides of an edge can be off by a quarter. At W = 5 um the edges in L are
+
+| device | bin boundaries (um) |
+|---|---|
+| nfet_01v8_lvt | 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 20.2 |
+| pfet_01v8_lvt | 0.35, 0.5, 1, 1.5, 2, 4, 8, 20.2 |
+| nfet_03v3_nvt | 0.5, 0.6, 0.908 |
+
+`bazis gmid` reads them from the continuous models of the kit, where each bin of a device's model carries lmin, lmax, wmin and wmax, and writes them into every table as a comment line. The table reader fails on a table without that line, or with one that is garbled, given twice or out of order.
+
+The lookup interpolates in L only between two grid lengths that lie inside one bin. A grid length on an edge is used on its own only, because the table does not know which side the kit gave it. A request across an edge fails with both bins named. The tables hold a length 1 % to each side of the edges that the design and its candidates use, 0.25, 0.5 and 1 um for the lvt devices and 0.6 um for the nvt one, so a length near an edge still finds two grid lengths on its own side. The second opinions (`tests/sim`) hold the lookup against single-device .op runs at 0.495 and 0.505 um of nfet_01v8_lvt and at 0.55 and 0.606 um of nfet_03v3_nvt, where the table gave ID/W within 0.9 % and gm/ID within 0.9 %, and a request at 0.603 um must fail.
 
 ## How a table is made
 
