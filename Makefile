@@ -10,7 +10,7 @@ ROWS := layout/rows.tcl layout/devices.tcl layout/ring.tcl layout/netlist.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout check check-ring run-tests forms-tests forms robust-tests robust mc tables plots parasitics size netlist predict compare headroom clean
+.PHONY: all layout check check-ring run-tests forms-tests forms robust-tests robust mc tables plots parasitics gating size netlist predict compare headroom clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -89,6 +89,9 @@ tables:
 
 parasitics:
 	bin/bazis parasitics
+
+gating:
+	bin/bazis gating
 
 size:
 	bin/bazis size

@@ -22,9 +22,9 @@ namespace eval bazis::amplifier {
     }
 
     # Currents of the fixed parts from vdd, in units of iref: each booster
-    # draws one, the bias and references draw 4.75, and iref itself flows
-    # from vdd.
-    variable fixed_currents {boosters 4.0 bias 4.75 reference 1.0}
+    # draws one, the bias and references draw 4.75, iref itself flows from
+    # vdd, and the CMFB reference runs one tail finger.
+    variable fixed_currents {boosters 4.0 bias 4.75 reference 1.0 cmfb_reference 1.0}
 
     # Booster devices at 2 uA in each branch, as the mirrors give at tt: input, folding and cascode
     # devices with the VDS of the schematic's operating point at tt, where the
@@ -330,7 +330,9 @@ proc bazis::amplifier::noise {temperature excess beta load gain} {
 }
 
 # FIGURES OF ONE CORNER
-proc bazis::amplifier::corner {corner sizes parasitics} {
+# The gating's current in uA comes on top of the amplifier's: as measured
+# when predicting the stage, as its budget when sizing it.
+proc bazis::amplifier::corner {corner sizes parasitics {gating 0.0}} {
     variable stage
     set corner_name [dict get $corner name]
     set iref [dict get $stage iref]
@@ -412,7 +414,8 @@ proc bazis::amplifier::corner {corner sizes parasitics} {
         gain_middle [decibels $middle] gain_ends [decibels $ends] gain [decibels $lowest] \
         common_loop [decibels $common_loop] gate_n $gate_n gate_p $gate_p \
         booster_n [decibels [booster_gain $corner_name booster_n]] booster_p [decibels [booster_gain $corner_name booster_p]] \
-        current [expr {[current $sizes] * 1e6}]]
+        amplifier_current [expr {[current $sizes] * 1e6}] gating_current $gating \
+        current [expr {[current $sizes] * 1e6 + $gating}]]
 }
 
 proc bazis::amplifier::current {sizes} {

@@ -2,7 +2,7 @@ namespace eval bazis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec ngspice gmid budget bank parasitics openloop bench amplifier size netlist headroom predict compare} {
+foreach part {spec ngspice gmid budget bank parasitics gating openloop bench amplifier size netlist headroom predict compare} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part
@@ -36,11 +36,12 @@ proc bazis::usage {} {
        bazis budget \[--unit_fF C\] \[--dac_units N\] \[--temperature T\] \[--gain G\] \[--bridge_units N\] \[--x_fF C\] \[--y_fF C\]
                     \[--k K\] \[--osr N\] \[--sndr DB\] \[--bandwidth HZ\] \[--power W\]
        bazis parasitics \[--run DIR\] \[--out FILE\] \[--check\]
-       bazis size \[--spec FILE\] \[--parasitics FILE\] \[--out FILE\] \[--kit NAME\]
+       bazis gating \[--values FILE\] \[--out FILE\] \[--spec FILE\] \[--check\]
+       bazis size \[--spec FILE\] \[--project FILE\] \[--parasitics FILE\] \[--out FILE\] \[--kit NAME\]
        bazis netlist \[--template FILE\] \[--sizes FILE\] \[--out FILE\]
        bazis headroom \[--run DIR\] \[--work DIR\] \[--spec FILE\]
-       bazis predict \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\]
-       bazis compare \[--values FILE\] \[--pending FILE\] \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\]
+       bazis predict \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\] \[--gating FILE\]
+       bazis compare \[--values FILE\] \[--pending FILE\] \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\] \[--gating FILE\]
        bazis compare-table FILE FILE"
 }
 
@@ -51,6 +52,7 @@ proc bazis::main {arguments} {
         gmid { bazis::gmid::command $options }
         budget { bazis::budget::command $options }
         parasitics { bazis::parasitics::command $options }
+        gating { bazis::gating::command $options }
         size { bazis::size::command $options }
         netlist { bazis::netlist::command $options }
         headroom { bazis::headroom::command $options }

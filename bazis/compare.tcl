@@ -126,10 +126,11 @@ proc bazis::compare::command {arguments} {
     set root $::bazis::root
     set options [dict create spec [file join $root signoff residue.limits.toml] \
         parasitics [file join $root sizing bank_parasitics.tsv] sizes [file join $root sizing residue_stage.tcl] \
-        values [file join $root build signoff residue spec values.csv] pending [file join $root signoff pending]]
+        values [file join $root build signoff residue spec values.csv] pending [file join $root signoff pending] \
+        gating [file join $root sizing gating_current.tsv]]
     foreach {option value} $arguments {
-        if {![regexp {^--(spec|parasitics|sizes|values|pending)$} $option -> key] || $value eq ""} {
-            error "compare: '$option' is not an option with a value (--spec, --parasitics, --sizes, --values, --pending)"
+        if {![regexp {^--(spec|parasitics|sizes|values|pending|gating)$} $option -> key] || $value eq ""} {
+            error "compare: '$option' is not an option with a value (--spec, --parasitics, --sizes, --values, --pending, --gating)"
         }
         dict set options $key $value
     }
@@ -138,7 +139,8 @@ proc bazis::compare::command {arguments} {
     bazis::gmid::models [dict get $spec kit]
     set parasitics [bazis::parasitics::read [dict get $options parasitics]]
     set sizes [bazis::netlist::read_sizes [dict get $options sizes]]
-    set predictions [lindex [bazis::predict::table $spec $sizes $parasitics] 1]
+    set gating [bazis::gating::read [dict get $options gating] [bazis::spec::corner_names $spec]]
+    set predictions [lindex [bazis::predict::table $spec $sizes $parasitics $gating] 1]
     set results [judge $predictions $values [bazis::spec::corner_names $spec]]
     puts [format_table $results]
     check_pending $results [bazis::read_text [dict get $options pending] "compare: no pending list at [dict get $options pending]"]

@@ -91,20 +91,26 @@ proc bazis::predict::area {spec report netlist} {
 }
 
 # TABLE
-proc bazis::predict::table {spec sizes parasitics} {
-    set lines [list "| corner | gain at 0 V (dB) | gain at ±0.6 V (dB) | gain (dB) | settling (%) | noise (uV) | current (uA) | drain shift of the quarter booster (mV) | gain with it (dB) |"]
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+# The current of each corner adds the gating as measured on the extracted
+# gates, a dict of uA by corner.
+proc bazis::predict::table {spec sizes parasitics gating} {
+    set lines [list "| corner | gain at 0 V (dB) | gain at ±0.6 V (dB) | gain (dB) | settling (%) | noise (uV) | amplifier (uA) | gating, measured (uA) | current (uA) | drain shift of the quarter booster (mV) | gain with it (dB) |"]
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
     set figures {}
     foreach corner [dict get $spec corners] {
         set name [dict get $corner name]
-        set result [bazis::amplifier::corner $corner $sizes $parasitics]
+        if {![dict exists $gating $name]} {
+            error "predict: no measured gating current at $name"
+        }
+        set result [bazis::amplifier::corner $corner $sizes $parasitics [dict get $gating $name]]
         lassign [quarter_gain $name $sizes] shift quarter
         dict set result quarter $quarter
         dict set result shift $shift
         dict set figures $name $result
-        lappend lines [format "| %s | %.1f | %.1f | %.1f | %.3f | %.1f | %.0f | %.0f | %s |" $name \
+        lappend lines [format "| %s | %.1f | %.1f | %.1f | %.3f | %.1f | %.0f | %.0f | %.0f | %.0f | %s |" $name \
             [dict get $result gain_middle] [dict get $result gain_ends] [dict get $result gain] \
-            [dict get $result settling] [dict get $result noise] [dict get $result current] [expr {$shift * 1000}] \
+            [dict get $result settling] [dict get $result noise] [dict get $result amplifier_current] \
+            [dict get $result gating_current] [dict get $result current] [expr {$shift * 1000}] \
             [expr {$quarter eq "" ? "pair below 0.1 V, outside the tables" : [format %.1f $quarter]}]]
     }
     return [list [join $lines "\n"] $figures]
@@ -114,10 +120,11 @@ proc bazis::predict::command {arguments} {
     set root $::bazis::root
     set options [dict create spec [file join $root signoff residue.limits.toml] \
         parasitics [file join $root sizing bank_parasitics.tsv] sizes [file join $root sizing residue_stage.tcl] \
-        report [file join $root build signoff residue report.json] netlist [file join $root cells residue_amp.spice]]
+        report [file join $root build signoff residue report.json] netlist [file join $root cells residue_amp.spice] \
+        gating [file join $root sizing gating_current.tsv]]
     foreach {option value} $arguments {
-        if {![regexp {^--(spec|parasitics|sizes|report|netlist)$} $option -> key] || $value eq ""} {
-            error "predict: '$option' is not an option with a value (--spec, --parasitics, --sizes, --report, --netlist)"
+        if {![regexp {^--(spec|parasitics|sizes|report|netlist|gating)$} $option -> key] || $value eq ""} {
+            error "predict: '$option' is not an option with a value (--spec, --parasitics, --sizes, --report, --netlist, --gating)"
         }
         dict set options $key $value
     }
@@ -130,7 +137,8 @@ proc bazis::predict::command {arguments} {
             error "predict: [dict get $options sizes] has no $part switch scale"
         }
     }
-    puts [lindex [table $spec $sizes $parasitics] 0]
+    set gating [bazis::gating::read [dict get $options gating] [bazis::spec::corner_names $spec]]
+    puts [lindex [table $spec $sizes $parasitics $gating] 0]
     set area [area $spec [dict get $options report] [dict get $options netlist]]
     puts [format "\nArea: extracted bank %.0f um2 and amplifier about %.0f um2, %.0f um2 against %s um2;\
         the phase gating and the clock booster are not counted." \

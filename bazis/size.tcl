@@ -25,6 +25,24 @@ namespace eval bazis::size {
     # devices load the output and the boosted nodes.
     variable lengths {ncasc {0.25 0.35 0.5} pcasc {0.35 0.5} psrc {0.5 0.75}}
     variable length_margin 3.0
+
+    # The gating takes the budget of its own row, gating_current, off the
+    # current row, so the amplifier is sized for what the gating leaves.
+    variable gating_row gating_current
+    variable gating_budget ""
+}
+
+proc bazis::size::read_gating_budget {path} {
+    variable gating_row
+    set spec [bazis::spec::read $path 0]
+    foreach row [dict get $spec rows] {
+        if {[dict get $row name] ne $gating_row} { continue }
+        if {![dict exists $row max]} {
+            error "size: the row $gating_row of $path has no max"
+        }
+        return [dict get $row max]
+    }
+    error "size: $path has no row $gating_row, the budget of the gating's current"
 }
 
 # LIMITS
@@ -75,11 +93,15 @@ proc bazis::size::fingers {current width density} {
 
 # CHECK AT EVERY CORNER
 proc bazis::size::evaluate {spec sizes parasitics limits} {
+    variable gating_budget
+    if {![string is double -strict $gating_budget]} {
+        error "size: no budget for the gating's current"
+    }
     set figures {}
     set failures {}
     foreach corner [dict get $spec corners] {
         set name [dict get $corner name]
-        if {[catch {bazis::amplifier::corner $corner $sizes $parasitics} result]} {
+        if {[catch {bazis::amplifier::corner $corner $sizes $parasitics $gating_budget} result]} {
             lappend failures [list model $name $result]
             continue
         }
@@ -305,6 +327,8 @@ proc bazis::size::report {result} {
     }
     lappend lines "" "Plate switch [dict get $sizes plate scale] and output switch [dict get $sizes output scale] times the bank's widths,\
         and CMFB capacitors of [dict get $sizes cmfb unit_fF] fF."
+    lappend lines "The current holds the amplifier and the [format %g $bazis::size::gating_budget] uA that the row\
+        $bazis::size::gating_row allows the gating."
     set bridge [dict get $sizes bridge]
     lappend lines "Bridge C_b of [dict get $bridge units] units and C_d of [dict get $bridge dac_fF] fF for a = 1/8,\
         with C_X = [dict get $bridge x_fF] fF and C_Y = [dict get $bridge y_fF] fF from the extracted bank." ""
@@ -342,16 +366,18 @@ proc bazis::size::write {path result} {
 }
 
 proc bazis::size::command {arguments} {
+    variable gating_budget
     set root $::bazis::root
-    set options [dict create spec [file join $root signoff residue.limits.toml] \
+    set options [dict create spec [file join $root signoff residue.limits.toml] project [file join $root signoff residue.toml] \
         parasitics [file join $root sizing bank_parasitics.tsv] out [file join $root sizing residue_stage.tcl] kit ""]
     foreach {option value} $arguments {
-        if {![regexp {^--(spec|parasitics|out|kit)$} $option -> key] || $value eq ""} {
-            error "size: '$option' is not an option with a value (--spec, --parasitics, --out, --kit)"
+        if {![regexp {^--(spec|project|parasitics|out|kit)$} $option -> key] || $value eq ""} {
+            error "size: '$option' is not an option with a value (--spec, --project, --parasitics, --out, --kit)"
         }
         dict set options $key $value
     }
     set spec [bazis::spec::read [dict get $options spec]]
+    set gating_budget [read_gating_budget [dict get $options project]]
     set kit [expr {[dict get $options kit] eq "" ? [dict get $spec kit] : [dict get $options kit]}]
     bazis::gmid::models $kit
     set parasitics [bazis::parasitics::read [dict get $options parasitics]]

@@ -4,7 +4,9 @@ namespace eval bazis::spec {}
 # Only the top-level keys, the [[corner]] tables and the [[spec]] rows are
 # read. Other tables are passed over, but every line inside a corner or a row
 # must be a plain key = value.
-proc bazis::spec::read {path} {
+# A project configuration includes its corners from the specification, so
+# it is read with need_corners 0 for its own rows.
+proc bazis::spec::read {path {need_corners 1}} {
     if {![file readable $path]} {
         error "spec: no specification at $path"
     }
@@ -42,7 +44,7 @@ proc bazis::spec::read {path} {
     }
     if {$table eq "corner"} { lappend corners [finish_corner $corner $path] }
     if {$table eq "spec"} { lappend rows [finish_row $corner $path] }
-    if {![llength $corners]} {
+    if {$need_corners && ![llength $corners]} {
         error "spec: $path names no corner"
     }
     dict set top corners $corners

@@ -124,10 +124,10 @@ foreach {name level} {4 0.699 5 1.101} {
 }
 
 # CURRENT
-# By hand: 24 tail units, four boosters of one unit, 4.75 units of bias and
-# iref itself make 33.75 x 10 uA.
+# By hand: 24 tail units, four boosters of one unit, 4.75 units of bias,
+# iref itself and the tail finger of the CMFB reference make 34.75 x 10 uA.
 test amplifier-current-1 {supply current against the hand value} -body {
-    near [expr {[bazis::amplifier::current {tail {m 24}}] * 1e6}] 337.5 1e-9
+    near [expr {[bazis::amplifier::current {tail {m 24}}] * 1e6}] 347.5 1e-9
 } -result 1
 
 # ROWS OF A CANDIDATE

@@ -47,7 +47,7 @@ test size-2 {an unreachable current limit fails with the reason} -body {
         fails {bazis::main [list size --spec [file join $cases size unreachable.toml] --out [file join $scratch unreachable.tcl]]} \
             "*no candidate meets every row*"
     }
-} -result failed -output "*- current at tt, 348 uA against 300 uA*" -match glob
+} -result failed -output "*- current at tt, 398 uA against 300 uA*" -match glob
 
 
 test sizing-committed {bazis size gives the committed sizes} -body {

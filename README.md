@@ -14,7 +14,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step in benches/post.tcl |
 | gates | the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst and keeps the hand-over in order by logic, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp over eight hand-overs (doc/gates.md), laid out by `layout/gates.tcl` |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
-| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the schematic's operating points, and the predictions held against the sign-off run (doc/residue_amp.md) |
+| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare`, `bazis gating` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the schematic's operating points, the predictions held against the sign-off run, and the gating's measured current that the predicted stage current adds (doc/residue_amp.md) |
 | residue_stage | the bank, the amplifier and the gating, wired by `layout/residue_stage.tcl` (doc/layout.md), with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md). The current bench also gives the error that one cycle adds, the rows cycle_error and cycle_error_input |
 | comparator and the other `bazis` steps | not built yet |
 
@@ -33,6 +33,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 3 minutes on eight cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
+| `make gating` | writes `sizing/gating_current.tsv`, the gating's current on extraction that the predictions add, again from the last sign-off run |
 | `make size`, `make netlist` | size the amplifier into `sizing/residue_stage.tcl` and emit `cells/residue_amp.spice` from it |
 | `make predict`, `make headroom` | print the predictions, and the headroom of the openloop decks on the schematic |
 | `make clean` | removes `build/` |

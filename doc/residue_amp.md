@@ -52,8 +52,10 @@ Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate
 - the settling error after 15 ns of a loop with its unity-gain frequency β gm / C_L,eff and a second pole from the S-side plate switch and the output switch, after slewing the 1.2 V that the load capacitor brings back,
 - the sampled noise 2 kT F / (β C_L,eff) of the amplifier and 2 kT / C_L,eff of the switches, over G, with F of the pair and the PMOS sources from the tables,
 - the gain at 0 and ±0.6 V from the output resistances of both cascodes, each device at its own VDS, with the booster gains worked out from their devices,
-- the supply current from the tail and the fixed parts,
+- the supply current from the tail and the fixed parts, the CMFB reference's tail finger among them, and the gating's,
 - the gain of the common-mode loop, whose capacitors divide against the gates of the PMOS sources.
+
+The gating's current is no part of the amplifier model, because its edges and the wiring to the bank set it. `bazis size` counts the gating at the 40 uA that its own row, gating_current in signoff/residue.toml, allows, so the amplifier is sized for what is left of the current row. `bazis predict` and `bazis compare` count it as measured on the extracted gates: `bazis gating` writes the gating_current figures of the last sign-off run into sizing/gating_current.tsv, for each corner, and a test of `tests/run` fails when the committed table lies more than 5 % from the run, which then asks for `make gating`.
 
 The switch resistances come from one ngspice run for each corner, with each device's body where the bank puts it. The plate switch is measured at vcm levels of 0.7 to 1.1 V with its gate at 0 V, and the output transmission gate at 0.52, 0.7, 0.82 and 1.12 V with its NMOS gate at the 1.8 V of the clock booster, of which the worst counts. The tables can't serve here, because they stop at 1.4 V of gate and at a VSB of 0.15 V for the pfet.
 
@@ -137,4 +139,4 @@ tests/layout/ring.test draws a ring of 20 by 10 um with 0.5 um sides around two 
 
 ## Predictions against the sign-off run
 
-`bazis compare` runs the model for the committed sizes and holds its gain, noise and current against spec/values.csv of the last sign-off run at each corner, as predicted over measured, with the gain as a voltage ratio. A figure more than 20 % off at any corner must stand in signoff/pending as a bazis:predict row, and one within 20 % everywhere must not. It fails on a missing figure or corner and on a values file that does not parse. On the sign-off run of the commit that added the clock booster, with every figure from the schematic, the current holds within 7 % at every corner, while gain (ratios 0.41 to 1.14) and noise (0.22 to 0.33) stand in signoff/pending.
+`bazis compare` runs the model for the committed sizes and holds its gain, noise and current against spec/values.csv of the last sign-off run at each corner, as predicted over measured, with the gain as a voltage ratio. A figure more than 20 % off at any corner must stand in signoff/pending as a bazis:predict row, and one within 20 % everywhere must not. It fails on a missing figure or corner and on a values file that does not parse. Against the sign-off run of the CI run at the commit that gives the CI time after the cuts of the stage benches, with the gating's current as measured there and the CMFB reference counted, the current holds within 4 % at every corner (ratios 1.00 to 1.04), while gain (0.41 to 1.14) and noise (0.27 to 0.62) stand in signoff/pending. On the sign-off run of the commit that added the clock booster, with every figure from the schematic, the current holds within 7 % at every corner, while gain (ratios 0.41 to 1.14) and noise (0.22 to 0.33) stand in signoff/pending.
