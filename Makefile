@@ -10,7 +10,7 @@ ROWS := layout/rows.tcl layout/devices.tcl layout/ring.tcl layout/netlist.tcl
 # Each stage prints its time, for the CI budget.
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout check check-ring run-tests forms-tests forms robust-tests robust mc tables plots parasitics gating size netlist predict compare headroom clean
+.PHONY: all layout check check-ring run-tests forms-tests forms robust-tests robust mc tables plots parasitics gating noise-breakdown boosters size netlist predict compare headroom clean
 
 all: layout
 	signoff run signoff/residue.toml
@@ -92,6 +92,18 @@ parasitics:
 
 gating:
 	bin/bazis gating
+
+# The operating points of the boosters on the schematic at the five corners,
+# which the amplifier model reads
+boosters:
+	signoff sim signoff/residue.toml openloop --schematic
+	bin/bazis boosters
+
+# The noise of each device of the stage on the schematic, by role, at the
+# five corners
+noise-breakdown:
+	signoff sim signoff/residue.toml noise --schematic
+	bin/bazis noise
 
 size:
 	bin/bazis size

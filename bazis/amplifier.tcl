@@ -26,16 +26,16 @@ namespace eval bazis::amplifier {
     # vdd, and the CMFB reference runs one tail finger.
     variable fixed_currents {boosters 4.0 bias 4.75 reference 1.0 cmfb_reference 1.0}
 
-    # Booster devices at 2 uA in each branch, as the mirrors give at tt: input, folding and cascode
-    # devices with the VDS of the schematic's operating point at tt, where the
-    # tables are steep and a guess of 50 mV moves the gain by 6 dB.
+    # Booster devices as device, width per finger, length and fingers. Each
+    # part takes its VDS and current from the schematic's operating point at
+    # its own corner (sizing/booster_points.tsv), because the tables are
+    # steep there and a guess of 50 mV moves the gain by 6 dB.
     variable boosters {
-        booster_n {input {pfet_01v8_lvt 8 1 0.7} fold {nfet_01v8_lvt 0.75 0.5 0.275}
-                   cascode {nfet_01v8_lvt 2 1 0.74} load {pfet_01v8_lvt 8 1 0.18} upper {pfet_01v8_lvt 8 0.5 0.2}}
-        booster_p {input {nfet_01v8_lvt 8 1 0.56} fold {pfet_01v8_lvt 4 1 0.19}
-                   cascode {pfet_01v8_lvt 8 0.5 0.46} load {nfet_01v8_lvt 4 1 0.275} upper {nfet_01v8_lvt 2 1 0.48}}
+        booster_n {input {pfet_01v8_lvt 8 1 1} fold {nfet_01v8_lvt 0.75 0.5 2}
+                   cascode {nfet_01v8_lvt 2 1 1} load {pfet_01v8_lvt 8 1 1} upper {pfet_01v8_lvt 8 0.5 1}}
+        booster_p {input {nfet_01v8_lvt 8 1 1} fold {pfet_01v8_lvt 4 1 2}
+                   cascode {pfet_01v8_lvt 8 0.5 1} load {nfet_01v8_lvt 4 1 1} upper {nfet_01v8_lvt 2 1 1}}
     }
-    variable booster_current 2.0e-6
 
     variable tables {}
 }
@@ -79,14 +79,14 @@ proc bazis::amplifier::parallel {a b} {
 
 # Gain of a folded-cascode booster: its input gm into the cascoded folding
 # branch in parallel with the cascoded mirror.
-proc bazis::amplifier::booster_gain {corner kind} {
+proc bazis::amplifier::booster_gain {corner kind {level middle}} {
     variable boosters
-    variable booster_current
     set parts [dict get $boosters $kind]
     foreach part {input fold cascode load upper} {
-        lassign [dict get $parts $part] device width length vds
-        set current [expr {$part eq "fold" ? 2 * $booster_current : $booster_current}]
-        set figures($part) [device $corner $device $width $length 1 $current $vds 0]
+        lassign [dict get $parts $part] device width length count
+        set point [bazis::boosters::at $corner $level $kind $part]
+        set figures($part) [device $corner $device $width $length $count [expr {[dict get $point current] * 1e-6}] \
+            [dict get $point vds] [dict get $point vsb]]
     }
     set fold_node [parallel [expr {1.0 / [dict get $figures(fold) gds]}] [expr {1.0 / [dict get $figures(input) gds]}]]
     set down [cascode [dict get $figures(cascode) gm] [dict get $figures(cascode) gds] [expr {1.0 / $fold_node}] 0]
@@ -101,13 +101,15 @@ proc bazis::amplifier::gain {corner sizes output_p output_n {pair_vds ""}} {
     # The PMOS cascode's body sits 0.165 V above its source. The table has
     # 0.15 V, which stands in for it.
     set pmos_body 0.15
-    set a_n [booster_gain $corner booster_n]
-    set a_p [booster_gain $corner booster_p]
     set side [expr {[dict get $sizes tail m] * [dict get $stage iref] / 2}]
     if {$pair_vds eq ""} { set pair_vds [expr {[dict get $stage drain] - [dict get $stage tail]}] }
     set drain [expr {[dict get $stage tail] + $pair_vds}]
     set sum 0.0
     foreach output [list $output_p $output_n] {
+        # The boosters of each side at the level of the output they hold
+        set level [expr {abs($output - [dict get $stage vocm]) < 1e-6 ? "middle" : ($output > [dict get $stage vocm] ? "high" : "low")}]
+        set a_n [booster_gain $corner booster_n $level]
+        set a_p [booster_gain $corner booster_p $level]
         set pair [role $corner $sizes pair $side $pair_vds [dict get $stage tail]]
         set ncasc [role $corner $sizes ncasc $side [expr {$output - $drain}] [dict get $stage drain]]
         set pcasc [role $corner $sizes pcasc $side [expr {[dict get $stage top] - $output}] $pmos_body]

@@ -2,7 +2,7 @@ namespace eval bazis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec ngspice gmid budget bank parasitics gating openloop bench amplifier size netlist headroom predict compare} {
+foreach part {spec ngspice gmid budget bank parasitics gating openloop bench amplifier size netlist headroom boosters breakdown predict compare} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part
@@ -40,6 +40,8 @@ proc bazis::usage {} {
        bazis size \[--spec FILE\] \[--project FILE\] \[--parasitics FILE\] \[--out FILE\] \[--kit NAME\]
        bazis netlist \[--template FILE\] \[--sizes FILE\] \[--out FILE\]
        bazis headroom \[--run DIR\] \[--work DIR\] \[--spec FILE\]
+       bazis boosters \[--run DIR\] \[--work DIR\] \[--out FILE\] \[--spec FILE\] \[--check\]
+       bazis noise \[--run DIR\] \[--work DIR\] \[--spec FILE\]
        bazis predict \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\] \[--gating FILE\]
        bazis compare \[--values FILE\] \[--pending FILE\] \[--spec FILE\] \[--parasitics FILE\] \[--sizes FILE\] \[--gating FILE\]
        bazis compare-table FILE FILE"
@@ -56,6 +58,8 @@ proc bazis::main {arguments} {
         size { bazis::size::command $options }
         netlist { bazis::netlist::command $options }
         headroom { bazis::headroom::command $options }
+        boosters { bazis::boosters::command $options }
+        noise { bazis::breakdown::command $options }
         predict { bazis::predict::command $options }
         compare { bazis::compare::command $options }
         compare-table {

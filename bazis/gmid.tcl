@@ -1,16 +1,20 @@
 namespace eval bazis::gmid {
     # DEVICES
     # The body values are the levels of the stack: 0.18 V under the input pair
-    # and 0.33 V under the NMOS cascode, 0.15 V over the PMOS cascode.
+    # and 0.33 V under the NMOS cascode, 0.15 V over the PMOS cascode, and up
+    # to 0.75 V under the input and cascode devices of the boosters. The
+    # gate of the lvt devices starts at 0.1 V, because with 0.75 V of body
+    # at ss_cold and a gate at 0 V the nfet's gm fell to -3e-17 S, below the
+    # resolution of the .ac run.
     # The pfet is swept with every voltage negated and tabulated in magnitudes.
     # nfet_03v3_nvt loads in ngspice 45 only from 0.5 to 0.9 um. Its gate stops
     # at 0.5 V, because deep in triode the kit's .noise for it sinks towards zero
     # and then gives nan (from 0.6 V at ff_cold and VDS 0.1 V).
     variable devices {
         nfet_01v8_lvt {polarity n lengths {0.15 0.2475 0.25 0.2525 0.35 0.495 0.5 0.505 0.75 0.99 1 1.01 1.5}
-            shortest 0.15 longest 8 gate {0 1.4} body {0 0.18 0.33}}
+            shortest 0.15 longest 8 gate {0.1 1.4} body {0 0.18 0.33 0.5 0.75} low_drain 0.05}
         pfet_01v8_lvt {polarity p lengths {0.35 0.495 0.5 0.505 0.75 0.99 1 1.01 1.5 2} shortest 0.35 longest 8
-            gate {0 1.4} body {0 0.15}}
+            gate {0.1 1.4} body {0 0.15 0.3 0.45 0.6} low_drain 0.05}
         nfet_03v3_nvt {polarity n lengths {0.5 0.594 0.6 0.606 0.7 0.8 0.9} shortest 0.5 longest 0.9
             gate {-0.3 0.5} body {0 0.33}}
     }
@@ -19,7 +23,11 @@ namespace eval bazis::gmid {
     # that the design or its candidates use (0.25, 0.5 and 1 um for the lvt
     # devices, 0.6 um for the nvt one), so that a lookup there interpolates
     # inside one bin.
-    variable drain {0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.4 0.6 0.9}
+    variable drain {0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.4 0.6 0.9 1.2}
+    # The lvt devices add a VDS of 0.05 V below the grid, where the NMOS
+    # load cascode of the PMOS-cascode booster sits with outn 0.3 V above
+    # vocm at ss_cold (65 mV). The nvt device stays at 0.1 V, because its
+    # .noise deep in triode gives nan.
     variable gate_step 0.025
     variable width 5
 
@@ -166,9 +174,11 @@ proc bazis::gmid::gate_points {name} {
 # Every device of one table, as {L VDS VSB} in sweep order.
 proc bazis::gmid::grid {name lengths} {
     variable drain
+    set device [device $name]
+    set levels [expr {[dict exists $device low_drain] ? [concat [dict get $device low_drain] $drain] : $drain}]
     set grid {}
     foreach length $lengths {
-        foreach vds $drain {
+        foreach vds $levels {
             foreach vsb [dict get [device $name] body] {
                 lappend grid [list $length $vds $vsb]
             }
@@ -655,13 +665,19 @@ proc bazis::gmid::blend {low high fraction} {
 
 # TABLE COMPARISON
 # A regenerated table must repeat the committed one row for row. The bias
-# columns must match exactly and the figures within 0.1 %.
-proc bazis::gmid::compare_files {committed regenerated {tolerance 1e-3}} {
+# columns must match exactly and the figures within 0.1 %. Given lengths,
+# only the committed rows at those lengths are held against it.
+proc bazis::gmid::compare_files {committed regenerated {tolerance 1e-3} {lengths {}}} {
     set tables {}
     foreach path [list $committed $regenerated] {
         set table [read $path]
         set rows {}
-        dict for {key curve} [dict get $table curves] { lappend rows {*}$curve }
+        dict for {key curve} [dict get $table curves] {
+            if {[llength $lengths] && ![llength [lmap length $lengths {expr {[lindex $key 0] == $length ? 1 : [continue]}}]]} {
+                continue
+            }
+            lappend rows {*}$curve
+        }
         lappend tables $rows
     }
     lassign $tables old new

@@ -31,7 +31,7 @@ proc bazis::headroom::deck {source} {
 # LISTING
 # Reads ngspice's device listings: a device line names up to three devices,
 # and each parameter line gives their values in the same order.
-proc bazis::headroom::parse {text} {
+proc bazis::headroom::parse {text {parameters {vds vdsat}}} {
     set result {}
     set case ""
     set names {}
@@ -43,7 +43,7 @@ proc bazis::headroom::parse {text} {
             set names [regexp -all -inline {\S+} $rest]
             continue
         }
-        if {[regexp {^\s+(vds|vdsat)\s+(.*)$} $line -> parameter rest]} {
+        if {[regexp {^\s+(\w+)\s+(.*)$} $line -> parameter rest] && $parameter in $parameters} {
             if {$case eq "" || ![llength $names]} {
                 error "headroom: a $parameter line outside any case or device"
             }

@@ -8,11 +8,14 @@ namespace eval bazis::predict {
 # sits lower by the difference of the two VSG. The pair then works with that
 # much less VDS.
 proc bazis::predict::booster_shift {corner} {
-    lassign [dict get $bazis::amplifier::boosters booster_n input] device width length vds
-    set current $bazis::amplifier::booster_current
+    lassign [dict get $bazis::amplifier::boosters booster_n input] device width length
+    set point [bazis::boosters::at $corner middle booster_n input]
+    set vds [dict get $point vds]
+    set current [expr {[dict get $point current] * 1e-6}]
     set table [bazis::amplifier::table $device $corner]
-    set full [bazis::gmid::lookup $table L $length VDS $vds VSB 0 ID/W [expr {$current * 1e6 / $width}]]
-    set quarter [bazis::gmid::lookup $table L $length VDS $vds VSB 0 ID/W [expr {$current * 4e6 / $width}]]
+    set vsb [dict get $point vsb]
+    set full [bazis::gmid::lookup $table L $length VDS $vds VSB $vsb ID/W [expr {$current * 1e6 / $width}]]
+    set quarter [bazis::gmid::lookup $table L $length VDS $vds VSB $vsb ID/W [expr {$current * 4e6 / $width}]]
     return [expr {[dict get $quarter VGS] - [dict get $full VGS]}]
 }
 

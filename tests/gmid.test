@@ -200,9 +200,9 @@ test gmid-request-3 {a lookup with a value that is not a number fails} -body {
 set swept [file join $cases gmid nfet_01v8_lvt_tt.tsv]
 set edges {
     {L 0.1499 VDS 0.3 VSB 0 VGS 0.7}   {L 1.5001 VDS 0.3 VSB 0 VGS 0.7}
-    {L 0.35 VDS 0.0999 VSB 0 VGS 0.7}  {L 0.35 VDS 0.9001 VSB 0 VGS 0.7}
-    {L 0.35 VDS 0.3 VSB -0.0001 VGS 0.7} {L 0.35 VDS 0.3 VSB 0.3301 VGS 0.7}
-    {L 0.35 VDS 0.3 VSB 0 VGS -0.0001} {L 0.35 VDS 0.3 VSB 0 VGS 1.4001}
+    {L 0.35 VDS 0.0499 VSB 0 VGS 0.7}  {L 0.35 VDS 1.2001 VSB 0 VGS 0.7}
+    {L 0.35 VDS 0.3 VSB -0.0001 VGS 0.7} {L 0.35 VDS 0.3 VSB 0.7501 VGS 0.7}
+    {L 0.35 VDS 0.3 VSB 0 VGS 0.0999} {L 0.35 VDS 0.3 VSB 0 VGS 1.4001}
 }
 set count 0
 foreach request $edges {
@@ -214,8 +214,8 @@ foreach request $edges {
 
 test gmid-swept-1 {nfet_01v8_lvt at tt, on the table's corners} -body {
     set table [bazis::gmid::read $swept]
-    set low [bazis::gmid::lookup $table L 0.15 VDS 0.1 VSB 0 VGS 0]
-    set high [bazis::gmid::lookup $table L 1.5 VDS 0.9 VSB 0.33 VGS 1.4]
+    set low [bazis::gmid::lookup $table L 0.15 VDS 0.05 VSB 0 VGS 0.1]
+    set high [bazis::gmid::lookup $table L 1.5 VDS 1.2 VSB 0.75 VGS 1.4]
     expr {[dict get $low ID/W] > 0 && [dict get $high ID/W] > [dict get $low ID/W]}
 } -result 1
 
@@ -398,7 +398,7 @@ test gmid-row-1 {the figures of a row against the hand calculation} -body {
     set expected [expr {[llength [bazis::gmid::gate_points nfet_01v8_lvt]] * [llength [bazis::gmid::grid nfet_01v8_lvt 0.15]]}]
     list [expr {[llength $rows] == $expected}] $length $gate $vds $vsb [near $density 2 1e-9] [near $gm_id 100 1e-9] \
         [near $gain 50 1e-9] [near $unity 16.684 0.001] [near $factor 2.1115 0.001]
-} -result {1 0.15 0.025 0.1 0 1 1 1 1 1}
+} -result {1 0.15 0.125 0.05 0 1 1 1 1 1}
 
 test gmid-row-2 {a drain current of the wrong sign fails} -body {
     set corner {name tt process tt temp 27}
@@ -473,6 +473,16 @@ test gmid-compare-4 {fT 0.11 % low fails} -body {
 
 test gmid-compare-5 {a row missing fails} -body {
     fails {bazis::gmid::compare_files $small [copy_with fewer {apply {{lines} {lrange $lines 0 end-1}}}]} "*23 rows where*has 24*"
+} -result failed
+
+test gmid-compare-lengths-1 {the rows of one length agree with the committed table} -body {
+    set one [copy_with one_length {apply {{lines} {lsearch -all -inline -not -regexp $lines {^0\.4\t}}}}]
+    bazis::gmid::compare_files $small $one 1e-3 0.2
+} -result 12
+
+test gmid-compare-lengths-2 {the rows of one length against the whole committed table fail} -body {
+    set one [copy_with one_length {apply {{lines} {lsearch -all -inline -not -regexp $lines {^0\.4\t}}}}]
+    fails {bazis::gmid::compare_files $small $one} "*12 rows where*has 24*"
 } -result failed
 
 test gmid-compare-6 {a missing regenerated table fails} -body {

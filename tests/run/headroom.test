@@ -17,4 +17,12 @@ test headroom-schematic {unboosted devices keep 10 mV at every corner of the sch
     return met
 } -result met -output "*| tt |*" -match glob
 
+# The same openloop runs give the operating points of the boosters, which
+# the model takes from sizing/booster_points.tsv.
+test boosters-committed {the committed booster operating points against the schematic's, within 5 mV and 3 %} -body {
+    bazis::main [list boosters --check --run [file join $root build signoff residue.sim.openloop spec openloop] \
+        --work [file join $root build boosters]]
+    return met
+} -result met -output "*bazis boosters: VDS or VSB moved by*" -match glob
+
 cleanupTests

@@ -14,7 +14,7 @@ BAZIS sizes the residue stage of a 0-1 MASH ADC built on a pipelined SAR, in sky
 | benches/openloop.sp | the gain row on the residue_amp schematic at the five corners, with its post step in benches/post.tcl |
 | gates | the phase gating that makes the bank's switch controls from phi1, phi2, sel and rst and keeps the hand-over in order by logic, with the clock booster of the NMOS gate lines and its order bench benches/gating.sp over eight hand-overs (doc/gates.md), laid out by `layout/gates.tcl` |
 | `bazis parasitics` | node capacitances of the extracted alc_bank in `sizing/bank_parasitics.tsv`, checked against each sign-off run |
-| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare`, `bazis gating` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the schematic's operating points, the predictions held against the sign-off run, and the gating's measured current that the predicted stage current adds (doc/residue_amp.md) |
+| `bazis size`, `bazis netlist`, `bazis predict`, `bazis headroom`, `bazis compare`, `bazis gating` | the amplifier model that sizes the main branch into `sizing/residue_stage.tcl`, the netlist from `cells/residue_amp.template`, the predictions at each corner, the headroom of the schematic's operating points, the predictions held against the sign-off run, the gating's measured current that the predicted stage current adds, and the booster operating points of the model (doc/residue_amp.md). `bazis noise` adds up the stage's noise by device role (doc/residue_stage.md) |
 | residue_stage | the bank, the amplifier and the gating, wired by `layout/residue_stage.tcl` (doc/layout.md), with the current, settle, noise and s_swing benches benches/current.sp, benches/settle.sp, benches/noise.sp and benches/s_swing.sp (doc/residue_stage.md). The current bench also gives the error that one cycle adds, the rows cycle_error and cycle_error_input |
 | comparator and the other `bazis` steps | not built yet |
 
@@ -30,10 +30,12 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | `make check-ring` | the guard ring check on the built residue_amp |
 | `make forms` | the settle and s_swing benches and their two-run forms on the schematic at tt, for `tests/forms` |
 | `make robust` | the order bench on the schematic at tt in copies of the project with a deliberate delay planted by a patch of `tests/cases/gating`, for `tests/robust` |
-| `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 3 minutes on eight cores |
+| `make tables` | writes all gm/ID tables again with `bin/bazis gmid`, about 7 minutes on eight cores |
 | `make plots` | the plots and figures of `doc/gmid` from the committed tables |
 | `make parasitics` | writes `sizing/bank_parasitics.tsv` again from the last sign-off run |
 | `make gating` | writes `sizing/gating_current.tsv`, the gating's current on extraction that the predictions add, again from the last sign-off run |
+| `make boosters` | writes `sizing/booster_points.tsv`, the operating points of the boosters at each corner and output level, from the openloop decks on the schematic |
+| `make noise-breakdown` | the noise of every device of the stage schematic across the load capacitor at the five corners, added up by role |
 | `make size`, `make netlist` | size the amplifier into `sizing/residue_stage.tcl` and emit `cells/residue_amp.spice` from it |
 | `make predict`, `make headroom` | print the predictions, and the headroom of the openloop decks on the schematic |
 | `make clean` | removes `build/` |
@@ -47,7 +49,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 | stage | what runs |
 |---|---|
 | unit tests | `tclsh tests/all.tcl unit`, the tcltest files in `tests/` |
-| gm/ID table | `tests/table`, which writes nfet_01v8_lvt at tt again and compares it with the committed table |
+| gm/ID table | `tests/table`, which writes nfet_01v8_lvt at tt again at L = 0.15 and 0.5 um and compares those rows with the committed table |
 | second opinions | `tests/sim`, single-device .op and .ac runs against the tables, .noise and .ac runs against the budget, and the runs that must fail |
 | python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
 | sizing | `tests/sizing`, which runs `bazis size` and compares its sizes with the committed ones |

@@ -6,12 +6,13 @@ The sizing steps of BAZIS read every device figure from lookup tables of the thr
 
 | device | L (um) | VGS (V) | VSB (V) | role |
 |---|---|---|---|---|
-| nfet_01v8_lvt | 0.15, 0.2475, 0.25, 0.2525, 0.35, 0.495, 0.5, 0.505, 0.75, 0.99, 1, 1.01, 1.5 | 0 to 1.4 | 0, 0.18, 0.33 | input pair, NMOS cascode, switches |
-| pfet_01v8_lvt | 0.35, 0.495, 0.5, 0.505, 0.75, 0.99, 1, 1.01, 1.5, 2 | 0 to 1.4 | 0, 0.15 | PMOS sources and cascode, switches |
+| nfet_01v8_lvt | 0.15, 0.2475, 0.25, 0.2525, 0.35, 0.495, 0.5, 0.505, 0.75, 0.99, 1, 1.01, 1.5 | 0.1 to 1.4 | 0, 0.18, 0.33, 0.5, 0.75 | input pair, NMOS cascode, switches, booster devices |
+| pfet_01v8_lvt | 0.35, 0.495, 0.5, 0.505, 0.75, 0.99, 1, 1.01, 1.5, 2 | 0.1 to 1.4 | 0, 0.15, 0.3, 0.45, 0.6 | PMOS sources and cascode, switches, booster devices |
 | nfet_03v3_nvt | 0.5, 0.594, 0.6, 0.606, 0.7, 0.8, 0.9 | -0.3 to 0.5 | 0, 0.33 | candidate input of the NMOS-cascode booster |
 
-- VGS steps by 25 mV. VDS takes 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.6 and 0.9 V, so the drain voltages at the ends of the output swing, about 0.15 V across each stacked device, lie on the grid.
-- The body levels are those of the stack: 0.18 V under the input pair, 0.33 V under the NMOS cascode and 0.15 V over the PMOS cascode.
+- VGS steps by 25 mV. VDS takes 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.6, 0.9 and 1.2 V, so the drain voltages at the ends of the output swing, about 0.15 V across each stacked device, lie on the grid, and the devices of the boosters, up to 0.91 V at ss_cold, lie inside it. The lvt devices add 0.05 V, because the NMOS load cascode of the PMOS-cascode booster keeps only 65 mV with outn 0.3 V above vocm at ss_cold. nfet_03v3_nvt starts at 0.1 V, where its .noise still holds.
+- The body levels are those of the stack: 0.18 V under the input pair, 0.33 V under the NMOS cascode and 0.15 V over the PMOS cascode. The input devices of the boosters sit 0.24 to 0.71 V above their body on the schematic, and the cascodes of the boosters 0.16 to 0.32 V, so the body runs on to 0.75 V for the nfet and 0.6 V for the pfet.
+- The lvt gates start at 0.1 V. With 0.75 V of body at ss_cold and the gate at 0 V, the nfet's gm came out at -3e-17 S, below what the .ac run resolves, and the table writer fails on a gm that is not positive.
 - Each device is W = 5 um with one finger. The pfet is swept with all voltages negated, and its table holds magnitudes.
 - nfet_03v3_nvt stops at L = 0.9 um, because ngspice 45 finds no model for it above that length in the combined library. A request beyond it fails before ngspice starts, and a deck that asks for it anyway fails on the log with the device and length named.
 - Its gate stops at 0.5 V. Deeper in triode the kit's .noise for it sinks towards zero and then gives nan, from 0.6 V at ff_cold and VDS 0.1 V.
@@ -66,7 +67,7 @@ The temperature is set with .temp in the deck. The tool reads every "Doing analy
 
 The test points are nfet_01v8_lvt at L = 0.15 um, VGS 0.7 V and VDS 0.3 V, pfet_01v8_lvt at L = 0.35 um, VGS 0.4 V, VDS 0.15 V and VSB 0.15 V, and nfet_03v3_nvt at L = 0.9 um, VGS 0.1 V and VDS 0.3 V, all near gm/ID 14 to 15. The agreement figures are those that the second-opinions stage of `make check` prints on its `gmid` lines, from the run on the commit that added the tables.
 
-CI regenerates nfet_01v8_lvt at tt and compares it row for row with the committed table, the bias columns exactly and the figures within 0.1 % (tests/table/nfet_tt.test).
+CI regenerates nfet_01v8_lvt at tt at L = 0.15 and 0.5 um and compares those rows one for one with the committed table, the bias columns exactly and the figures within 0.1 % (tests/table/nfet_tt.test). The whole table takes one ngspice run of about five minutes, too long for CI.
 
 ## Figures
 

@@ -51,9 +51,11 @@ Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate
 - the load in φ2, C_L,eff, from the load capacitor with X and its plate, the bridge, both output plates, the output wiring and switches, and the feedback capacitor in series with the summing side,
 - the settling error after 15 ns of a loop with its unity-gain frequency β gm / C_L,eff and a second pole from the S-side plate switch and the output switch, after slewing the 1.2 V that the load capacitor brings back,
 - the sampled noise 2 kT F / (β C_L,eff) of the amplifier and 2 kT / C_L,eff of the switches, over G, with F of the pair and the PMOS sources from the tables,
-- the gain at 0 and ±0.6 V from the output resistances of both cascodes, each device at its own VDS, with the booster gains worked out from their devices,
+- the gain at 0 and ±0.6 V from the output resistances of both cascodes, each device at its own VDS, with the booster gains worked out from their devices at the operating point of their own corner and output level,
 - the supply current from the tail and the fixed parts, the CMFB reference's tail finger among them, and the gating's,
 - the gain of the common-mode loop, whose capacitors divide against the gates of the PMOS sources.
+
+The booster gains take each device of a booster's output branch (input, folding device, cascode, load and its cascode) at the VDS, VSB and current that the schematic gives it. `bazis boosters` (`make boosters`) runs the openloop decks of the schematic at every corner with outn at vocm and 0.3 V below and above it, lists the devices of the two boosters of side p, and writes sizing/booster_points.tsv. The model takes the row of the corner, and for each output the level it stands at. With the points of each corner but VSB at 0, the NMOS-cascode booster read 2.3 to 2.7 dB below the gain that the schematic's own gm and gds give, because its PMOS input sits 0.24 to 0.59 V above its body. A test of `tests/run` repeats the runs and fails when a VDS or VSB moves by more than 5 mV or a current by more than 3 %.
 
 The gating's current is no part of the amplifier model, because its edges and the wiring to the bank set it. `bazis size` counts the gating at the 40 uA that its own row, gating_current in signoff/residue.toml, allows, so the amplifier is sized for what is left of the current row. `bazis predict` and `bazis compare` count it as measured on the extracted gates: `bazis gating` writes the gating_current figures of the last sign-off run into sizing/gating_current.tsv, for each corner, and a test of `tests/run` fails when the committed table lies more than 5 % from the run, which then asks for `make gating`.
 
@@ -91,9 +93,22 @@ benches/openloop.sp holds φ2, closes a DC servo on the differential output and 
 - The predicted current leaves 52 uA to the 400 uA of the current row, and the predicted noise 11.2 uV to the 120 uV of the noise row at ss_hot.
 - The gain model is 2.5 to 7.7 dB low at four corners and 1.2 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
 - The predicted current is 6 to 12 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, the CMFB reference branch included, without the phase gating and the clock booster of the stage.
+
+With the booster operating points of each corner and output level, and the tables that reach the boosters' body and VDS, the gain model gives the figures below at the commit that added the operating points. The simulated gains are those of `signoff sim signoff/residue.toml openloop --schematic` at the same commit, which repeat the extracted amplifier's within 0.01 dB.
+
+| corner | predicted at 0 V (dB) | simulated at 0 V (dB) | predicted at ±0.6 V (dB) | simulated at ±0.6 V (dB) |
+|---|---|---|---|---|
+| tt | 86.0 | 87.5 | 78.6 | 82.4 |
+| ss_hot | 83.2 | 86.0 | 71.9 | 70.5 |
+| ss_cold | 88.8 | 90.9 | 82.3 | 85.5 |
+| ff_cold | 87.7 | 87.7 | 81.9 | 84.2 |
+| ff_hot | 81.2 | 81.0 | 73.5 | 76.8 |
+
+- At 0 V the model now lies within 2.8 dB of the bench at every corner, where it was 1.7 to 6.3 dB low. At the swing ends it is still 2.3 to 3.8 dB low at four corners and 1.3 dB high at ss_hot.
+- With these gains `bazis size` would shorten both cascodes, so its test against the committed sizes is a listed miss until the noise and settling of the boosters are in the model.
 - Settling and noise are measured on the stage schematic, in doc/residue_stage.md.
 
-A booster sense device at a quarter of its width needs 102 to 143 mV more gate drive over the corners, which would push the input drains that far down and leave the pair with less than 0.1 V, below the tables. The model then has no gain figure, and the fault should cost far more than the 0.6 to 2.3 dB that a lower booster gain alone gives.
+A booster sense device at a quarter of its width needs 99 to 143 mV more gate drive over the corners, at the current and body of its operating point, which would push the input drains that far down and leave the pair with less than 0.1 V, below the tables. The model then has no gain figure, and the fault should cost far more than the 0.6 to 2.3 dB that a lower booster gain alone gives.
 
 ## Node levels
 

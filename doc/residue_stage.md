@@ -111,6 +111,30 @@ The figures of the schematic below are those of the outputs, from the bench befo
 - The noise row misses by 2.5 to 4.0 times. On the first stage schematic, at ff_hot, the folding sinks of the NMOS-cascode boosters carried 0.76 and 0.68 mV each of the 1.97 mV at the output, the pair 0.41 mV each and the NMOS cascodes 0.30 mV each. The boosters and cascodes add thermal noise up to high frequency, and the noise budget leaves them out.
 - tests/run/noise_hand.test holds the thermal noise of the pair and the PMOS sources across the load capacitor at ss_hot against 2 kT F / (G² β² gm τ) of a single-pole loop at its settling limit, within 10 %. It repeats the noise deck of the sign-off run with the channel noise of those fingers summed, their gm summed per side, and an .ac run from vres to the load capacitor. F comes from one finger of each kind at the operating point that the stage gives it, its thermal drain noise over 4 kT gm. β is the noise gain of the pair at 100 kHz, the transfer of one finger's drain noise to the load times the pair's gm per side. τ is that of a single pole with the same noise bandwidth as the load transfer. In the CI run of this change the bench read 76.4 uV and the formula 77.7 uV, with F = 2.34 (pair 1.79, sources 0.73), β = 0.163, gm = 1.86 mS and τ = 4.84 ns. The -3 dB point of the same transfer gives τ = 3.66 ns and 89.3 uV, because the extracted loop falls faster than one pole.
 
+### Contributors
+
+`bin/bazis noise` (`make noise-breakdown`) repeats the noise deck of each corner on the schematic across the load capacitor, lists every generator's share of the integrated noise with ngspice's `print all`, and adds the devices up by role. It fails on a device that no role takes and when the roles miss the total by more than 0.1 %. The table below is input-referred, over G, with each role's share of the power, from the schematic runs of `signoff sim signoff/residue.toml noise --schematic` at the commit that added the breakdown. Roles under 1 % at every corner are left out.
+
+| role | tt (uV) | ss_hot (uV) | ss_cold (uV) | ff_cold (uV) | ff_hot (uV) |
+|---|---|---|---|---|---|
+| NMOS-cascode boosters, folding sinks | 170.2 (50 %) | 154.2 (44 %) | 80.5 (36 %) | 191.1 (57 %) | 341.5 (62 %) |
+| input pair | 93.6 (15 %) | 98.1 (18 %) | 66.9 (25 %) | 85.7 (11 %) | 119.5 (8 %) |
+| PMOS-cascode boosters, NMOS loads | 63.8 (7 %) | 65.8 (8 %) | 36.8 (8 %) | 58.9 (5 %) | 103.6 (6 %) |
+| PMOS-cascode boosters, input pair | 60.8 (6 %) | 61.8 (7 %) | 30.3 (5 %) | 54.7 (5 %) | 109.2 (6 %) |
+| NMOS-cascode boosters, input pair | 59.2 (6 %) | 54.8 (6 %) | 30.9 (5 %) | 67.9 (7 %) | 104.1 (6 %) |
+| NMOS-cascode boosters, PMOS loads | 54.6 (5 %) | 51.3 (5 %) | 25.9 (4 %) | 59.1 (5 %) | 101.4 (5 %) |
+| bank switches | 44.2 (3 %) | 45.3 (4 %) | 36.3 (7 %) | 41.6 (3 %) | 51.1 (1 %) |
+| PMOS-cascode boosters, folding sources | 40.5 (3 %) | 42.2 (3 %) | 23.0 (3 %) | 37.5 (2 %) | 66.9 (2 %) |
+| PMOS sources | 36.8 (2 %) | 40.2 (3 %) | 27.1 (4 %) | 33.0 (2 %) | 43.2 (1 %) |
+| NMOS-cascode boosters, tail | 21.1 (1 %) | 19.0 (1 %) | 9.9 (1 %) | 24.1 (1 %) | 37.1 (1 %) |
+| NMOS cascodes | 19.5 (1 %) | 17.7 (1 %) | 9.9 (1 %) | 21.8 (1 %) | 32.0 (1 %) |
+| total | 241.6 | 232.0 | 133.3 | 253.7 | 433.4 |
+
+- The boosters carry about 62 to 88 % of the power, and their folding sinks alone 36 to 62 %. The pair and the PMOS sources, which are all that the sizing model counts, carry 9 to 29 %.
+- The sinks' noise reaches S through the input drain that the booster holds, and the loop passes it up to the booster's own bandwidth, so it grows as the devices get faster, most at ff_hot.
+- Flicker noise, which the bench integrates from 1 Hz, is 37 and 45 % of the power of the two folding sinks of one NMOS-cascode booster at tt and 45 % of that of one pair device, against 3 % for the booster's sense device and 5 % for a PMOS source. Without it a sink still carries 2.6 times the noise of the sense device beside it. These shares come from the same listing at tt, by the parts that ngspice gives under each device.
+- The poly resistors of the bias take no part: ngspice lists no noise generator for them with the kit's xhigh_po model.
+
 ## S through the conversion swing
 
 benches/s_swing.sp runs twelve cycles with the residue at zero, forcing X to vocm in every φ1, and in the φ1 of the thirteenth lets rst go after 10 ns. The first-stage DAC then converts with S floating: vres moves each side by a quarter of vdd at the first decision and by half as much at each decision after, 2 ns apart, with the p side kept high and the n side low, and returns to its sampling code 14 ns later. The bench prints the step of S over the first DAC step on each side, and the change of the next residue that the swing causes, as an input voltage: the differential output at the end of the φ2 after the swing, less that of the φ2 two cycles before, which has the same role and no swing, over G. It prints the output common mode at the end of the φ2 after the swing. On the extracted stage at tt the output of a cycle without the swing still moved by 0.15 mV from the φ2 of cycle 8 to that of cycle 10, and by 0.013 mV from cycle 12 to cycle 14, so the warm-up is twelve cycles long. The earlier form swung S in the ninth cycle and read the φ2 after it against a second run without the swing.
