@@ -30,6 +30,36 @@ proc bazis::record {names fields complaint} {
     return $record
 }
 
+# Data lines of a tab-separated table with one header, each as its line
+# number and fields. Comment lines start with #.
+proc bazis::read_rows {path header who complaint} {
+    set text [read_text $path $complaint]
+    set rows {}
+    set seen_header 0
+    set number 0
+    set width [llength [split $header "\t"]]
+    foreach line [split $text "\n"] {
+        incr number
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {!$seen_header} {
+            if {$line ne $header} {
+                error "$who: $path line $number is not the header '[string map {"\t" " "} $header]'"
+            }
+            set seen_header 1
+            continue
+        }
+        set fields [split $line "\t"]
+        if {[llength $fields] != $width} {
+            error "$who: $path line $number is garbled: [llength $fields] fields"
+        }
+        lappend rows [list $number $fields]
+    }
+    if {!$seen_header} {
+        error "$who: $path has no header"
+    }
+    return $rows
+}
+
 # COMMAND LINE
 proc bazis::usage {} {
     return "usage: bazis gmid \[--device NAME ...\] \[--corner NAME ...\] \[--lengths LIST\] \[--spec FILE\] \[--kit NAME\] \[--out DIR\] \[--jobs N\]

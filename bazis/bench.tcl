@@ -33,16 +33,16 @@ proc bazis::bench::check_common {path} {
 
 # SETTLING
 # The settle bench prints, for each case, the differential voltage on the
-# load capacitor and on X when phi2 falls, the same after a long phi2, and
-# the final output. The error of a case is the larger of the two
-# differences, in percent of the final output, and the bench's figure is the
-# worst case. A final output more than 5 % from its target means the step
-# went wrong, and the run fails.
+# load capacitor and on X when phi2 falls, the same after a long phi2, the
+# final output, and the time to 0.1 % on the load capacitor. The error of a
+# case is the larger of the two differences, in percent of the final output,
+# and the bench's figure is the worst case. A final output more than 5 %
+# from its target means the step went wrong, and the run fails.
 proc bazis::bench::settle_figures {path} {
     set text [bazis::read_text $path "bench: no run log at $path"]
     set figures {}
     foreach line [split $text "\n"] {
-        if {![regexp {^(load_mv|x_mv|settled_load_mv|settled_x_mv|final_mv)_(\d+) = ?(.*)$} [string trim $line] -> name case value]} {
+        if {![regexp {^(load_mv|x_mv|settled_load_mv|settled_x_mv|final_mv|time_ns)_(\d+) = ?(.*)$} [string trim $line] -> name case value]} {
             continue
         }
         if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
@@ -51,6 +51,28 @@ proc bazis::bench::settle_figures {path} {
         dict set figures $case $name $value
     }
     return $figures
+}
+
+# The time from the rise of phi2 after which the load capacitor stays within
+# 0.1 % of its settled value, the larger of the two cases.
+proc bazis::bench::settle_time {figures} {
+    variable settle_targets
+    set worst ""
+    set where ""
+    foreach {case target} $settle_targets {
+        if {![dict exists $figures $case time_ns]} {
+            error "bench: the run printed no time_ns_$case"
+        }
+        set value [dict get $figures $case time_ns]
+        if {$value <= 0} {
+            error "bench: time_ns_$case is $value, not a time after the rise of phi2"
+        }
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+            set where $case
+        }
+    }
+    return [list $worst $where]
 }
 
 proc bazis::bench::settle_error {figures} {
@@ -264,8 +286,10 @@ proc bazis::bench::post {step log temperature} {
         common { check_common $log }
         settle {
             check_common $log
-            lassign [settle_error [settle_figures $log]] worst where
+            set figures [settle_figures $log]
+            lassign [settle_error $figures] worst where
             puts "error_pct = $worst"
+            puts "time_ns = [lindex [settle_time $figures] 0]"
         }
         openloop { bazis::openloop::post $log }
         cycle {

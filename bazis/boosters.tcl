@@ -20,24 +20,12 @@ namespace eval bazis::boosters {
 # device.
 proc bazis::boosters::deck {source} {
     variable levels
-    set text [bazis::read_text $source "boosters: no openloop deck at $source"]
-    set start [string first "\n.control" $text]
-    if {$start < 0} {
-        error "boosters: $source has no control block"
-    }
-    set lines [list [string range $text 0 $start] ".control" "set num_threads=1" "set width=400"]
-    dict for {level target} $levels {
-        lappend lines "alter vtarget dc=$target" "op" "echo bazis case $level" "show m : vds id vbs"
-    }
-    lappend lines "echo bazis done" ".endc" ".end"
-    return [join $lines "\n"]\n
+    return [bazis::headroom::listing_deck $source $levels {vds id vbs} boosters]
 }
 
 # VDS and drain current in magnitude of each part at each level, from a
 # device listing.
 proc bazis::boosters::from_listing {listing} {
-    variable instances
-    variable parts
     variable levels
     set result {}
     foreach level [dict keys $levels] {
@@ -80,24 +68,9 @@ proc bazis::boosters::read {path corners} {
     variable instances
     variable parts
     variable levels
-    set text [bazis::read_text $path "boosters: no booster operating points at $path"]
     set result {}
-    set seen_header 0
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {!$seen_header} {
-            if {$line ne $header} {
-                error "boosters: $path line $number is not the header '[string map {"\t" " "} $header]'"
-            }
-            set seen_header 1
-            continue
-        }
-        set fields [split $line "\t"]
-        if {[llength $fields] != 7} {
-            error "boosters: $path line $number is garbled: [llength $fields] fields"
-        }
+    foreach row [bazis::read_rows $path $header boosters "boosters: no booster operating points at $path"] {
+        lassign $row number fields
         lassign $fields corner level kind part vds vsb current
         if {![dict exists $levels $level] || ![dict exists $instances $kind] || $part ni $parts} {
             error "boosters: $path line $number names no level and booster part: $level $kind $part"
@@ -112,9 +85,6 @@ proc bazis::boosters::read {path corners} {
             error "boosters: $path gives $corner $level $kind $part twice"
         }
         dict set result $corner $level $kind $part [dict create vds $vds vsb $vsb current $current]
-    }
-    if {!$seen_header} {
-        error "boosters: $path has no header"
     }
     foreach corner $corners {
         foreach level [dict keys $levels] {
@@ -217,21 +187,8 @@ proc bazis::boosters::command {arguments} {
     }
     set spec [bazis::spec::read [dict get $options spec]]
     set fresh {}
-    foreach corner [bazis::spec::corner_names $spec] {
-        set folder [file join [dict get $options run] $corner]
-        if {![file exists [file join $folder run.sp]]} {
-            error "boosters: no openloop run at $corner in [dict get $options run]"
-        }
-        set work [file join [dict get $options work] $corner]
-        file delete -force $work
-        file mkdir [file dirname $work]
-        file copy $folder $work
-        set channel [open [file join $work boosters.sp] w]
-        puts -nonewline $channel [deck [file join $folder run.sp]]
-        close $channel
-        catch {exec env -C $work OMP_NUM_THREADS=1 ngspice -b boosters.sp > [file join $work boosters.log] 2> [file join $work boosters.err]}
-        set text [bazis::read_text [file join $work boosters.log] "boosters: the run at $corner left no log"]
-        bazis::ngspice::check_temperature $text [dict get [bazis::spec::corner $spec $corner] temp]
+    dict for {corner text} [bazis::ngspice::repeat_corners $spec [dict get $options run] [dict get $options work] \
+            boosters bazis::boosters::deck boosters openloop] {
         dict set fresh $corner [from_listing [bazis::headroom::parse $text {vds id vbs}]]
     }
     if {[dict get $options check]} {

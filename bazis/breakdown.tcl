@@ -47,10 +47,8 @@ proc bazis::breakdown::deck {source} {
     if {![regexp {\nnoise v\(load_p, load_n\) (\S+) (.*?)\n} $control -> source_name sweep]} {
         error "breakdown: $source runs no noise analysis across the load capacitor"
     }
-    set lines [list [string range $text 0 $start] ".control" "set num_threads=1" "set width=1000" "op"]
-    lappend lines "noise v(load_p, load_n) $source_name $sweep" "setplot noise2" "echo bazis listing" "print all" \
-        "echo bazis done" ".endc" ".end"
-    return [join $lines "\n"]\n
+    return [bazis::ngspice::with_control $text [list "op" "noise v(load_p, load_n) $source_name $sweep" "setplot noise2" \
+        "echo bazis listing" "print all" "echo bazis done"] $source]
 }
 
 # LISTING
@@ -147,21 +145,8 @@ proc bazis::breakdown::command {arguments} {
     }
     set spec [bazis::spec::read [dict get $options spec]]
     set results {}
-    foreach corner [bazis::spec::corner_names $spec] {
-        set folder [file join [dict get $options run] $corner]
-        if {![file exists [file join $folder run.sp]]} {
-            error "breakdown: no noise run at $corner in [dict get $options run]"
-        }
-        set work [file join [dict get $options work] $corner]
-        file delete -force $work
-        file mkdir [file dirname $work]
-        file copy $folder $work
-        set channel [open [file join $work breakdown.sp] w]
-        puts -nonewline $channel [deck [file join $folder run.sp]]
-        close $channel
-        catch {exec env -C $work OMP_NUM_THREADS=1 ngspice -b breakdown.sp > [file join $work breakdown.log] 2> [file join $work breakdown.err]}
-        set text [bazis::read_text [file join $work breakdown.log] "breakdown: the run at $corner left no log"]
-        bazis::ngspice::check_temperature $text [dict get [bazis::spec::corner $spec $corner] temp]
+    dict for {corner text} [bazis::ngspice::repeat_corners $spec [dict get $options run] [dict get $options work] \
+            breakdown bazis::breakdown::deck breakdown noise] {
         set listing [parse $text]
         dict set results $corner [dict create total [dict get $listing total] powers [group $listing]]
     }

@@ -35,24 +35,9 @@ proc bazis::gating::from_values {values corners} {
 # TABLE FILE
 proc bazis::gating::read {path corners} {
     variable header
-    set text [bazis::read_text $path "gating: no gating current table at $path"]
     set currents {}
-    set seen_header 0
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {!$seen_header} {
-            if {$line ne $header} {
-                error "gating: $path line $number is not the header '[string map {"\t" " "} $header]'"
-            }
-            set seen_header 1
-            continue
-        }
-        set fields [split $line "\t"]
-        if {[llength $fields] != 2} {
-            error "gating: $path line $number is garbled: [llength $fields] fields"
-        }
+    foreach row [bazis::read_rows $path $header gating "gating: no gating current table at $path"] {
+        lassign $row number fields
         lassign $fields corner value
         if {![string is double -strict $value] || [string match -nocase *nan* $value] || $value <= 0} {
             error "gating: $path line $number gives $corner '$value', not a positive current"
@@ -61,9 +46,6 @@ proc bazis::gating::read {path corners} {
             error "gating: $path gives $corner twice"
         }
         dict set currents $corner $value
-    }
-    if {!$seen_header} {
-        error "gating: $path has no header"
     }
     foreach corner $corners {
         if {![dict exists $currents $corner]} {

@@ -12,20 +12,20 @@ namespace eval bazis::headroom {
 
 # DECK
 # The openloop deck of a sign-off run, with its control block replaced by an
-# .op at each end of the swing and a listing of every device.
+# .op at each differential target and a listing of every device.
+proc bazis::headroom::listing_deck {source targets parameters who} {
+    set text [bazis::read_text $source "$who: no openloop deck at $source"]
+    set lines {}
+    dict for {name target} $targets {
+        lappend lines "alter vtarget dc=$target" "op" "echo bazis case $name" "show m : [join $parameters]"
+    }
+    lappend lines "echo bazis done"
+    return [bazis::ngspice::with_control $text $lines $source]
+}
+
 proc bazis::headroom::deck {source} {
     variable targets
-    set text [bazis::read_text $source "headroom: no openloop deck at $source"]
-    set start [string first "\n.control" $text]
-    if {$start < 0} {
-        error "headroom: $source has no control block"
-    }
-    set lines [list [string range $text 0 $start] ".control" "set num_threads=1" "set width=400"]
-    dict for {name target} $targets {
-        lappend lines "alter vtarget dc=$target" "op" "echo bazis case $name" "show m : vds vdsat"
-    }
-    lappend lines "echo bazis done" ".endc" ".end"
-    return [join $lines "\n"]\n
+    return [listing_deck $source $targets {vds vdsat} headroom]
 }
 
 # LISTING
@@ -133,16 +133,8 @@ proc bazis::headroom::command {arguments} {
     set failed {}
     foreach folder $corners {
         set corner [file tail $folder]
-        set work [file join [dict get $options work] $corner]
-        file delete -force $work
-        file mkdir [file dirname $work]
-        file copy $folder $work
-        set channel [open [file join $work headroom.sp] w]
-        puts -nonewline $channel [deck [file join $folder run.sp]]
-        close $channel
-        catch {exec env -C $work OMP_NUM_THREADS=1 ngspice -b headroom.sp > [file join $work headroom.log] 2> [file join $work headroom.err]}
-        set text [bazis::read_text [file join $work headroom.log] "headroom: the run at $corner left no log"]
-        bazis::ngspice::check_temperature $text [dict get [bazis::spec::corner $spec $corner] temp]
+        set text [bazis::ngspice::repeat $folder [file join [dict get $options work] $corner] headroom \
+            [deck [file join $folder run.sp]] [dict get [bazis::spec::corner $spec $corner] temp]]
         lassign [judge [margins [parse $text]]] least misses
         lappend lines "| $corner | [join [lmap device [dict keys $devices] {format %.0f [expr {[dict get $least $device] * 1000}]}] { | }] |"
         foreach miss $misses { lappend failed "$corner: $miss" }

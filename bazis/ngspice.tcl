@@ -88,3 +88,46 @@ proc bazis::ngspice::agree {figure table opinion tolerance} {
     return $difference
 }
 
+
+# REPEATED RUNS
+# A deck of a sign-off run with its control block replaced by the given
+# lines.
+proc bazis::ngspice::with_control {text lines source} {
+    set start [string first "\n.control" $text]
+    if {$start < 0} {
+        error "ngspice: $source has no control block"
+    }
+    set head [list [string range $text 0 $start] ".control" "set num_threads=1" "set width=1000"]
+    return [join [concat $head $lines [list ".endc" ".end"]] "\n"]\n
+}
+
+# A run folder of the sign-off copied to work and run again with another
+# deck. The log comes back checked for the corner's temperature.
+proc bazis::ngspice::repeat {folder work name deck temperature} {
+    file delete -force $work
+    file mkdir [file dirname $work]
+    file copy $folder $work
+    set channel [open [file join $work $name.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    catch {exec env -C $work OMP_NUM_THREADS=1 ngspice -b $name.sp > [file join $work $name.log] 2> [file join $work $name.err]}
+    set text [bazis::read_text [file join $work $name.log] "ngspice: the run in $work left no log"]
+    check_temperature $text $temperature
+    return $text
+}
+
+# The same for the run of each corner of the specification in a sign-off
+# folder, with the deck that make_deck builds from the run's own. The logs
+# come back by corner.
+proc bazis::ngspice::repeat_corners {spec run work name make_deck who what} {
+    set logs {}
+    foreach corner [bazis::spec::corner_names $spec] {
+        set folder [file join $run $corner]
+        if {![file exists [file join $folder run.sp]]} {
+            error "$who: no $what run at $corner in $run"
+        }
+        dict set logs $corner [repeat $folder [file join $work $corner] $name [{*}$make_deck [file join $folder run.sp]] \
+            [dict get [bazis::spec::corner $spec $corner] temp]]
+    }
+    return $logs
+}

@@ -95,6 +95,12 @@ foreach case 600 260
   meas tran load_final find load_d at=665.9n
   meas tran x_final find x_d at=665.9n
   meas tran out_final find out_d at=665.9n
+  * The last time that the load capacitor crosses 0.1 % of its settled
+  * value, from the rise of phi2, is the time after which it stays within.
+  let error_frac = abs(load_d - load_final) / abs(load_final)
+  meas tran settled_at when error_frac=0.001 cross=last from=451.1n to=665.9n
+  let to_ns = 1e9 * (settled_at - 451.1e-9)
+  echo time_ns_$case = $&to_ns
   let common_mv = 1000 * ((common_p + common_n) / 2 - 0.82)
   echo common_mv_$case = $&common_mv
   let held_load = 1000 * load_end

@@ -74,14 +74,33 @@ foreach {name pattern} {
     } -result failed
 }
 
+# TIME TO 0.1 %
+test bench-settle-time-1 {the later time of the two cases, the 600 mV case} -body {
+    bazis::bench::settle_time [bazis::bench::settle_figures [file join $cases settle_time_600_worst.txt]]
+} -result {14.31 600}
+
+test bench-settle-time-2 {the later time of the two cases, the 260 mV case} -body {
+    bazis::bench::settle_time [bazis::bench::settle_figures [file join $cases settle_time_260_worst.txt]]
+} -result {14.31 260}
+
+foreach {name pattern} {
+    time_missing "*printed no time_ns_260*"
+    time_garbled "*time_ns_260 is '1x.2', not a number*"
+    time_negative "*time_ns_260 is -0.3, not a time after the rise of phi2*"
+} {
+    test bench-settle-$name "a settle run with its time $name fails" -body {
+        fails {bazis::bench::settle_time [bazis::bench::settle_figures [file join $cases settle_$name.txt]]} $pattern
+    } -result failed
+}
+
 # POST STEP
 proc post {step name temperature} {
     return [bazis::bench::post $step [file join $::cases $name.txt] $temperature]
 }
 
-test bench-post-1 {the settle step at the corner's temperature prints the worst error} -body {
+test bench-post-1 {the settle step at the corner's temperature prints the worst error and the later time to 0.1 %} -body {
     post settle post_settle -40
-} -output "error_pct = 1.0261*\n" -match glob
+} -output "error_pct = 1.0261*\ntime_ns = 11.2\n" -match glob
 
 test bench-post-2 {an analysis that fell back to 27 C after a reset fails} -body {
     fails {post settle post_reset_lost -40} "*ran at 27.000000 C where the corner needs -40 C*"

@@ -77,7 +77,7 @@ The first two columns come from the run that laid out the stage, and the last tw
 
 ## Settling
 
-benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In every φ1 it forces X and the plate that holds it to vocm and releases them, and it holds S at vcm for the first 20 ns. Cycle B steps vres by +150 mV at the rise of φ2 and keeps φ2 high for 215 ns. In the same transient the bench reads the differential voltage on the load capacitor of cycle B and on X 15 ns into φ2, and again at the end of φ2, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, `benches/post.tcl settle`, checks that every analysis, after each reset of the circuit, ran at the corner's temperature, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct.
+benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In every φ1 it forces X and the plate that holds it to vocm and releases them, and it holds S at vcm for the first 20 ns. Cycle B steps vres by +150 mV at the rise of φ2 and keeps φ2 high for 215 ns. In the same transient the bench reads the differential voltage on the load capacitor of cycle B and on X 15 ns into φ2, and again at the end of φ2, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, `benches/post.tcl settle`, checks that every analysis, after each reset of the circuit, ran at the corner's temperature, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct. It also prints, as settle.time_ns, the later of the two cases' times after which the load capacitor stays within 0.1 % of its settled value, counted from the rise of φ2, from the last crossing of that band in the same transient.
 
 The figures of the schematic below come from the two-run form of the bench, without the forcing of X in the first eight cycles.
 
