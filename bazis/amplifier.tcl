@@ -38,6 +38,7 @@ namespace eval bazis::amplifier {
     }
 
     variable tables {}
+    variable booster_gains {}
 }
 
 # TABLES
@@ -81,6 +82,12 @@ proc bazis::amplifier::parallel {a b} {
 # branch in parallel with the cascoded mirror.
 proc bazis::amplifier::booster_gain {corner kind {level middle}} {
     variable boosters
+    variable booster_gains
+    # The gains depend on the corner and the operating points only, not on
+    # the sizes, so each is worked out once.
+    if {[dict exists $booster_gains $corner $kind $level]} {
+        return [dict get $booster_gains $corner $kind $level]
+    }
     set parts [dict get $boosters $kind]
     foreach part {input fold cascode load upper} {
         lassign [dict get $parts $part] device width length count
@@ -91,7 +98,9 @@ proc bazis::amplifier::booster_gain {corner kind {level middle}} {
     set fold_node [parallel [expr {1.0 / [dict get $figures(fold) gds]}] [expr {1.0 / [dict get $figures(input) gds]}]]
     set down [cascode [dict get $figures(cascode) gm] [dict get $figures(cascode) gds] [expr {1.0 / $fold_node}] 0]
     set up [cascode [dict get $figures(upper) gm] [dict get $figures(upper) gds] [dict get $figures(load) gds] 0]
-    return [expr {[dict get $figures(input) gm] * [parallel $down $up]}]
+    set gain [expr {[dict get $figures(input) gm] * [parallel $down $up]}]
+    dict set booster_gains $corner $kind $level $gain
+    return $gain
 }
 
 # Differential gain with the two outputs at their own levels, from the
