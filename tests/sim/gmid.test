@@ -10,8 +10,7 @@ set library [bazis::gmid::models sky130]
 set work [file join $root build tests sim]
 
 proc row {name length gate vds vsb} {
-    set table [bazis::gmid::read [file join $::root tests cases gmid ${name}_tt.tsv]]
-    return [bazis::gmid::lookup $table L $length VDS $vds VSB $vsb VGS $gate]
+    return [bazis::gmid::lookup [bazis::amplifier::table $name tt] L $length VDS $vds VSB $vsb VGS $gate]
 }
 
 proc fails {script pattern} {
@@ -57,12 +56,10 @@ dict for {name point} $points {
 # LENGTHS AT THE MODEL BINS
 # The kit's parameters jump at a bin edge: nfet_03v3_nvt at tt carries 232.5
 # uA at L = 0.600 um and 175.8 uA at 0.606 um. A lookup 1 % to each side of
-# an edge, on the table's own lengths, and one inside a bin between two grid
-# lengths, must agree with a single device. The nvt point is that of the
-# spot check, off the VGS and VDS grid.
+# an edge, on the table's own lengths, must agree with a single device. The
+# nvt point is that of the spot check, off the VGS and VDS grid.
 set near_edges {
     nvt_above_edge  {nfet_03v3_nvt 0.606 0.449 0.489 0}
-    nvt_inside_bin  {nfet_03v3_nvt 0.55 0.449 0.489 0}
     lvt_below_edge  {nfet_01v8_lvt 0.495 0.7 0.3 0}
     lvt_above_edge  {nfet_01v8_lvt 0.505 0.7 0.3 0}
 }

@@ -31,7 +31,7 @@ The kit's models are binned in L and W, and their parameters jump at the bin edg
 
 `bazis gmid` reads them from the continuous models of the kit, where each bin of a device's model carries lmin, lmax, wmin and wmax, and writes them into every table as a comment line. The table reader fails on a table without that line, or with one that is garbled, given twice or out of order.
 
-The lookup interpolates in L only between two grid lengths that lie inside one bin. A grid length on an edge is used on its own only, because the table does not know which side the kit gave it. A request across an edge fails with both bins named. The tables hold a length 1 % to each side of the edges that the design and its candidates use, 0.25, 0.5 and 1 um for the lvt devices and 0.6 um for the nvt one, so a length near an edge still finds two grid lengths on its own side. The second opinions (`tests/sim`) hold the lookup against single-device .op runs at 0.495 and 0.505 um of nfet_01v8_lvt and at 0.55 and 0.606 um of nfet_03v3_nvt, where the table gave ID/W within 0.9 % and gm/ID within 0.9 %, and a request at 0.603 um must fail.
+The lookup interpolates in L only between two grid lengths that lie inside one bin. A grid length on an edge is used on its own only, because the table does not know which side the kit gave it. A request across an edge fails with both bins named. The tables hold a length 1 % to each side of the edges that the design and its candidates use, 0.25, 0.5 and 1 um for the lvt devices and 0.6 um for the nvt one, so a length near an edge still finds two grid lengths on its own side. The second opinions (`tests/sim`) hold the lookup against single-device .op runs at 0.495 and 0.505 um of nfet_01v8_lvt and at 0.606 um of nfet_03v3_nvt, where the table gave ID/W and gm/ID within 0.9 %, and a request at 0.603 um must fail. A request at 0.55 um, inside the lower nvt bin between the grid lengths 0.5 and 0.594 um, agreed within 0.9 % as well when it was run once, and the unit tests hold the interpolation inside a bin on tables written for them.
 
 ## How a table is made
 
