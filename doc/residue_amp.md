@@ -61,7 +61,7 @@ The gating's current is no part of the amplifier model, because its edges and th
 
 The switch resistances come from one ngspice run for each corner, with each device's body where the bank puts it. The plate switch is measured at vcm levels of 0.7 to 1.1 V with its gate at 0 V, and the output transmission gate at 0.52, 0.7, 0.82 and 1.12 V with its NMOS gate at the 1.8 V of the clock booster, of which the worst counts. The tables can't serve here, because they stop at 1.4 V of gate and at a VSB of 0.15 V for the pfet.
 
-It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner, with every cascode gate within the reach of its booster. It then tries lengths of 0.25 to 0.5 um for the NMOS cascodes and 0.35 to 0.75 um for the PMOS devices, and keeps the smallest gate area that leaves 3 dB over the gain row at every corner, because the gain model reads a few dB off. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 104 s on one core.
+It searches the tail from 20 to 40 units of iref, the pair's gm/ID from 13 to 18 and the widths of the plate and output switches at 1 to 4 times the bank's, and keeps the least current that meets the gain, settling, noise and current rows at every corner, with every cascode gate within the reach of its booster. It then tries lengths of 0.25 to 0.5 um for the NMOS cascodes and 0.35 to 0.75 um for the PMOS devices, and keeps the smallest gate area that leaves 3 dB over the gain row at every corner, because the gain model reads a few dB off. It fails with the rows, corners and figures of the nearest candidate when none does, and names the two largest parts of the load. The search took 76 s on one core at the commit that works out the booster gains once for each corner and level.
 
 The switch widths are read from the bank's schematic, so a scale of 1 means the bank as drawn. On the first bank the model asked for the plate switches at 1.5 times their width, and the redrawn bank has them at 6/0.35 um, where the model now keeps a scale of 1 for both switches.
 
