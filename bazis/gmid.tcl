@@ -673,9 +673,7 @@ proc bazis::gmid::compare_files {committed regenerated {tolerance 1e-3} {lengths
         set table [read $path]
         set rows {}
         dict for {key curve} [dict get $table curves] {
-            if {[llength $lengths] && ![llength [lmap length $lengths {expr {[lindex $key 0] == $length ? 1 : [continue]}}]]} {
-                continue
-            }
+            if {[llength $lengths] && [lsearch -exact -real $lengths [lindex $key 0]] < 0} { continue }
             lappend rows {*}$curve
         }
         lappend tables $rows
