@@ -166,9 +166,21 @@ proc bazis::boosters::compare {committed fresh} {
     return $result
 }
 
+# The message of a comparison, which fails past 5 mV of VDS or VSB or 3 %
+# of current.
+proc bazis::boosters::judge {result} {
+    variable tolerance
+    set message [format "bazis boosters: VDS or VSB moved by %+.1f mV at %s and the current by %+.1f %% at %s" \
+        [expr {1000 * [dict get $result vds]}] [dict get $result vds_at] \
+        [expr {100 * [dict get $result current]}] [dict get $result current_at]]
+    if {abs([dict get $result vds]) > [dict get $tolerance vds] || abs([dict get $result current]) > [dict get $tolerance current]} {
+        error "$message, past [expr {1000 * [dict get $tolerance vds]}] mV or [expr {100 * [dict get $tolerance current]}] %; run make boosters"
+    }
+    return $message
+}
+
 # COMMAND LINE
 proc bazis::boosters::command {arguments} {
-    variable tolerance
     set root $::bazis::root
     set options [dict create run [file join $root build signoff residue.sim.openloop spec openloop] \
         work [file join $root build boosters] out [file join $root sizing booster_points.tsv] \
@@ -192,14 +204,7 @@ proc bazis::boosters::command {arguments} {
         dict set fresh $corner [from_listing [bazis::headroom::parse $text {vds id vbs}]]
     }
     if {[dict get $options check]} {
-        set result [compare [read [dict get $options out] [dict keys $fresh]] $fresh]
-        set message [format "bazis boosters: VDS or VSB moved by %+.1f mV at %s and the current by %+.1f %% at %s" \
-            [expr {1000 * [dict get $result vds]}] [dict get $result vds_at] \
-            [expr {100 * [dict get $result current]}] [dict get $result current_at]]
-        if {abs([dict get $result vds]) > [dict get $tolerance vds] || abs([dict get $result current]) > [dict get $tolerance current]} {
-            error "$message, past [expr {1000 * [dict get $tolerance vds]}] mV or [expr {100 * [dict get $tolerance current]}] %; run make boosters"
-        }
-        puts $message
+        puts [judge [compare [read [dict get $options out] [dict keys $fresh]] $fresh]]
         return
     }
     write [dict get $options out] $fresh [string map [list $root/ ""] [file normalize [dict get $options run]]]

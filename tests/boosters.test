@@ -86,6 +86,27 @@ test boosters-compare-3 {the larger of two changes wins in either order} -body {
     list [dict get [bazis::boosters::compare $committed $one] vds_at] [dict get [bazis::boosters::compare $committed $two] vds_at]
 } -result {{ff_hot middle booster_n cascode} {tt middle booster_n cascode}}
 
+# The check passes just inside 5 mV and 3 % and fails just past either, in
+# either direction.
+foreach {name field value expected} {
+    vds_inside vds 0.7349 passed
+    vds_past vds 0.7351 failed
+    vds_past_below vds 0.7249 failed
+    current_inside current 2.0180 passed
+    current_past current 2.0190 failed
+    current_past_below current 1.9010 failed
+} {
+    test boosters-judge-$name "a point moved to $field $value is $expected" -body {
+        set committed [bazis::boosters::read [file join $cases good.tsv] $corners]
+        set fresh [moved middle cascode $field $value]
+        if {[catch {bazis::boosters::judge [bazis::boosters::compare $committed $fresh]} message]} {
+            if {![string match "*past 5.0 mV or 3.0 %; run make boosters*" $message]} { return "failed with: $message" }
+            return failed
+        }
+        return passed
+    } -result $expected
+}
+
 # GAIN AT THE LEVELS
 # The booster gains come from the committed points of each corner and level.
 test boosters-gain-1 {the booster gain at every corner and level is a positive figure} -body {

@@ -48,6 +48,19 @@ test breakdown-table-2 {the larger group comes first in either order of the devi
     list [lindex $one 0 0] [lindex $two 0 0]
 } -result {b b}
 
+# The devices of good.txt add up to 169e-6 V^2. Totals whose square lies
+# 0.099 % and 0.101 % under that pass and fail.
+foreach {name share expected} {inside 0.99901 1 past 0.99899 failed} {
+    test breakdown-total-$name "a total whose square is $share of the devices' power" -body {
+        set parsed [listing good]
+        dict set parsed total [expr {sqrt(169e-6 * $share)}]
+        if {[catch {bazis::breakdown::group $parsed} message]} {
+            return [expr {[string match "*the devices add up to*" $message] ? "failed" : $message}]
+        }
+        return 1
+    } -result $expected
+}
+
 foreach {name pattern} {
     unknown "*no group takes xother.x1*"
     short_total "*the devices add up to 0.000169 V^2 where the total is 0.0001664 V^2*"

@@ -77,7 +77,7 @@ The first two columns come from the run that laid out the stage, and the last tw
 
 ## Settling
 
-benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In every φ1 it forces X and the plate that holds it to vocm and releases them, and it holds S at vcm for the first 20 ns. Cycle B steps vres by +150 mV at the rise of φ2 and keeps φ2 high for 215 ns. In the same transient the bench reads the differential voltage on the load capacitor of cycle B and on X 15 ns into φ2, and again at the end of φ2, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, `benches/post.tcl settle`, checks that every analysis, after each reset of the circuit, ran at the corner's temperature, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct. It also prints, as settle.time_ns, the later of the two cases' times after which the load capacitor stays within 0.1 % of its settled value, counted from the rise of φ2, from the last crossing of that band in the same transient.
+benches/settle.sp clocks the stage through eight cycles with the residue at zero, so that the CMFB settles, then runs cycle A with a step of -150 mV on vres, which leaves -600 mV on its feedback capacitor. In every φ1 it forces X and the plate that holds it to vocm and releases them, and it holds S at vcm for the first 20 ns. Cycle B steps vres by +150 mV at the rise of φ2 and keeps φ2 high for 215 ns. In the same transient the bench reads the differential voltage on the load capacitor of cycle B and on X 15 ns into φ2, and again at the end of φ2, and a second case does the same with a step of 65 mV, which leaves one output near 0.69 V. Its post step, `benches/post.tcl settle`, checks that every analysis, after each reset of the circuit, ran at the corner's temperature, fails the run when the final output lies more than 5 % from 600 or 260 mV or the output common mode more than 10 mV from vocm, and prints the worst error in percent of the final output as settle.error_pct. It also prints, as settle.time_ns, the later of the two cases' times after which the load capacitor stays within 0.1 % of its settled value, counted from the rise of φ2, from the last crossing of that band in the same transient. tests/sim/settle_time.test holds the same measure on a single RC pole against τ ln(1000): 6.86 against 6.91 ns for 1 ns and 13.77 against 13.82 ns for 2 ns.
 
 The figures of the schematic below come from the two-run form of the bench, without the forcing of X in the first eight cycles.
 
@@ -130,6 +130,7 @@ The figures of the schematic below are those of the outputs, from the bench befo
 | NMOS cascodes | 19.5 (1 %) | 17.7 (1 %) | 9.9 (1 %) | 21.8 (1 %) | 32.0 (1 %) |
 | total | 241.6 | 232.0 | 133.3 | 253.7 | 433.4 |
 
+- The total of the listing repeats the noise bench on the same schematic deck: 241.6 uV at tt against the 241.59 uV of noise.vin_uv.
 - The boosters carry about 62 to 88 % of the power, and their folding sinks alone 36 to 62 %. The pair and the PMOS sources, which are all that the sizing model counts, carry 9 to 29 %.
 - The sinks' noise reaches S through the input drain that the booster holds, and the loop passes it up to the booster's own bandwidth, so it grows as the devices get faster, most at ff_hot.
 - Flicker noise, which the bench integrates from 1 Hz, is 37 and 45 % of the power of the two folding sinks of one NMOS-cascode booster at tt and 45 % of that of one pair device, against 3 % for the booster's sense device and 5 % for a PMOS source. Without it a sink still carries 2.6 times the noise of the sense device beside it. These shares come from the same listing at tt, by the parts that ngspice gives under each device.
