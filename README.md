@@ -50,7 +50,7 @@ Everything that is not built or not met stands in `signoff/pending`, one row eac
 |---|---|
 | unit tests | `tclsh tests/all.tcl unit`, the tcltest files in `tests/` |
 | gm/ID table | `tests/table`, which writes nfet_01v8_lvt at tt again at L = 0.15 and 0.5 um and compares those rows with the committed table |
-| second opinions | `tests/sim`, single-device .op and .ac runs against the tables, .noise and .ac runs against the budget, and the runs that must fail |
+| second opinions | `tests/sim`, single-device .op and .ac runs against the tables and at the model bin edges, .noise and .ac runs against the budget, the time to 0.1 % of the settle bench on an RC pole, and the runs that must fail |
 | python checks | `tests/python`, the NTF in-band noise against numpy and scipy |
 | sizing | `tests/sizing`, which runs `bazis size` and compares its sizes with the committed ones |
 | layouts | `make layout` |
