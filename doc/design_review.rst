@@ -16,11 +16,11 @@ Monte Carlo runs, the hand-over views and the modulator are not built, and
 every part that is not built or not met is a row of signoff/pending.
 
 The table lists the findings R1 to R35 of "Design review of the residue
-stage plan" and three further cases, S1 to S3, from a second review, which
-we give in our own words. R13 to R21 come from the round after the first
+stage plan", three further cases, S1 to S3, from a second review, which
+we give in our own words, and S4 from our own runs. R13 to R21 come from the round after the first
 block, and R22 to R35 from the round after the laid-out stage. The fixes of
 R1 to R35 are those now in "BAZIS residue stage architecture", and the
-severities are the review's. We rate S1 to S3 medium.
+severities are the review's. We rate S1 to S3 medium and S4 high.
 The last column names the test, row or run that covers each case in this
 project, or the pending part that will.
 
@@ -572,3 +572,9 @@ Findings
        benches/gating.sp holds it at five corners with a sel change inside
        φ1. Not built yet: the coupling bench, which must run with it on
        residue_stage.
+
+   * - S4. The gain row was read with the common-mode loop open
+     - At ±0.6 V the extracted amplifier gives 63.8 dB at ss_hot, not 70.5.
+     - high
+     - The openloop bench holds the common mode at 1 kHz.
+     - tests/run/openloop_chord.test, residue:spec:gain

@@ -75,7 +75,9 @@ tests/sim/switch.test holds the gm/ID tables against an .op run of the plate swi
 
 ## Open-loop bench
 
-benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, whose output stays within the rails so that .op can't settle on a state with cmfb far outside them, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. Its post step, `benches/post.tcl openloop`, checks that every analysis ran at the corner's temperature, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
+benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. The differential servo closes through an inductor, so the amplifier runs open loop at 1 kHz. The cmfb servo drives cmfb directly and holds the output common mode at 1 kHz as it does at DC, as the CMFB capacitors of the stage do through φ2. Its output stays within the rails, so that .op can't settle on a state with cmfb far outside them. Its post step, `benches/post.tcl openloop`, checks that every analysis ran at the corner's temperature, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
+
+At the ends of the swing the two outputs see unlike output resistances, so a differential input also moves the common mode. With the common mode held, the gain follows 2 gm (R_p ∥ R_n) in place of gm (R_p + R_n) / 2, and the lower of the two sides sets it. tests/run/openloop_chord.test repeats the deck of the sign-off run at ss_hot with its control block replaced by .op points 10 mV to each side of 0 and ±0.6 V, and holds the bench's gain of each case within 0.5 dB of the chord of its two points. A bench that leaves the common-mode loop open at 1 kHz reads 6.7 dB high at ss_hot.
 
 ## Predictions and the schematic
 
@@ -89,7 +91,7 @@ benches/openloop.sp holds φ2, closes a DC servo on the differential output and 
 | ff_cold | 79.9 | 84.2 | 0.001 | 78.9 | 348 | 312.3 | 66.4 |
 | ff_hot | 69.1 | 76.8 | 0.085 | 105.4 | 348 | 328.3 | 56.2 |
 
-- The gain row holds on the schematic at all five corners, with 4.5 dB to spare at ss_hot.
+- The simulated gains of this table were read with the common-mode loop open at 1 kHz. With it held, the gain row fails at ±0.6 V at ss_hot and ff_hot (residue:spec:gain).
 - The predicted current leaves 52 uA to the 400 uA of the current row, and the predicted noise 11.2 uV to the 120 uV of the noise row at ss_hot.
 - The gain model is 2.5 to 7.7 dB low at four corners and 1.2 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
 - The predicted current is 6 to 12 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, the CMFB reference branch included, without the phase gating and the clock booster of the stage.
@@ -137,7 +139,7 @@ The operating points of the same decks at zero differential output, against the 
 | ff_cold | 43 | 104 | 60 | 134 | -42 |
 | ff_hot | 26 | 53 | 18 | 74 | -130 |
 
-The devices without a booster keep 18 mV or more. The PMOS cascode on the side at 1.12 V runs in triode at every corner and the NMOS cascode on the side at 0.52 V at ss_hot, and the gain row, which their boosters hold, is met there.
+The devices without a booster keep 18 mV or more. The PMOS cascode on the side at 1.12 V runs in triode at every corner and the NMOS cascode on the side at 0.52 V at ss_hot.
 
 ## Not built yet
 

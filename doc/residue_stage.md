@@ -173,7 +173,7 @@ Figures of `signoff run signoff/residue.toml` on the extracted netlists of all f
 
 | row | limit | worst on extraction | corner | margin |
 |---|---|---|---|---|
-| gain | ≥ 66 dB | 70.5 dB | ss_hot | 4.5 dB |
+| gain | ≥ 66 dB | 63.8 dB | ss_hot | fails at ss_hot and ff_hot |
 | settling | ≤ 0.1 % | 2.92 % | ss_hot | missed, no value at the other four |
 | noise | ≤ 120 uV | 388 uV | ff_hot | missed 3.2 times |
 | current | ≤ 400 uA | 588 uA | ff_hot | missed by 188 uA |
