@@ -1,9 +1,11 @@
 namespace eval bazis::size {
     # Densities of the roles besides the pair, as gm/ID at tt at the role's
-    # level in the middle of the swing: L, VDS, VSB, gm/ID.
+    # level in the middle of the swing: L, VDS, VSB, gm/ID. The cascodes run
+    # light, because at each end of the swing one of them has 0.1 V or less
+    # and the common-mode loop leaves the gain to that side.
     variable rules {
-        ncasc {0.35 0.49 0.33 15}
-        pcasc {0.35 0.415 0.15 9}
+        ncasc {0.35 0.49 0.33 17}
+        pcasc {0.35 0.415 0.15 13}
         psrc {0.5 0.165 0 13}
     }
 

@@ -38,10 +38,15 @@ eload_n load_n 0 xstage.xbank.pon1n xstage.xbank.psn1n 1
 vhold_output xstage.output12 0 {vdd + 0.3}
 vhold_load xstage.loadn1 0 {vdd + 0.3}
 
+* ROLE LATCH
+* The role latch keeps either state at DC, and a nodeset did not hold it:
+* at tt the operating point of the stage with the wider cascodes settled
+* with the latch flipped, the PMOS halves of the feedback switches off and
+* 827 uV across the load. The latch is held in the state that sel sets in
+* a running stage.
+vhold_role xstage.xgates.latched 0 0
+
 .nodeset v(cmfb)=0.95 v(vcm)=0.85 v(sump)=0.85 v(sumn)=0.85 v(voutp)=0.82 v(voutn)=0.82
-* The role latch keeps whatever state it had at DC, so the operating point
-* starts from the one that sel sets in a running stage.
-.nodeset v(xstage.xgates.latched)=0 v(xstage.xgates.latched_b)=1.4
 * The operating point keeps ngspice's own order of methods. Going straight
 * to true gmin stepping, as the transient benches do, left the feed switch
 * of C_12 off at ss_hot and ss_cold and the outputs at the rail at ff_hot.

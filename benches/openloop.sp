@@ -20,11 +20,14 @@ einp inp 0 vol='v(vcm) + v(drive) / 2'
 einn inn 0 vol='v(vcm) - v(drive) / 2'
 
 * COMMON-MODE SERVO
-* It drives cmfb directly, so that it holds the output common mode at the
-* test frequency as it does at DC, as the CMFB capacitors do in the stage.
-* Its output stays within the rails, so that .op can't settle on a state
-* with cmfb far outside them.
-ecommon cmfb 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))))'
+* It holds the output common mode at the test frequency as it does at DC,
+* as the CMFB capacitors do in the stage. A low-pass at 160 Hz takes it out
+* at high frequencies, where an ideal servo on cmfb would stand in for the
+* amplifier's own output impedance. Its output stays within the rails, so
+* that .op can't settle on a state with cmfb far outside them.
+ecommon common 0 vol='max(0, min({vdd}, 0.9 + 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))))'
+rcommon common cmfb 1e6
+ccommon cmfb 0 1n
 
 .nodeset v(xamp.tail)=0.18 v(xamp.d1p)=0.33 v(xamp.d1n)=0.33 v(outp)=0.82 v(outn)=0.82
 + v(xamp.pp)=1.25 v(xamp.pn)=1.25 v(cmfb)=0.9

@@ -58,10 +58,10 @@ xrp_r vdd vrp vss sky130_fd_pr__res_xhigh_po_0p35 l=2.1
 xtail tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=25
 xp1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
 xn1 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=9
-xp2 outn g2p d1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=9
-xn2 outp g2n d1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=9
-xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=13
-xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=13
+xp2 outn g2p d1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=14
+xn2 outp g2n d1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=14
+xp3 outn g3p pp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=43
+xn3 outp g3n pn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=43
 xp4 pp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=58
 xn4 pn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=58
 * BOOSTERS
@@ -91,8 +91,8 @@ xclamp_pn vss vbpc g3n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=1
 * triode.
 xcm_tail cm_tail iref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=1
 xcm_pair cmbias vcm cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=2.16 l=0.15 m=1
-xcm_cascode_p cmbias g3p cm_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1.30 l=0.5 m=2
-xcm_cascode_n cmbias g3n cm_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1.30 l=0.5 m=2
+xcm_cascode_p cmbias g3p cm_drain vdd sky130_fd_pr__pfet_01v8_lvt w=4.30 l=0.5 m=2
+xcm_cascode_n cmbias g3n cm_drain vdd sky130_fd_pr__pfet_01v8_lvt w=4.30 l=0.5 m=2
 xcm_source cm_drain cmbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.80 l=0.5 m=4
 xhold_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1
 xhold_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=1

@@ -574,7 +574,7 @@ Findings
        residue_stage.
 
    * - S4. The gain row was read with the common-mode loop open
-     - At ±0.6 V the extracted amplifier gives 63.8 dB at ss_hot, not 70.5.
+     - At ±0.6 V the extracted amplifier gave 63.8 dB at ss_hot, not 70.5.
      - high
-     - The openloop bench holds the common mode at 1 kHz.
-     - tests/run/openloop_chord.test, residue:spec:gain
+     - The bench holds the common mode at 1 kHz, and wider cascodes.
+     - tests/run/openloop_chord.test, the gain row

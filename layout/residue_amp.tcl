@@ -12,6 +12,14 @@ set netlist [file join $here .. cells residue_amp.spice]
 # share capacitors of the CMFB are 25 fF, so their plates keep clear too.
 set isolated_nets {phi1 phi1_b phi2 phi2_b inp inn outp outn share_top_p share_top_n share_bottom_p share_bottom_n cmfb}
 
+# The NMOS switches lie below the channel of the CMFB switches and the PMOS
+# switches above it, so each clock keeps its track on the side of its
+# gates and no clock stub crosses a share track, and a share plate sees
+# each clock and its complement alike. Where phi1_b crossed the tracks of
+# the bottom plates, they took 0.7 to 0.9 fF more from it than from phi1,
+# and the output common mode of the extracted stage lay 24 to 51 mV lower.
+set track_order {phi1 phi2 * phi1_b phi2_b}
+
 set devices [flat_devices [read_subcircuits $netlist] residue_amp]
 set ports {vdd vss inp inn outp outn vcm vocm cmfb iref phi1 phi1_b phi2 phi2_b}
 

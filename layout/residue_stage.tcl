@@ -121,7 +121,9 @@ proc band_tracks {points} {
     return [list $count $tracks]
 }
 
-# Verticals of different nets must stand 0.8 um apart.
+# Verticals of different nets must stand 0.8 um apart. Two of the same net
+# must too, unless they share an x, because their via pads on the one track
+# leave a gap below the metal4 spacing between them.
 proc clashes {points} {
     set all {}
     dict for {net list} $points {
@@ -131,7 +133,8 @@ proc clashes {points} {
     }
     set all [lsort -real -index 0 $all]
     foreach a [lrange $all 0 end-1] b [lrange $all 1 end] {
-        if {[lindex $b 0] - [lindex $a 0] < 0.8 - 1e-6 && [lindex $a 1] ne [lindex $b 1]} {
+        set gap [expr {[lindex $b 0] - [lindex $a 0]}]
+        if {$gap < 0.8 - 1e-6 && ([lindex $a 1] ne [lindex $b 1] || $gap > 1e-6)} {
             return 1
         }
     }

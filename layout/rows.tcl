@@ -17,6 +17,10 @@ set rows {}
 set isolated_nets {}
 set isolation_rows 1
 
+# Isolated nets take their track rows in this order from the lower row of a
+# channel up, with * for those not named.
+set track_order {}
+
 # ITEMS
 # A terminal on the row's rail takes the bar above, so that its stub only
 # reaches the rail; the other goes on the strip, whose stub leaves on the
@@ -215,9 +219,9 @@ proc assign_stubs {pins} {
 
 # TRACKS
 # Intervals go to the lowest track row where they meet no other, in order
-# of their left ends. An isolated net comes first and keeps isolation_rows
-# rows on either side empty along its span, so that a clock and a summing
-# node never run side by side.
+# of their left ends. An isolated net comes first, in the rank that
+# track_order gives it, and keeps isolation_rows rows on either side empty
+# along its span, so that a clock and a summing node never run side by side.
 proc span_free {taken row low high} {
     if {![dict exists $taken $row]} {
         return 1
@@ -231,6 +235,13 @@ proc span_free {taken row low high} {
     return 1
 }
 
+proc track_rank {net} {
+    set rank [lsearch -exact $::track_order $net]
+    if {$rank < 0} { set rank [lsearch -exact $::track_order *] }
+    if {$rank < 0} { set rank [llength $::track_order] }
+    return $rank
+}
+
 proc pack_tracks {intervals} {
     set taken [dict create]
     set rows {}
@@ -239,11 +250,12 @@ proc pack_tracks {intervals} {
     set plain {}
     foreach interval [lsort -real -index 1 $intervals] {
         if {[lindex $interval 0] in $::isolated_nets} {
-            lappend isolated $interval
+            lappend isolated [list [track_rank [lindex $interval 0]] $interval]
         } else {
             lappend plain $interval
         }
     }
+    set isolated [lmap entry [lsort -integer -index 0 $isolated] {lindex $entry 1}]
     foreach interval [concat $isolated $plain] {
         lassign $interval net low high
         set alone [expr {$net in $::isolated_nets}]

@@ -18,9 +18,9 @@ test openloop-servo-removed {the openloop bench without its cmfb servo fails its
     set channel [open [file join $work run.sp]]
     set lines [split [read $channel] "\n"]
     close $channel
-    set kept [lsearch -all -inline -not -regexp $lines {^ecommon }]
-    if {[llength $lines] - [llength $kept] != 1} {
-        error "the deck has no common-mode servo of one element"
+    set kept [lsearch -all -inline -not -regexp $lines {^(ecommon|rcommon|ccommon) }]
+    if {[llength $lines] - [llength $kept] != 3} {
+        error "the deck has no common-mode servo of three elements"
     }
     set channel [open [file join $work run.sp] w]
     puts $channel [join $kept "\n"]

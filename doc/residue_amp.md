@@ -23,8 +23,8 @@ All devices are lvt. Widths are per finger, and m counts the fingers. `bazis siz
 |---|---|---|---|---|---|
 | tail | nfet | 3/0.5 | 25 | | 25 x iref = 250 uA |
 | input pair | nfet | 3/0.15 | 9 each | 18 | 125 uA each |
-| NMOS cascode | nfet | 4/0.5 | 9 each | 15 | |
-| PMOS cascode | pfet | 5/0.5 | 13 each | 9 | |
+| NMOS cascode | nfet | 4/0.5 | 14 each | 17 | |
+| PMOS cascode | pfet | 5/0.5 | 43 each | 13 | |
 | PMOS source | pfet | 5/0.5 | 58 each | 13 | |
 | replica | nfet | 2.16/0.15 | 1 | 18 | iref |
 | booster input pair | pfet or nfet | 8/1 | 1 | | about 2.5 uA each side |
@@ -33,15 +33,17 @@ All devices are lvt. Widths are per finger, and m counts the fingers. `bazis siz
 | booster clamps | nfet and pfet | 0.42/1 | 1 each | | off in normal operation |
 | CMFB capacitors | MIM | 3.39 x 3.39 | 4 | | 25 fF each |
 | CMFB reference: tail finger, input device | nfet | 3/0.5, 2.16/0.15 | 1 each | | iref at the tail's VDS |
-| CMFB reference: PMOS source, cascode halves | pfet | 5.8/0.5, 1.3/0.5 | 4, 2 + 2 | | the same |
+| CMFB reference: PMOS source, cascode halves | pfet | 5.8/0.5, 4.3/0.5 | 4, 2 + 2 | | the same |
 
-The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.10 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.33 V of ss_cold to the 0.85 V of ff_hot. These levels are read from the openloop decks of the sign-off run at ±0.6 V. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
+The booster of each NMOS cascode is a folded cascode with a PMOS input pair, whose output reaches the 1.08 V that the cascode gate needs at ss_cold. The booster of each PMOS cascode is a folded cascode with an NMOS input pair, whose output spans the 0.44 V of ss_cold to the 0.97 V of ff_hot. These levels are read from the openloop decks on the schematic at 0 and ±0.6 V. Each side has its own pair of boosters with a single-ended output, so every booster compares its node with a reference and no booster needs a common-mode loop of its own.
 
 The replica is a copy of one input device at the pair's current density, with a resistor under its source that stands for the tail level of 0.18 V. Its gate and drain are vcm. Two further resistors make the references of the boosters, 0.33 V for the input drains and vdd less 0.165 V for the PMOS drains. The cascode biases of the boosters each hang a diode on a resistor, so that the mirror devices keep about 0.15 to 0.2 V across them.
 
 The CMFB has a holding capacitor from each output to cmfb and a sharing capacitor on each side, charged between vocm and the reference of the PMOS sources in φ1 and laid across the holding capacitor in φ2. In steady state cmfb less the reference equals the output common mode less vocm, so the reference must be exactly the gate that the PMOS sources need. It is one finger of the half branch: a tail finger, an input device with its gate at vcm, and a PMOS source and cascode at the density of the main ones, the cascode in two halves with their gates on the two PMOS boosters' outputs, and the source's gate on the cascode's drain. The source then sees the VSD of the main branch and carries the current that a tail finger really carries at its VDS, at every corner. A PMOS diode sized from the tables missed by 16 to 35 mV at ss_cold and ff_hot, because the tail and the sources run near triode. `bazis size` takes the least of 25, 50, 75 and 100 fF that keeps the common-mode loop at 40 dB or more at every corner, and counts both capacitors in the output load.
 
-Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate above vbnc less a threshold, and a follower to vss keeps the PMOS cascode gate below vbpc plus a threshold. In the operating points of the sign-off run all four have 0.07 V or more of reverse gate drive. In the design before the last sizing they cost 0.15 dB of gain at ff_hot and nothing elsewhere.
+Each booster output has a clamp. A follower from vdd keeps the NMOS cascode gate above vbnc less a threshold, and a follower to vss keeps the PMOS cascode gate below vbpc plus a threshold. In the openloop decks on the schematic at 0 and ±0.6 V all four keep their gate 0.32 V or more below threshold, the PMOS-cascode clamps least at ff_hot, where the gates they guard rise to 0.97 V.
+
+The cascodes run light, the NMOS ones at gm/ID 17 and the PMOS ones at 13 at tt, the 14 and 43 fingers that the size rules give at 0.5 um. At each end of the ±0.6 V swing one output leaves its PMOS cascode 0.09 to 0.13 V and the other its NMOS cascode 0.13 to 0.22 V over the corners, and with the common mode held the side with the squeezed cascode sets the gain (section Open-loop bench). The wider PMOS cascodes load their boosters with 3.3 times the gate capacitance, which slows the settling (doc/residue_stage.md).
 
 ## Sizing
 
@@ -75,42 +77,29 @@ tests/sim/switch.test holds the gm/ID tables against an .op run of the plate swi
 
 ## Open-loop bench
 
-benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. The differential servo closes through an inductor, so the amplifier runs open loop at 1 kHz. The cmfb servo drives cmfb directly and holds the output common mode at 1 kHz as it does at DC, as the CMFB capacitors of the stage do through φ2. Its output stays within the rails, so that .op can't settle on a state with cmfb far outside them. Its post step, `benches/post.tcl openloop`, checks that every analysis ran at the corner's temperature, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
+benches/openloop.sp holds φ2, closes a DC servo on the differential output and another on cmfb, and measures v_out/v_in at 1 kHz at differential outputs of 0 and ±600 mV. The differential servo closes through an inductor, so the amplifier runs open loop at 1 kHz. The cmfb servo holds the output common mode at 1 kHz as it does at DC, as the CMFB capacitors of the stage do through φ2, and a low-pass at 160 Hz takes it out at high frequencies. Its output stays within the rails, so that .op can't settle on a state with cmfb far outside them. Its post step, `benches/post.tcl openloop`, checks that every analysis ran at the corner's temperature, prints the lowest of the three as openloop.gain_db, and fails the run when the output common mode lies more than 10 mV from vocm, when the output misses its target by more than 5 mV, or when a figure is missing. Without its cmfb servo the outputs rail and the run fails (tests/run/openloop_servo.test).
 
-At the ends of the swing the two outputs see unlike output resistances, so a differential input also moves the common mode. With the common mode held, the gain follows 2 gm (R_p ∥ R_n) in place of gm (R_p + R_n) / 2, and the lower of the two sides sets it. tests/run/openloop_chord.test repeats the deck of the sign-off run at ss_hot with its control block replaced by .op points 10 mV to each side of 0 and ±0.6 V, and holds the bench's gain of each case within 0.5 dB of the chord of its two points. A bench that leaves the common-mode loop open at 1 kHz reads 6.7 dB high at ss_hot.
+At the ends of the swing the two outputs see unlike output resistances, so a differential input also moves the common mode. With the common mode held, the gain follows 2 gm (R_p ∥ R_n) in place of gm (R_p + R_n) / 2, and the lower of the two sides sets it. tests/run/openloop_chord.test repeats the deck of the sign-off run at ss_hot with its control block replaced by .op points 10 mV to each side of 0 and ±0.6 V, and holds the bench's gain of each case within 0.5 dB of the chord of its two points. A bench that leaves the common-mode loop open at 1 kHz reads the ends 5.7 to 7.1 dB high on the extracted amplifier (tt, ss_hot and ff_hot).
 
 ## Predictions and the schematic
 
-`bazis predict` evaluates the same model for the committed sizes. The simulated figures are those of `signoff run signoff/residue.toml` on the schematic at the commit that added the clock booster and the CMFB reference branch (benches/openloop.sp, lowest of 0 and ±0.6 V).
+`bazis predict` evaluates the same model for the committed sizes. The simulated figures are those of `signoff run signoff/residue.toml` on the extracted amplifier at the commit that widened the cascodes (benches/openloop.sp), and the supply is that of the same bench at zero output.
 
-| corner | predicted gain (dB) | simulated gain (dB) | predicted settling (%) | predicted noise (uV) | predicted current (uA) | simulated supply (uA) | predicted CM loop (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 75.6 | 82.4 | 0.008 | 95.2 | 348 | 323.5 | 62.4 |
-| ss_hot | 71.7 | 70.5 | 0.028 | 108.8 | 348 | 328.7 | 59.3 |
-| ss_cold | 83.0 | 85.5 | 0.044 | 81.8 | 348 | 311.7 | 69.7 |
-| ff_cold | 79.9 | 84.2 | 0.001 | 78.9 | 348 | 312.3 | 66.4 |
-| ff_hot | 69.1 | 76.8 | 0.085 | 105.4 | 348 | 328.3 | 56.2 |
+| corner | predicted at 0 V (dB) | simulated at 0 V (dB) | predicted at ±0.6 V (dB) | simulated at ±0.6 V (dB) | predicted settling (%) | predicted noise (uV) | predicted amplifier current (uA) | simulated supply (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 86.5 | 87.7 | 80.7 | 76.3 | 0.008 | 95.2 | 358 | 323.5 |
+| ss_hot | 84.6 | 87.4 | 76.8 | 70.7 | 0.028 | 108.8 | 358 | 328.6 |
+| ss_cold | 89.8 | 91.7 | 84.8 | 79.2 | 0.044 | 81.8 | 358 | 311.6 |
+| ff_cold | 87.8 | 87.5 | 83.1 | 80.3 | 0.002 | 78.9 | 358 | 312.2 |
+| ff_hot | 80.2 | 79.6 | 74.2 | 69.6 | 0.085 | 105.4 | 358 | 328.3 |
 
-- The simulated gains of this table were read with the common-mode loop open at 1 kHz. With it held, the gain row fails at ±0.6 V at ss_hot and ff_hot (residue:spec:gain).
-- The predicted current leaves 52 uA to the 400 uA of the current row, and the predicted noise 11.2 uV to the 120 uV of the noise row at ss_hot.
-- The gain model is 2.5 to 7.7 dB low at four corners and 1.2 dB high at ss_hot. Its booster gains rest on the VDS of the booster devices at the tt operating point, where the tables are steep.
-- The predicted current is 6 to 12 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, the CMFB reference branch included, without the phase gating and the clock booster of the stage.
+- The gain row holds at every corner, 69.6 dB at ff_hot and 70.7 dB at ss_hot being the least, 3.6 dB over the row.
+- At 0 V the model lies within 2.8 dB of the bench. At the swing ends it reads 2.8 to 6.1 dB high, because it takes the mean of the two sides' output resistances, as a free common mode would, and reads no cascode in triode.
+- The predicted current is 9 to 15 % above the simulated one, because the mirrors of the boosters and the bias carry less than their ratios at their own VDS. The simulated figure is the whole cell with iref, the CMFB reference branch included, without the phase gating and the clock booster of the stage.
+- With these gains `bazis size` would shorten both cascodes, so its test against the committed sizes is a listed miss until the model is redone.
+- Settling and noise are measured on the stage, in doc/residue_stage.md.
 
-With the booster operating points of each corner and output level, and the tables that reach the boosters' body and VDS, the gain model gives the figures below at the commit that added the operating points. The simulated gains are those of `signoff sim signoff/residue.toml openloop --schematic` at the same commit, which repeat the extracted amplifier's within 0.01 dB.
-
-| corner | predicted at 0 V (dB) | simulated at 0 V (dB) | predicted at ±0.6 V (dB) | simulated at ±0.6 V (dB) |
-|---|---|---|---|---|
-| tt | 86.0 | 87.5 | 78.6 | 82.4 |
-| ss_hot | 83.2 | 86.0 | 71.9 | 70.5 |
-| ss_cold | 88.8 | 90.9 | 82.3 | 85.5 |
-| ff_cold | 87.7 | 87.7 | 81.9 | 84.2 |
-| ff_hot | 81.2 | 81.0 | 73.5 | 76.8 |
-
-- At 0 V the model now lies within 2.8 dB of the bench at every corner, where it was 1.7 to 6.3 dB low. At the swing ends it is still 2.3 to 3.8 dB low at four corners and 1.3 dB high at ss_hot.
-- With these gains `bazis size` would shorten both cascodes, so its test against the committed sizes is a listed miss until the noise and settling of the boosters are in the model.
-- Settling and noise are measured on the stage schematic, in doc/residue_stage.md.
-
-A booster sense device at a quarter of its width needs 99 to 143 mV more gate drive over the corners, at the current and body of its operating point, which would push the input drains that far down and leave the pair with less than 0.1 V, below the tables. The model then has no gain figure, and the fault should cost far more than the 0.6 to 2.3 dB that a lower booster gain alone gives.
+A booster sense device at a quarter of its width needs 99 to 143 mV more gate drive over the corners, at the current and body of its operating point, which would push the input drains that far down and leave the pair with less than 0.1 V, below the tables. The model then has no gain figure. On the extracted amplifier the fault costs 0.2 to 2.1 dB at the swing ends, and the gain keeps 67.6 dB at ff_hot (residue:faults:booster_quarter).
 
 ## Node levels
 
@@ -133,13 +122,13 @@ The operating points of the same decks at zero differential output, against the 
 
 | corner | tail | pair | PMOS sources | NMOS cascodes | PMOS cascodes |
 |---|---|---|---|---|---|
-| tt | 63 | 87 | 66 | 58 | -116 |
-| ss_hot | 77 | 78 | 75 | -16 | -199 |
-| ss_cold | 93 | 123 | 115 | 55 | -92 |
-| ff_cold | 43 | 104 | 60 | 134 | -42 |
-| ff_hot | 26 | 53 | 18 | 74 | -130 |
+| tt | 63 | 86 | 67 | 73 | -14 |
+| ss_hot | 77 | 77 | 76 | 4 | -63 |
+| ss_cold | 94 | 122 | 116 | 68 | -11 |
+| ff_cold | 43 | 104 | 61 | 145 | 33 |
+| ff_hot | 26 | 51 | 19 | 91 | -14 |
 
-The devices without a booster keep 18 mV or more. The PMOS cascode on the side at 1.12 V runs in triode at every corner and the NMOS cascode on the side at 0.52 V at ss_hot.
+The devices without a booster keep 19 mV or more. The PMOS cascode on the side at 1.12 V stands 11 to 63 mV under its VDSAT at four corners, and the NMOS cascode on the side at 0.52 V keeps 4 mV at ss_hot.
 
 ## Not built yet
 

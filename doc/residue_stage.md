@@ -66,14 +66,14 @@ tests/run/cycle_hand.test works the figure at tt by hand from the extracted netl
 
 | figure at tt | by hand, first gating (mV) | bench, first gating (mV) | by hand (mV) | bench (mV) |
 |---|---|---|---|---|
-| C_12 in feedback | 2.56 | 4.29 | 2.14 | 1.70 |
-| C_n1 in feedback | 0.48 | 2.71 | -0.04 | -0.42 |
-| difference of the roles | 2.09 | 1.58 | 2.18 | 2.12 |
+| C_12 in feedback | 2.56 | 4.29 | 0.58 | 0.15 |
+| C_n1 in feedback | 0.48 | 2.71 | -1.60 | -1.98 |
+| difference of the roles | 2.09 | 1.58 | 2.18 | 2.13 |
 
-The first two columns come from the run that laid out the stage, and the last two from `tclsh tests/all.tcl run` on the sign-off run of the commit that shortened the stage benches.
+The first two columns come from the run that laid out the stage, and the last two from `tclsh tests/all.tcl run` on the sign-off run of the commit that widened the cascodes.
 
 - The difference of the roles agrees within the 0.7 to 1.4 times the test allows, with its sign, so the wiring of the role lines explains the part that depends on the role.
-- With the first gating about 2 mV that both roles share was not in the wiring capacitors. With the gating that keeps the order by logic the bench reads 0.4 to 0.6 mV below the hand sum in both roles, and the case of C_12 now agrees within the test. The switches and the pair's gate are not in the sum, and the case of C_n1 stands in tests/misses until that part is worked.
+- With the first gating about 2 mV that both roles share was not in the wiring capacitors. Now the bench reads 0.38 and 0.42 mV below the hand sum in the two roles. The case of C_n1 agrees within the test, and the case of C_12, whose figure is small, stands in tests/misses until the switches and the pair's gate, which are not in the sum, are worked.
 
 ## Settling
 
@@ -96,7 +96,7 @@ The figures of the schematic below come from the two-run form of the bench, with
 
 ## Noise
 
-benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and runs .noise from 1 Hz to 100 GHz twice. The first reads the differential voltage across the load capacitor C_n1, P_o less P_s on each side, which is the charge that the stage samples when the output switch opens. The second reads the outputs. Both are divided by G = 4 and printed as noise.vin_uv, which the noise row takes, and noise.output_uv. The output switch and the load capacitor filter what the outputs carry above the loop's bandwidth. The reset noise of S is not in either; the kT/C budget reports it. A DC analysis leaves a boosted line floating once its kick has risen, and in the operating point the output line of C_12 and the load line of C_n1 sat at 0.7 to 1.1 V, where the NMOS of their switches barely conducts. In a probe of the ss_hot deck of the sign-off run at the commit that put a ballast on the load lines, the noise across the load read 114 uV with the lines floating and 215 uV with them held at vdd + 0.3 V. The bench therefore holds both lines there with ideal sources, near the level they keep through φ2 in the order bench.
+benches/noise.sp holds φ2 with C_12 in feedback, keeps S at vcm and cmfb at its working level with noiseless inductor servos at DC only, and runs .noise from 1 Hz to 100 GHz twice. The first reads the differential voltage across the load capacitor C_n1, P_o less P_s on each side, which is the charge that the stage samples when the output switch opens. The second reads the outputs. Both are divided by G = 4 and printed as noise.vin_uv, which the noise row takes, and noise.output_uv. The output switch and the load capacitor filter what the outputs carry above the loop's bandwidth. The reset noise of S is not in either; the kT/C budget reports it. A DC analysis leaves a boosted line floating once its kick has risen, and in the operating point the output line of C_12 and the load line of C_n1 sat at 0.7 to 1.1 V, where the NMOS of their switches barely conducts. In a probe of the ss_hot deck of the sign-off run at the commit that put a ballast on the load lines, the noise across the load read 114 uV with the lines floating and 215 uV with them held at vdd + 0.3 V. The bench therefore holds both lines there with ideal sources, near the level they keep through φ2 in the order bench. The role latch keeps either state at DC as well, and at tt the stage with the widened cascodes settled with it flipped, the PMOS halves of the feedback switches off and 827 uV across the load, so the bench holds the latch in the state that sel sets. tests/run/noise_switches.test fails a run whose feedback switches are off.
 
 The figures of the schematic below are those of the outputs, from the bench before it read the load capacitor.
 
@@ -109,7 +109,7 @@ The figures of the schematic below are those of the outputs, from the bench befo
 | ff_hot | 485.0 | 152.0 |
 
 - The noise row misses by 2.5 to 4.0 times. On the first stage schematic, at ff_hot, the folding sinks of the NMOS-cascode boosters carried 0.76 and 0.68 mV each of the 1.97 mV at the output, the pair 0.41 mV each and the NMOS cascodes 0.30 mV each. The boosters and cascodes add thermal noise up to high frequency, and the noise budget leaves them out.
-- tests/run/noise_hand.test holds the thermal noise of the pair and the PMOS sources across the load capacitor at ss_hot against 2 kT F / (G² β² gm τ) of a single-pole loop at its settling limit, within 10 %. It repeats the noise deck of the sign-off run with the channel noise of those fingers summed, their gm summed per side, and an .ac run from vres to the load capacitor. F comes from one finger of each kind at the operating point that the stage gives it, its thermal drain noise over 4 kT gm. β is the noise gain of the pair at 100 kHz, the transfer of one finger's drain noise to the load times the pair's gm per side. τ is that of a single pole with the same noise bandwidth as the load transfer. In the CI run of this change the bench read 76.4 uV and the formula 77.7 uV, with F = 2.34 (pair 1.79, sources 0.73), β = 0.163, gm = 1.86 mS and τ = 4.84 ns. The -3 dB point of the same transfer gives τ = 3.66 ns and 89.3 uV, because the extracted loop falls faster than one pole.
+- tests/run/noise_hand.test holds the thermal noise of the pair and the PMOS sources across the load capacitor at ss_hot against 2 kT F / (G² β² gm τ) of a single-pole loop at its settling limit, within 10 %. It repeats the noise deck of the sign-off run with the channel noise of those fingers summed, their gm summed per side, and an .ac run from vres to the load capacitor. F comes from one finger of each kind at the operating point that the stage gives it, its thermal drain noise over 4 kT gm. β is the noise gain of the pair at 100 kHz, the transfer of one finger's drain noise to the load times the pair's gm per side. τ is that of a single pole with the same noise bandwidth as the load transfer. In the run at the commit that widened the cascodes the bench read 69.7 uV and the formula 70.2 uV, with F = 2.34 (pair 1.79, sources 0.73), β = 0.162, gm = 1.86 mS and τ = 6.01 ns. The -3 dB point of the same transfer gives τ = 4.78 ns and 78.7 uV, because the extracted loop falls faster than one pole.
 
 ### Contributors
 
@@ -169,52 +169,51 @@ The predicted current counts the amplifier only. The stage adds the phase gating
 
 ## On extraction
 
-Figures of `signoff run signoff/residue.toml` on the extracted netlists of all four cells, at the commit that shortened the stage benches, and for the noise bench of `signoff sim signoff/residue.toml noise` with the boosted lines held, whose deck the next commit restored after the sign-off run had started its operating points at true gmin stepping.
+Figures of `signoff run signoff/residue.toml` on the extracted netlists of all four cells, at the commit that widened the cascodes.
 
 | row | limit | worst on extraction | corner | margin |
 |---|---|---|---|---|
-| gain | ≥ 66 dB | 63.8 dB | ss_hot | fails at ss_hot and ff_hot |
-| settling | ≤ 0.1 % | 2.92 % | ss_hot | missed, no value at the other four |
-| noise | ≤ 120 uV | 388 uV | ff_hot | missed 3.2 times |
+| gain | ≥ 66 dB | 69.6 dB | ff_hot | 3.6 dB |
+| settling | ≤ 0.1 % | 5.18 % | ss_hot | missed, no value at ss_cold and ff_hot |
+| noise | ≤ 120 uV | 352.8 uV | ff_hot | missed 2.9 times, met at ss_cold |
 | current | ≤ 400 uA | 588 uA | ff_hot | missed by 188 uA |
-| current_common | ±10 mV | -30.6 mV | ss_cold | missed by 21 mV |
-| cycle_error | ≤ 18.75 mV | 2.03 mV | ff_cold | 16.7 mV |
-| cycle_error_input | ≤ 4,687.5 uV | 507 uV | ff_cold | 4,181 uV |
+| current_common | ±10 mV | -8.6 mV | ss_cold | 1.4 mV |
+| cycle_error | ≤ 18.75 mV | 2.39 mV | ff_cold | 16.4 mV |
+| cycle_error_input | ≤ 4,687.5 uV | 597 uV | ff_cold | 4,091 uV |
 | area | ≤ 30,000 um2 | 71,499 um2 | | missed 2.4 times |
-| s_swing_track_p / _n | ≥ 0.8 | 0.787 / 0.797 | ff_hot | missed, void at ss_cold |
-| s_swing_error | ≤ 100 uV | 14,602 uV | ss_hot | missed, void at ss_cold |
+| s_swing_track_p / _n | ≥ 0.8 | 0.788 / 0.796 | ff_hot | missed, void at ss_cold |
+| s_swing_error | ≤ 100 uV | 16,082 uV | ss_hot | missed, void at ss_cold |
 
 The gating rows of the same run are in doc/gates.md. Each corner:
 
-| corner | current (uA) | output common mode (mV) | error of one cycle, C_12 / C_n1 (mV) | noise across the load (uV) | noise at the outputs (uV) | gain (dB) |
+| corner | current (uA) | output common mode (mV) | error of one cycle, C_12 / C_n1 (mV) | noise across the load (uV) | noise at the outputs (uV) | gain at ±0.6 V (dB) |
 |---|---|---|---|---|---|---|
-| tt | 511.8 | -4.4 | 1.70 / -0.42 | 223 | 242 | 82.4 |
-| ss_hot | 521.0 | -1.2 | 1.37 / -0.42 | 215 | 239 | 70.5 |
-| ss_cold | 488.8 | -30.6 | 1.40 / -0.37 | 132 | 175 | 85.5 |
-| ff_cold | 495.7 | -7.3 | 2.03 / -0.42 | 233 | 247 | 84.2 |
-| ff_hot | 588.4 | 8.9 | 2.00 / -0.46 | 388 | 400 | 76.8 |
+| tt | 511.8 | 5.3 | 0.15 / -1.98 | 199.0 | 211.5 | 76.3 |
+| ss_hot | 521.2 | 5.5 | 0.14 / -1.63 | 192.1 | 208.9 | 70.7 |
+| ss_cold | 489.4 | -8.6 | -0.01 / -1.79 | 117.4 | 148.1 | 79.2 |
+| ff_cold | 496.0 | 6.5 | 0.12 / -2.39 | 208.1 | 217.2 | 80.3 |
+| ff_hot | 588.4 | 6.9 | 0.40 / -2.02 | 352.8 | 360.1 | 69.6 |
 
 The settle and s_swing benches of the same run:
 
-| corner | final output, 600 / 260 mV case (mV) | held at 15 ns, 600 / 260 mV case (mV) | output common mode at 15 ns, 600 / 260 (mV) | S step over DAC step, p / n | error of the next residue (uV) |
-|---|---|---|---|---|---|
-| tt | 600.0 / 260.3 | 600.0 / 263.4 | -12.2 / -5.5, void | 0.810 / 0.821 | 4,633 |
-| ss_hot | 600.2 / 260.7 | 582.9 / 262.7 | -7.9 / -0.5 | 0.827 / 0.839 | 14,602 |
-| ss_cold | 600.3 / 260.3 | 604.4 / 259.9 | -37.5 / -31.9, void | 0.831 / 0.846 | 3,778, void |
-| ff_cold | 599.7 / 259.9 | 604.4 / 260.7 | -14.2 / -8.9, void | 0.791 / 0.803 | 7,916 |
-| ff_hot | 599.7 / 260.7 | 585.3 / 262.8 | 5.5 / 14.3, void | 0.787 / 0.797 | 460 |
+| corner | final output, 600 / 260 mV case (mV) | held at 15 ns, 600 / 260 mV case (mV) | output common mode at 15 ns, 600 / 260 (mV) | time to 0.1 %, 600 / 260 (ns) | S step over DAC step, p / n | error of the next residue (uV) |
+|---|---|---|---|---|---|---|
+| tt | 608.4 / 265.0 | 596.9 / 264.1 | 2.2 / 6.2 | 72.7 / 35.3 | 0.811 / 0.820 | 8,712 |
+| ss_hot | 607.6 / 264.8 | 576.7 / 259.9 | 3.1 / 7.7 | 126.8 / 50.7 | 0.828 / 0.838 | 16,082 |
+| ss_cold | 608.0 / 264.9 | 608.3 / 266.6 | -22.4 / -21.1, void | 50.0 / 49.0 | 0.832 / 0.845 | 3,048, void |
+| ff_cold | 609.7 / 265.5 | 610.1 / 266.6 | 4.7 / 7.7 | 46.4 / 29.4 | 0.792 / 0.802 | 457 |
+| ff_hot | 609.6 / 266.2 | 573.0 / 255.9 | 7.4 / 11.2, void | 118.7 / 57.9 | 0.788 / 0.796 | 10,091 |
 
-- The stage now amplifies on extraction. Both settle cases end within 0.1 % of 600 and 260 mV at every corner, where the first extracted gates left 39 to 63 % of the step (finding R22).
-- The settle bench still gives a value only at ss_hot, 2.92 %. At the other four corners the output common mode lies 12 to 38 mV from vocm 15 ns into the φ2 of cycle B, past the 10 mV of the post step. In a probe of the tt deck of the sign-off run at the commit that keeps the hand-over by logic, the common mode stood 52 mV above vocm at the end of the φ1 before cycle B, where it stood 18 mV above before cycle A, crossed vocm 9 ns into φ2, reached 12 mV below at 15 ns and came back to 3 mV below over the next 35 ns. The common-mode loop is too slow for the swing of a full-scale step, and the extracted phases couple into the CMFB nodes. On the schematic at tt the same case stood 4.6 mV above vocm.
-- We laid out and extracted copies of the stage with larger CMFB capacitors and ran the settle and current decks of the sign-off run on them. With hold and share units of 100 fF in place of 25 fF, the common mode 15 ns into cycle B of the 600 mV case lay -4.9 mV from vocm at tt, -4.4 at ss_hot, -5.8 at ff_cold, 8.5 at ff_hot and -24.5 at ss_cold, and the current bench at ss_cold settled 9.5 mV below vocm instead of 31. With 200 fF the common mode at ss_cold still stood 22 mV below vocm at 15 ns and came back over some 30 ns, and the warm-up converged by 0.75 a cycle instead of 0.5. Smaller CMFB switches, 0.42 um wide, with 100 fF left the current bench at ss_cold 33 mV below vocm. The dip follows the outputs to the end of the full-scale swing whatever the capacitors, so the void at ss_cold waits for the amplifier redesign.
-- A sizing rule that keeps the unity frequency of the common-mode loop at or above that of the differential loop at every corner picks 100 fF in `bazis size`, but the heavier load then asks for a tail of 29 units and 388 uA in its model. The capacitors therefore change with the amplifier, not before it.
-- Read from the logs of the voided runs as well, the held output of the 600 mV case misses by 2.9 % at ss_hot and 2.4 % at ff_hot, and at tt it lies 0.008 % from its final value. The 260 mV case misses by 1.2 % at tt. The closing of the feedback path 1.5 to 2.6 ns after φ2 (gating_closing) comes off the 15 ns.
-- With X forced in every φ1 one cycle adds 1.4 to 2.0 mV at the output, a ninth of the cycle_error row, less than half of what the first extracted gates gave.
-- The current grew with the gating, which now draws 152 to 230 uA (gating_current), and the stage draws 489 to 588 uA. The output common mode misses at ss_cold only, 31 mV below vocm.
-- The noise across the load capacitor misses by 1.1 to 3.2 times, 132 uV at ss_cold to 388 uV at ff_hot. With the boosted lines floating in the operating point it had read 114 to 239 uV (section Noise).
+- The gain row holds at every corner with the output common mode held (doc/residue_amp.md, section "Open-loop bench"). The cascodes of 14 and 43 fingers keep 69.6 dB at ff_hot and 70.7 dB at ss_hot at the ends of the swing.
+- The settle bench gives 1.92 % at tt, 5.18 % at ss_hot and 0.44 % at ff_cold. The runs at ss_cold and ff_hot are void, with the output common mode 22 mV below vocm and 11 mV above it 15 ns into the φ2 of cycle B, and read from their logs they miss by 0.65 % and 6.0 %. The PMOS cascodes load their boosters with 3.3 times the gate capacitance of the 13 fingers before, and the load capacitor takes 73 ns at tt and 127 ns at ss_hot to stay within 0.1 %. The closing of the feedback path 1.5 to 2.6 ns after φ2 (gating_closing) comes off the 15 ns as well.
+- The 600 mV case ends 1.3 to 1.6 % above 600 mV and the 260 mV case 1.8 to 2.4 % above 260 mV, where the schematic gives 599.9 and 260.0 mV at tt. At tt the two cases give a gain 1.0 % high and an offset of 2.4 mV. The extracted amplifier ties outn to inn with 1.77 fF and outp to inp with 0.35 fF, which feed back in phase, against 0.18 and 0.29 fF from the outputs to the opposite inputs. With the wiring of the stage the net coupling from the outputs takes 2.2 fF off the feedback capacitor of sump and 0.1 fF off that of sumn. The settling row reads each case against its own final value, so this does not enter it (bazis:amp:feedback_wiring).
+- The output common mode of the current bench lies within 10 mV of vocm at every corner, 8.6 mV below it at ss_cold the farthest, since the clocks of the CMFB switches keep their tracks off the share plates (doc/layout.md). The CMFB is still slow after a full-scale swing, which voids the settle and s_swing runs at ss_cold.
+- With X forced in every φ1 one cycle adds 1.6 to 2.4 mV at the output, an eighth of the cycle_error row.
+- The stage draws 489 to 588 uA, of which the gating takes 152 to 230 uA (gating_current).
+- The noise across the load capacitor meets the row at ss_cold only, 117.4 uV, and misses by 1.6 to 2.9 times at the other corners, 352.8 uV at ff_hot the most. The bench holds the role latch, without which the operating point at tt settled with the PMOS halves of the feedback switches off and read 827 uV (section Noise).
 
 ## Not built yet
 
 - A booster design with less noise and faster recovery, and an output short that holds the outputs while S swings.
-- A layout with mirror-routed halves and shielded CMFB clocks, and a common-mode loop that holds the outputs within 10 mV of vocm 15 ns after a full-scale swing.
+- A layout with mirror-routed halves, and a common-mode loop that holds the outputs within 10 mV of vocm 15 ns after a full-scale swing.
 - A gating that closes the feedback path within 1.2 ns of φ2 and draws less than its 40 uA.
