@@ -125,7 +125,7 @@ Findings
        tables reach, so a large drop is expected. The booster_quarter fault
        patches that device in the amplifier's netlist, from which the layout
        is drawn, so LVS passes with it. On the extracted amplifier the patched
-       block still keeps 74.0 dB at ff_hot to 86.8 dB at ss_cold, so the fault
+       block still keeps 67.6 dB at ff_hot to 79.7 dB at ff_cold, so the fault
        stays listed as a miss in signoff/pending and the design is not
        weakened to catch it. The predicted drop did not happen, and the
        model's drain shift is not yet checked against the bench.
@@ -244,10 +244,9 @@ Findings
        remains.
      - The gm/ID tables have VDS of 0.1 to 0.3 V in steps of 25 to 50 mV, and
        doc/gmid/figures.md gives gm/gds at 0.15 V. The openloop bench takes
-       the lowest gain at 0 and ±0.6 V, and the residue_amp schematic with
-       folded-cascode boosters holds 71.3 dB or more at every corner.
+       the lowest gain at 0 and ±0.6 V with the common mode held, and the
+       extracted residue_amp holds 69.6 dB or more at every corner.
        ``bazis size`` picks the lengths from gm/gds at the ends of the swing.
-       Not built yet: the gain row on a layout.
 
    * - R15. A temperature set by ``option temp`` is lost after ``reset``
      - In an ngspice 45 control block, ``option temp=-40`` followed by
