@@ -87,7 +87,7 @@ proc bazis::openloop::post {path} {
 proc bazis::openloop::chord_lines {} {
     variable cases
     variable chord_step
-    set lines {"set numdgt=10"}
+    set lines {}
     foreach {case target} $cases {
         foreach {end offset} [list low [expr {-$chord_step}] high $chord_step] {
             lappend lines "alter vtarget dc=[expr {($target + $offset) / 1000.0}]" op \
